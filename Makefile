@@ -1,0 +1,41 @@
+# qosc: trimmed 2 MHz quadrature sine source on SKY130
+SIGNOFF ?= signoff
+CONFIG := signoff/qosc.toml
+export TMPDIR ?= /tmp
+
+.PHONY: all rtl test typical signoff ccode plots clean
+
+all: rtl test
+
+# logic built from source: the search, the model and the Icarus harness,
+# and a synthesis of the search
+rtl: build/rtl/harness.vvp build/rtl/trim_sar.stat
+
+build/rtl/harness.vvp: rtl/trim_sar.sv model/qosc_model.sv model/trim_harness.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/trim_sar.stat: rtl/trim_sar.sv
+	mkdir -p build/rtl
+	yosys -q -p "read_slang $<; synth -top trim_sar; tee -o $@ stat"
+
+test:
+	tclsh tests/run.tcl
+
+# the trimmed macro at typical: trim, start-up and waveform figures
+typical:
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+	$(SIGNOFF) sim $(CONFIG) wave --corner tt
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# the condition-code sweep behind doc/condition_code.rst (outside CI)
+ccode:
+	$(SIGNOFF) sim tools/ccode.toml ccode_sweep --corner tt,ss_cold,ff_hot
+
+plots:
+	tclsh tools/plots.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+* oscillator loop opened between the limiter output fb and the all-pass input
+.include ../spice/allpass.sp
+.include ../spice/integrator.sp
+
+vdd    vdd   0     {vdd}
+ven    en    0     {vdd}
+iref   0     iref  dc 10u
+rref   iref  0     10meg
+cref   iref  0     0.5p
+vf4    f4    0     0
+vf3    f3    0     {vdd}
+vf2    f2    0     {vdd}
+vf1    f1    0     0
+vf0    f0    0     0
+vc2    c2    0     {vdd*ccode2}
+vc1    c1    0     {vdd*ccode1}
+vc0    c0    0     {vdd*ccode0}
+
+* the macro's own wiring, loop opened at fb
+xdac   iref f4 f3 f2 f1 f0 en idac vdd 0 trim_dac
+xbias  idac c2 c1 c0 en ib1 ib2 ib3 ib4 ilim ibvcm ibcomp vcasn vcasp vdd 0 bias
+xvcm   ibvcm en vcm vcm_a vcm_b vdd 0 vcm
+xap    lin iout_q n4 vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd 0 allpass
+xint   n4 fb iout_i cmpp cmpn vcm_b ib4 ilim en vcasn vcasp vdd 0 integrator
+xcmp   cmpp cmpn en comp ibcomp vdd 0 comparator
+ccomp  comp  0     20f
+vmid   mid   0     0.9
+ril    iout_i mid  5k
+cil    iout_i mid  1p
+rql    iout_q mid  5k
+cql    iout_q mid  1p
+
+lbrk   fb    lin   1e6
+cbrk   fb    ret   1
+vret   ret   0     dc 0
+itest  0     lin   dc 0 ac 1
+

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design, and again later, by reading it against
+the specification and working concrete cases through it. The table keeps each
+failing case, its severity, the fix or the reason for none, and the test or
+run that now covers it. Rows named in the last column are in
+signoff/qosc.toml or its locked limits; pending ones are listed in
+signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A follower-form CCCII puts X about 0.55 V above Y. At ss, 1.62 V,
+       -40 C the X range is empty, and node 4 sits far from vcm so the
+       comparator never toggles.
+     - blocking
+     - The offset-free translinear loop: native and LVT PMOS diodes at Y,
+       matching devices at X. The native X device drains into a folded
+       branch whose node is held at the diode's own drain voltage, so both
+       natives see the same drain voltage. vcm follows a replica of the
+       input stage.
+     - cccii_window and cccii_offset (benches/cccii_dc.sp) at every corner
+   * - R2
+     - The class-AB stages expand, so nothing sets the amplitude; behavioural
+       loops grew to hundreds of mV at node 4 with 4 % to 9 % THD.
+     - blocking
+     - A limiter at about 0.7*IB1 on the loop-closing copy of CCCII4, all
+       CCCIIs kept linear. The limiter clamps about the signal's mean, and
+       the loop's DC reaches X1 through a slow servo instead of through the
+       clamps.
+     - thd_i, startup, and the amplitudes printed by osc and wave
+   * - R3
+     - With the Z senses as first drawn the loop gain is -k at w0 and the
+       loop latches.
+     - serious
+     - CCCII3 feeds node 4 and Q from Z- copies; CCCII4 closes the loop from
+       a Z- copy.
+     - loop_sense and loop_excess_gain (benches/loop_ac.sp), function_typical,
+       and the planted fault tests/faults/limiter_zplus.patch
+   * - R4
+     - A typical part at code 18 leaves a part 20 % slow short of 2 MHz at
+       code 31.
+     - serious
+     - Typical aims at code 12; the function rows run at code 12.
+     - freq_trimmed at 1.62 V and 1.98 V, function_typical
+   * - R5
+     - Native mirror inputs copy 1.2 to 1.65 times their input at ff, 105 C.
+     - serious
+     - Every mirror and sink is nfet_01v8_lvt; natives only where the gate
+       is driven.
+     - cccii_zplus_gain and cccii_zminus_gain (benches/cccii_gain.sp)
+   * - R6
+     - Node 4 against vcm carries about 30 mV of offset at 3 sigma against a
+       15 mV to 30 mV signal, so a sample could leave the comparator silent.
+     - serious
+     - The comparator takes a Z+ and Z- pair of I copies, so its DC error is
+       copy mismatch only.
+     - comparator_offset and comparator_offset_mismatch, iq_phase_mismatch
+       (every sample trims)
+   * - R7
+     - eps aimed at 0.10 fell to 0.025 at 3 sigma of translinear mismatch.
+     - minor
+     - eps aimed near 0.12 at typical, over 5 um2 in every translinear
+       device.
+     - loop_excess_gain, doc/condition_code.rst
+   * - R8
+     - The impedance of vcm_b was missing from the phase budget.
+     - minor
+     - vcm_b well under 0.5 % of Rx at 2 MHz.
+     - the impedances printed by vcm_loop, iq_phase
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The trimmed-frequency row never runs with the extracted core inside
+       the whole circuit. A slow part at code 29 passes on the schematic,
+       but 6 % of wiring delay would leave it 4 % low even at code 31.
+     - serious
+     - The analog configuration, once the core is drawn, must place the
+       extracted core in the whole macro and run the trim bench at every
+       process and supply corner at 27 C with the freq_trimmed limits. Not
+       built yet.
+     - pending: allpass_extracted_trim
+   * - S2
+     - trim_sar's first window could open before the oscillator had started.
+       A part whose code is 12, with its first comparator edge at 35 us,
+       kept the MSB and trimmed 7.3 % fast with no flag.
+     - serious
+     - trim_sar owns the enable: it raises osc_en and waits 1,400 cycles
+       (70 us) before the first settle and window. The model holds comp low
+       for its start-up delay.
+     - trim_late_start (benches/trim_start.tcl), and the late-start case of
+       tests/logic/run.tcl

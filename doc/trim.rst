@@ -1,0 +1,263 @@
+Frequency trim
+==============
+
+trim_sar (rtl/trim_sar.sv) sets the 5-bit frequency code fcode of the
+oscillator by counting rising edges of the comparator output comp against the
+20.000 MHz reference clock. A window of 4,000 clock cycles (200 us) holds 400
+edges at 2.000 MHz, so one count is 0.25 % of frequency. A higher code gives a
+higher frequency. The search runs against the real-number model qosc_model
+(model/qosc_model.sv) in Icarus.
+
+Search
+------
+
+comp is asynchronous to the clock and passes through two flip-flops before
+its rising edges are counted. After every code change the search waits 400
+cycles (20 us) before a window opens. The five bits are decided from the MSB.
+Each bit is set, the code settles and is counted, and the bit is kept when
+the count is at most 400. The result of the five windows is the largest code
+whose count is at most 400.
+
+Two more windows then measure the result and the code above it. The code
+whose count is nearer to 400 is kept, and a tie keeps the lower code. When
+the search ends at code 31 there is no code above it, so the last window is
+skipped.
+
+========  ===================================  ======================================
+window    code applied                         decision at the end of the window
+========  ===================================  ======================================
+1 to 5    result so far with the bit under     bit kept when the count is at most 400
+          test set, from bit 4 down to bit 0
+6         search result                        count stored
+7         search result + 1 (not at code 31)   nearer count kept, ties to the lower
+                                               code
+========  ===================================  ======================================
+
+Range error
+-----------
+
+range_err is asserted when code 0 is already fast (its count above 400) or
+code 31 is still slow (its count below 400). Windows 6 and 7 decide it. The
+flag is set at the end of either window when that window measured code 0
+with a count above 400 or code 31 with a count below 400. The search ends at
+code 0 only when codes 16, 8, 4, 2 and 1 all counted above 400, and at code
+31 only when all five bits were kept, so window 6 measures the end code in
+both cases. The check needs no window of its own. A part whose search ends at
+code 30 has code 31 measured in window 7, which also sets the flag when that
+count is below 400. The code kept on a range error is still the nearer of the
+two candidates.
+
+Start-up handshake
+------------------
+
+trim_sar owns the oscillator enable. A rising edge on start while busy is low
+asserts osc_en, applies code 16 and starts a wait of STARTUP_CYCLES (1,400
+cycles, 70 us) followed by the usual 400-cycle settle, so the first window
+opens 1,800 cycles after osc_en rises. The oscillator needs up to 50 us to
+start, and without the wait the first window could open while comp was still
+silent. The low count would keep the MSB, give a wrong code and raise no
+flag.
+
+osc_en stays high after done, so the oscillator keeps running at the kept
+code. Only rst_n clears it. A new start edge while busy is low repeats the
+whole trim, including the start-up wait. start is sampled on the clock
+without a synchroniser, so it must come from logic on the reference clock.
+
+Timing
+------
+
+All times are at the 20.000 MHz clock, and the trim time runs from the rise of
+osc_en to the rise of done.
+
+======================================  ===========  ==========
+step                                    cycles       time
+======================================  ===========  ==========
+start-up wait and first settle          1,800        90 us
+settle after each later code change     400          20 us
+counting window                         4,000        200 us
+decision after each window              1            0.05 us
+trim with seven windows                 32,207       1,610.35 us
+trim ending at code 31 (six windows)    27,806       1,390.30 us
+======================================  ===========  ==========
+
+Ports
+-----
+
+=========  =====  =======================================================
+port       dir    description
+=========  =====  =======================================================
+clk        in     20.000 MHz reference clock
+rst_n      in     asynchronous reset, active low
+start      in     trim request on its rising edge, synchronous to clk
+comp       in     comparator output, asynchronous
+osc_en     out    oscillator enable, to the macro's en
+fcode      out    frequency code [4:0], the trial code while busy, the
+                  kept code after done
+count      out    count [10:0] of the kept code, valid while done is high
+busy       out    trim in progress
+done       out    trim finished, held until the next start edge
+range_err  out    range error of the last trim, valid while done is high
+=========  =====  =======================================================
+
+Every output is 0 right after rst_n falls, with or without a clock.
+
+Synthesis
+---------
+
+Run from the project root::
+
+    yosys -p "read_slang rtl/trim_sar.sv; synth -top trim_sar; stat"
+
+gives 378 generic cells, 54 of them flip-flops. Mapped to the PDK's
+sky130_fd_sc_hd cells at tt, 25 C and 1.80 V (dfflibmap and abc with that
+liberty file, then stat) it gives 344 cells, 54 of them
+sky130_fd_sc_hd__dfrtp_1. The budget is 400 cells. The OpenROAD flow has not
+been run on this block.
+
+Oscillator model
+----------------
+
+qosc_model is a behavioural model of the macro for Icarus. Its parameters are
+real input ports, set once at time 0 and held, because they come from a
+transistor characterisation at the run's corner.
+
+=================  ===========================================================
+quantity           model
+=================  ===========================================================
+frequency          f(code) = f12_hz ((b + code) / (b + 12)) ^ alpha
+growth rate        sigma = eps 2 pi f / 2
+amplitude          A = a0 exp(integral of sigma dt) from the kick, held at amp
+phase              phi = 2 pi integral of f dt from the kick
+outputs            i_out = A sin(phi), q_out = A cos(phi), so Q leads I by 90
+                   degrees
+comparator         comp = (i_out > 0), delayed by tdelay_ns
+=================  ===========================================================
+
+The kick comes tstart_us after en rises. Before it i_out and q_out are 0 and
+comp is low. A change of fcode changes f at once and keeps the phase
+continuous. When en falls, i_out and q_out return to 0 and comp goes low
+tdelay_ns later. comp edges are exact to the 1 ps time precision, while
+i_out and q_out are updated on a 10 ns grid.
+
+=========  ========  =================================================
+port       dir       description
+=========  ========  =================================================
+en         in        oscillator enable
+fcode      in        frequency code [4:0]
+f12_hz     in real   frequency at code 12 (Hz)
+b          in real   DAC offset in units of one code step
+alpha      in real   exponent of frequency against DAC current
+tdelay_ns  in real   comparator delay (ns)
+eps        in real   excess loop gain
+amp        in real   final amplitude, in the unit of i_out and q_out
+a0         in real   start kick, in the same unit
+tstart_us  in real   start-up delay from en to the kick (us)
+comp       out       squared I phase
+i_out      out real  I phase
+q_out      out real  Q phase
+=========  ========  =================================================
+
+Testbench
+---------
+
+model/trim_harness.sv runs trim_sar against qosc_model with a 20.000 MHz
+clock, a reset, and one start request after the reset. osc_en drives the
+model's en, fcode drives its fcode, and comp returns. From the project root::
+
+    mkdir -p build/logic
+    iverilog -g2012 -o build/logic/harness.vvp rtl/trim_sar.sv model/qosc_model.sv model/trim_harness.sv
+    vvp -n build/logic/harness.vvp +f12_hz=2.0e6 +b=20 +alpha=0.7 +tdelay_ns=20 +eps=0.12 +amp=4 +a0=0.2 +tstart_us=5
+
+When done rises it prints these four lines and ends with exit status 0::
+
+    code = 12
+    range_err = 0
+    count = 400
+    trim_us = 1610.35
+
+Every model parameter must be given. A missing plusarg, a value that is not a
+plain number, or one outside the range below stops the run with $fatal and a
+non-zero exit status. If done has not risen 3 ms after time 0 the harness
+prints ``error: trim did not finish`` and stops the same way.
+
+===========  ===============
+plusarg      allowed values
+===========  ===============
++f12_hz      above 0
++b           above 0
++alpha       above 0
++tdelay_ns   0 or above
++eps         above 0
++amp         above 0
++a0          above 0, at most amp
++tstart_us   0 or above
+===========  ===============
+
+Tests
+-----
+
+``tclsh tests/logic/run.tcl`` builds every testbench under build/logic,
+prints one line for each check, then ``failures = N`` and
+``reset_unknowns = N``, and exits with a non-zero status on any failure. A
+check that cannot be built or run counts as a failure.
+
+=============================  ===============================================
+check                          pass condition
+=============================  ===============================================
+model known answers            tests/logic/model_tb.sv: first comp rise at
+                               tstart + tdelay, 100 periods at code 12 within
+                               0.01 ns, high time of half a period, amplitude
+                               a0 exp(2 us sigma) 2 us after the kick and amp
+                               10 us after it, q_out at its peak where i_out
+                               crosses zero upwards, phase continuity across a
+                               code change, comp low after en falls
+nearer of two counts           tests/logic/nearer_tb.sv: the choice between
+                               window 6 and window 7 matches the distance rule
+                               for count pairs in both orders
+trim cases                     every tests/cases/trim_*.txt gives its written
+                               code and range_err, the kept count is within
+                               one count of f(code) 200 us from the model
+                               equation, the code is the nearest one by that
+                               equation (within one count), and trim_us
+                               matches the timing table
+late start, no start-up wait   trim_late_start.txt with STARTUP_CYCLES = 0
+                               keeps code 16 or more without a range error,
+                               which shows that the case catches the fault
+done never rises               done held low (tests/logic/done_stuck.sv):
+                               the harness prints the error line and exits
+                               non-zero
+missing or garbled plusargs    each of the eight left out, and nine malformed
+                               or out-of-range values, each exits non-zero
+                               without a result
+reset                          tests/logic/reset_tb.sv: every trim_sar output
+                               is 0 right after rst_n falls with no clock, in
+                               reset with a clock, when idle after release,
+                               and after a reset in the middle of a window,
+                               and never x or z on any clock cycle of a whole
+                               trim
+=============================  ===============================================
+
+The cases in tests/cases use the model equation with the values in each file.
+
+====================  ========  =====  ===========  =========  ================
+case                  f12_hz    b      alpha        code       range_err
+====================  ========  =====  ===========  =========  ================
+trim_typical          2.000e6   20     0.7          12         0
+trim_slow (-20 %)     1.600e6   20     0.7          24         0
+trim_fast (+20 %)     2.400e6   20     0.7          5          0
+trim_too_slow         1.300e6   20     0.7          31         1
+trim_too_fast         3.000e6   20     0.7          0          1
+trim_curve_low        2.150e6   18     0.6          9          0
+trim_curve_high       1.750e6   22     0.8          18         0
+trim_tie              1.980e6   22.50  0.7          12         0
+trim_late_start       2.000e6   20     0.7          12         0
+====================  ========  =====  ===========  =========  ================
+
+In trim_fast and trim_curve_low the code above the search result is nearer,
+and in trim_slow and trim_curve_high the search result itself is nearer.
+trim_tie gives exactly 396 counts at code 12 and 404 at code 13. In
+trim_late_start the oscillator starts 45 us after osc_en.
+
+The model parameters are typed into the case files. No transistor
+characterisation has been connected to the model yet, so the model has not
+been compared with the circuit.

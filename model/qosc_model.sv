@@ -1,0 +1,125 @@
+`timescale 1ns / 1ps
+
+module qosc_model (
+  input  logic       en,
+  input  logic [4:0] fcode,
+  input  real        f12_hz,
+  input  real        b,
+  input  real        alpha,
+  input  real        tdelay_ns,
+  input  real        eps,
+  input  real        amp,
+  input  real        a0,
+  input  real        tstart_us,
+  output logic       comp,
+  output real        i_out,
+  output real        q_out
+);
+
+  localparam realtime SAMPLE_NS = 10.0;
+  localparam real TWO_PI = 6.283185307179586;
+
+  // oscillator state, valid from last_ns while running
+  logic    running;
+  real     freq_hz;
+  real     turns;
+  longint  half_cycles;
+  real     log_gain;
+  realtime last_ns;
+
+  function automatic real code_freq_hz(input logic [4:0] code);
+    return f12_hz * ((b + code) / (b + 12.0)) ** alpha;
+  endfunction
+
+  function automatic real log_gain_at(input realtime now_ns);
+    real grown;
+    grown = log_gain + eps * TWO_PI * freq_hz / 2.0 * (now_ns - last_ns) * 1.0e-9;
+    return (grown < $ln(amp / a0)) ? grown : $ln(amp / a0);
+  endfunction
+
+  // phase and amplitude up to now, then the frequency of the present code
+  task automatic advance();
+    realtime now_ns;
+    now_ns = $realtime;
+    log_gain = log_gain_at(now_ns);
+    turns = turns + freq_hz * (now_ns - last_ns) * 1.0e-9;
+    last_ns = now_ns;
+    freq_hz = code_freq_hz(fcode);
+  endtask
+
+  initial begin
+    realtime wait_ns;
+    logic crossed;
+
+    running = 1'b0;
+    comp = 1'b0;
+    forever begin
+      wait (en === 1'b1);
+
+      // start-up delay, abandoned if en falls
+      fork : startup
+        #(tstart_us * 1000.0);
+        @(negedge en);
+      join_any
+      disable startup;
+
+      if (en === 1'b1) begin
+        freq_hz = code_freq_hz(fcode);
+        turns = 0.0;
+        half_cycles = 0;
+        log_gain = 0.0;
+        last_ns = $realtime;
+        running = 1'b1;
+        comp <= #(tdelay_ns) 1'b1;
+
+        // I = A sin(2 pi turns), so comp toggles at every half cycle
+        while (en === 1'b1) begin
+          wait_ns = ((half_cycles + 1) * 0.5 - turns) / freq_hz * 1.0e9;
+          if (wait_ns < 0.0)
+            wait_ns = 0.0;
+          crossed = 1'b0;
+          fork : next_event
+            begin
+              #(wait_ns);
+              crossed = 1'b1;
+            end
+            @(fcode or en);
+          join_any
+          disable next_event;
+
+          advance();
+          if (crossed) begin
+            half_cycles = half_cycles + 1;
+            turns = half_cycles * 0.5;
+            if (en === 1'b1)
+              comp <= #(tdelay_ns) (half_cycles % 2 == 0);
+          end
+        end
+
+        running = 1'b0;
+        comp <= #(tdelay_ns) 1'b0;
+      end
+    end
+  end
+
+  // I and Q on a fixed grid, Q leading by 90 degrees
+  initial begin
+    real turns_now, amplitude;
+
+    i_out = 0.0;
+    q_out = 0.0;
+    forever begin
+      if (running) begin
+        turns_now = turns + freq_hz * ($realtime - last_ns) * 1.0e-9;
+        amplitude = a0 * $exp(log_gain_at($realtime));
+        i_out = amplitude * $sin(TWO_PI * turns_now);
+        q_out = amplitude * $cos(TWO_PI * turns_now);
+      end else begin
+        i_out = 0.0;
+        q_out = 0.0;
+      end
+      #(SAMPLE_NS);
+    end
+  end
+
+endmodule

@@ -1,0 +1,271 @@
+# waveform measurements for the qosc benches
+# Signals are Tcl lists of equal length: a time list and a value list.
+# Every procedure raises an error rather than return a guess.
+
+package require Tcl 8.6
+namespace eval measure {}
+
+# table written by ngspice's wrdata with wr_singlescale and wr_vecnames:
+# one header line of names, then one row of numbers per time point
+proc measure::read_table {path} {
+    if {![file exists $path]} {
+        error "measure: no table at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        error "measure: $path has no data rows"
+    }
+    set names [lindex $lines 0]
+    if {[llength $names] < 2 || [string is double -strict [lindex $names 0]]} {
+        error "measure: $path has no header of vector names"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set count [llength $names]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != $count} {
+            error "measure: $path line $number has [llength $line] fields, not $count"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                error "measure: $path line $number: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no vector '$name' (have: [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# times where y crosses level, linearly interpolated; edge is rise or fall
+proc measure::crossings {t y level edge {from -Inf} {to Inf}} {
+    if {$edge ni {rise fall}} {
+        error "measure: edge is rise or fall, not '$edge'"
+    }
+    if {[llength $t] != [llength $y] || [llength $t] < 2} {
+        error "measure: time and value lists differ in length or are empty"
+    }
+    set found {}
+    set previous_t [lindex $t 0]
+    set previous_y [lindex $y 0]
+    foreach time [lrange $t 1 end] value [lrange $y 1 end] {
+        if {$time > $from && $previous_t < $to} {
+            set up [expr {$previous_y < $level && $value >= $level}]
+            set down [expr {$previous_y > $level && $value <= $level}]
+            if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
+                set crossing [expr {$previous_t + ($level - $previous_y) * ($time - $previous_t) / ($value - $previous_y)}]
+                if {$crossing >= $from && $crossing <= $to} {
+                    lappend found $crossing
+                }
+            }
+        }
+        set previous_t $time
+        set previous_y $value
+    }
+    return $found
+}
+
+# frequency from the rising edges inside the window
+proc measure::frequency {t y level from to} {
+    set edges [crossings $t $y $level rise $from $to]
+    if {[llength $edges] < 3} {
+        error "measure: [llength $edges] rising edges through $level between $from and $to, too few for a frequency"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# value at time x, linear between samples
+proc measure::sample_at {t y x} {
+    set low 0
+    set high [expr {[llength $t] - 1}]
+    if {$x < [lindex $t 0] || $x > [lindex $t $high]} {
+        error "measure: time $x lies outside the record"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $t $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $t $low]
+    set t1 [lindex $t $high]
+    if {$t1 == $t0} {
+        return [lindex $y $low]
+    }
+    return [expr {[lindex $y $low] + ([lindex $y $high] - [lindex $y $low]) * ($x - $t0) / ($t1 - $t0)}]
+}
+
+# uniform resampling of [from, to) at count points
+proc measure::resample {t y from to count} {
+    set step [expr {($to - $from) / double($count)}]
+    set out {}
+    set index 0
+    set last [expr {[llength $t] - 1}]
+    if {$from < [lindex $t 0] || $to > [lindex $t $last]} {
+        error "measure: window $from to $to is not inside the record"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$from + $k * $step}]
+        while {$index < $last - 1 && [lindex $t [expr {$index + 1}]] <= $x} {
+            incr index
+        }
+        set t0 [lindex $t $index]
+        set t1 [lindex $t [expr {$index + 1}]]
+        set y0 [lindex $y $index]
+        set y1 [lindex $y [expr {$index + 1}]]
+        lappend out [expr {$t1 == $t0 ? $y0 : $y0 + ($y1 - $y0) * ($x - $t0) / ($t1 - $t0)}]
+    }
+    return $out
+}
+
+# Fourier coefficients of harmonics 1..harmonics over exactly cycles periods
+# of frequency f from t0; each is {amplitude phase_deg} of a cosine, so
+# a*sin(w t) gives phase -90
+proc measure::fourier {t y f t0 cycles harmonics {points_per_cycle 256}} {
+    if {$cycles < 1 || $f <= 0} {
+        error "measure: fourier needs a positive frequency and at least one cycle"
+    }
+    set count [expr {$cycles * $points_per_cycle}]
+    set values [resample $t $y $t0 [expr {$t0 + $cycles / double($f)}] $count]
+    set pi [expr {acos(-1)}]
+    set result {}
+    for {set h 1} {$h <= $harmonics} {incr h} {
+        set re 0.0
+        set im 0.0
+        set k 0
+        foreach value $values {
+            set angle [expr {2 * $pi * $h * $k / double($points_per_cycle)}]
+            set re [expr {$re + $value * cos($angle)}]
+            set im [expr {$im - $value * sin($angle)}]
+            incr k
+        }
+        set re [expr {2 * $re / $count}]
+        set im [expr {2 * $im / $count}]
+        lappend result [list [expr {hypot($re, $im)}] [expr {atan2($im, $re) * 180 / $pi}]]
+    }
+    return $result
+}
+
+proc measure::thd_pct {coefficients} {
+    set fundamental [lindex $coefficients 0 0]
+    if {$fundamental <= 0} {
+        error "measure: no fundamental"
+    }
+    set sum 0.0
+    foreach term [lrange $coefficients 1 end] {
+        set sum [expr {$sum + [lindex $term 0] ** 2}]
+    }
+    return [expr {100 * sqrt($sum) / $fundamental}]
+}
+
+# phase error of a quadrature pair, Q leading I by 90 degrees when ideal
+proc measure::quadrature_error_deg {phase_i phase_q} {
+    set error [expr {$phase_q - $phase_i - 90.0}]
+    while {$error > 180.0} {
+        set error [expr {$error - 360.0}]
+    }
+    while {$error <= -180.0} {
+        set error [expr {$error + 360.0}]
+    }
+    return $error
+}
+
+# trapezoidal mean over the samples inside [from, to]
+proc measure::mean {t y from to} {
+    set sum 0.0
+    set first {}
+    set previous_t {}
+    foreach time $t value $y {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        if {$previous_t eq {}} {
+            set first $time
+        } else {
+            set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($time - $previous_t)}]
+        }
+        set previous_t $time
+        set previous_value $value
+    }
+    if {$first eq {} || $previous_t <= $first} {
+        error "measure: too few samples between $from and $to"
+    }
+    return [expr {$sum / ($previous_t - $first)}]
+}
+
+# time from the enable step to the end of the first period from which the
+# swing of y stays at 90 % or more of its final value (the mean swing of the
+# last final_cycles); returns {t90 final_amplitude}. Swings, not peaks about
+# a centre, so a bias that rails for a while does not count as amplitude.
+proc measure::t90 {t y f enable stop {final_cycles 10}} {
+    if {($stop - $enable) * $f < 2 * $final_cycles} {
+        error "measure: the record after the enable step is too short for a final amplitude"
+    }
+    set swings [cycle_swings $t $y $f $enable $stop]
+    set sum 0.0
+    foreach swing [lrange $swings end-[expr {$final_cycles - 1}] end] {
+        set sum [expr {$sum + [lindex $swing 1]}]
+    }
+    set final [expr {$sum / $final_cycles}]
+    if {$final <= 0} {
+        error "measure: no final amplitude"
+    }
+    set reached {}
+    foreach swing $swings {
+        if {[lindex $swing 1] >= 0.9 * $final} {
+            if {$reached eq {}} {
+                set reached [lindex $swing 0]
+            }
+        } else {
+            set reached {}
+        }
+    }
+    if {$reached eq {}} {
+        error "measure: the amplitude never settled above 90 % of its final value"
+    }
+    return [list [expr {$reached - $enable}] $final]
+}
+
+# half the peak-to-peak of y over each period 1/f from start, so a DC shift
+# reads as no swing; returns a list of {period_end amplitude}
+proc measure::cycle_swings {t y f start stop} {
+    set period [expr {1.0 / $f}]
+    set out {}
+    set index 0
+    set last [llength $t]
+    set count [expr {int(floor(($stop - $start) * $f + 1e-6))}]
+    for {set k 0} {$k < $count} {incr k} {
+        set begin [expr {$start + $k * $period}]
+        set end [expr {$begin + $period}]
+        while {$index < $last && [lindex $t $index] < $begin} {
+            incr index
+        }
+        set high -Inf
+        set low Inf
+        for {set scan $index} {$scan < $last && [lindex $t $scan] < $end} {incr scan} {
+            set value [lindex $y $scan]
+            if {$value > $high} {set high $value}
+            if {$value < $low} {set low $value}
+        }
+        if {$high == -Inf} {
+            error "measure: no samples in the period ending at $end"
+        }
+        lappend out [list $end [expr {($high - $low) / 2.0}]]
+    }
+    return $out
+}

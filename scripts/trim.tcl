@@ -1,0 +1,294 @@
+# production trim of the qosc macro, shared by the command benches
+# A characterisation transient at two codes gives the model's parameters at
+# the run's corner, trim_sar searches against the model in Icarus, and the
+# transistors are simulated again at the code it picked.
+
+package require Tcl 8.6
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval trim {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    # DAC offset in units: idac = iu*(b + fcode)
+    variable b 20.0
+    # characterisation codes either side of the typical 10 to 14, and the
+    # pair used when the search lands on one of them. Codes near 28 stopped
+    # the loop at tt, 1.62 V, so the pair stays inside the codes that parts
+    # are expected to need.
+    variable codes {6 20}
+    variable spare_codes {8 18}
+    variable target_hz 2.0e6
+}
+
+proc trim::fail {message} {
+    puts stderr "trim: $message"
+    exit 1
+}
+
+proc trim::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "environment variable $name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc trim::bits {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        fail "code '$code' is not 0 to 31"
+    }
+    set out {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend out [expr {($code >> $bit) & 1}]
+    }
+    return $out
+}
+
+# pwl source of one fcode bit over a list of {time code} steps, 1 ns edges
+proc trim::bit_source {name node bit steps} {
+    set level [lindex [bits [lindex $steps 0 1]] [expr {4 - $bit}]]
+    set points [list "0 {$level*vdd}"]
+    foreach step [lrange $steps 1 end] {
+        lassign $step time code
+        set next [lindex [bits $code] [expr {4 - $bit}]]
+        lappend points [format "%.4e {%d*vdd} %.4e {%d*vdd}" $time $level [expr {$time + 1e-9}] $next]
+        set level $next
+    }
+    lappend points "1 {$level*vdd}"
+    return "$name $node 0 pwl([join $points { }])"
+}
+
+# the whole macro in its bench fixture, fcode stepping as steps gives; the
+# kit's standard cells come with the header from the configuration
+proc trim::deck {title steps stop {temp {}}} {
+    variable root
+    set lines [list "* $title" \
+        ".include [env SIGNOFF_HEADER]" \
+        ".include [env SIGNOFF_NETLIST]"]
+    if {$temp ne ""} {
+        lappend lines ".temp $temp"
+    }
+    foreach level {spice/qosc.sp spice/allpass.sp spice/integrator.sp benches/fixture.sp benches/ccode.sp} {
+        lappend lines ".include [file join $root $level]"
+    }
+    lappend lines \
+        "vdd vdd 0 {vdd}" \
+        "ven en 0 pwl(0 0 1u 0 1.001u {vdd})" \
+        [bit_source vf4 f4 4 $steps] \
+        [bit_source vf3 f3 3 $steps] \
+        [bit_source vf2 f2 2 $steps] \
+        [bit_source vf1 f1 1 $steps] \
+        [bit_source vf0 f0 0 $steps] \
+        "vc2 c2 0 {vdd*ccode2}" \
+        "vc1 c1 0 {vdd*ccode1}" \
+        "vc0 c0 0 {vdd*ccode0}" \
+        "xfix vdd 0 en f4 f3 f2 f1 f0 c2 c1 c0 iout_i iout_q comp qosc_fixture" \
+        "vmid mid 0 0.9" \
+        "vsi iout_i li 0" \
+        "ril li mid 5k" \
+        "cil li mid 1p" \
+        "vsq iout_q lq 0" \
+        "rql lq mid 5k" \
+        "cql lq mid 1p" \
+        ".save v(comp) i(vsi) i(vsq) i(vdd)" \
+        ".tran 5n $stop" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=8" \
+        "run" \
+        "wrdata [file join [env SIGNOFF_DIR] wave.txt] v(comp) i(vsi) i(vsq) i(vdd)" \
+        ".endc" \
+        ".end"
+    return [join $lines \n]
+}
+
+# run ngspice on a deck in the run folder; returns the wave table
+proc trim::simulate {name text} {
+    set dir [env SIGNOFF_DIR]
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    file delete -force [file join $dir wave.txt]
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        fail "ngspice failed on $name ($message); see $log"
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|timestep too small} $line]} {
+            fail "ngspice reported '$line' on $name; see $log"
+        }
+    }
+    if {[catch {measure::read_table [file join $dir wave.txt]} table]} {
+        fail "$name: $table"
+    }
+    file rename -force [file join $dir wave.txt] [file join $dir $name.txt]
+    return $table
+}
+
+proc trim::threshold {} {
+    return [expr {[env SIGNOFF_VDD] / 2.0}]
+}
+
+proc trim::comp_frequency {table from to} {
+    set t [measure::column $table time]
+    if {[catch {measure::frequency $t [measure::column $table v(comp)] [threshold] $from $to} f]} {
+        fail "the comparator did not toggle between [expr {$from * 1e6}] us and [expr {$to * 1e6}] us ($f)"
+    }
+    return $f
+}
+
+# comp rising edges against the rising mean crossings of I before them
+proc trim::comp_delay {table f from to} {
+    set t [measure::column $table time]
+    set i [measure::column $table i(vsi)]
+    set centre [measure::mean $t $i $from $to]
+    set zero [measure::crossings $t $i $centre rise $from $to]
+    set edges [measure::crossings $t [measure::column $table v(comp)] [threshold] rise $from $to]
+    set period [expr {1.0 / $f}]
+    set delays {}
+    foreach edge $edges {
+        set last -Inf
+        foreach crossing $zero {
+            if {$crossing <= $edge} {set last $crossing}
+        }
+        if {$last != -Inf} {
+            set delay [expr {fmod($edge - $last, $period)}]
+            lappend delays $delay
+        }
+    }
+    if {[llength $delays] < 3} {
+        fail "too few comparator edges after I crossings to read the delay"
+    }
+    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+}
+
+# start-up of I after the enable step: the time its swing first stays above
+# 20 % of its final amplitude, and the growth rate from 20 % to 80 %, as the
+# model's tstart, a0 = 0.2*amp and eps (sigma = eps*w0/2). The loop comes out
+# of its bias and servo settling in a few cycles, so this eps describes the
+# start-up envelope; the small-signal excess gain is loop_ac's.
+proc trim::startup_model {table f enable stop final} {
+    set t [measure::column $table time]
+    set i [measure::column $table i(vsi)]
+    set peaks [measure::cycle_swings $t $i $f $enable $stop]
+    set times {}
+    foreach level {0.2 0.8} {
+        set reached {}
+        foreach peak $peaks {
+            lassign $peak when value
+            if {$value >= $level * $final} {
+                if {$reached eq {}} {set reached $when}
+            } else {
+                set reached {}
+            }
+        }
+        if {$reached eq {}} {
+            fail "the start-up never stays above [expr {round(100 * $level)}] % of its final amplitude"
+        }
+        lappend times $reached
+    }
+    lassign $times t20 t80
+    set span [expr {max($t80 - $t20, 0.5 / $f)}]
+    set eps [expr {2.0 * log(4.0) / (2.0 * acos(-1) * $f * $span)}]
+    return [list [expr {$t20 - $enable}] $eps]
+}
+
+# one transient: code a from enable, code b from 30 us
+proc trim::characterise {codes temp} {
+    lassign $codes first second
+    set table [simulate characterise_${first}_$second [deck "characterisation at codes $first and $second" [list [list 0 $first] [list 30e-6 $second]] 55u $temp]]
+    set fa [comp_frequency $table 15e-6 29.5e-6]
+    set fb [comp_frequency $table 40e-6 54.5e-6]
+    set t [measure::column $table time]
+    set i [measure::column $table i(vsi)]
+    if {[catch {measure::t90 $t $i $fa 1e-6 29.5e-6} result]} {
+        fail "start-up at code $first: $result"
+    }
+    lassign $result t90 amp
+    lassign [startup_model $table $fa 1e-6 29.5e-6 $amp] tstart eps
+    variable b
+    set alpha [expr {log($fb / $fa) / log(($b + $second) / ($b + $first))}]
+    set f12 [expr {$fa * (($b + 12.0) / ($b + $first)) ** $alpha}]
+    return [dict create \
+        f12_hz $f12 b $b alpha $alpha \
+        tdelay_ns [expr {1e9 * [comp_delay $table $fa 15e-6 29.5e-6]}] \
+        eps $eps amp $amp a0 [expr {0.2 * $amp}] tstart_us [expr {1e6 * $tstart}] \
+        fa_hz $fa fb_hz $fb codes $codes]
+}
+
+proc trim::model_frequency {model code} {
+    dict with model {
+        return [expr {$f12_hz * (($b + $code) / ($b + 12.0)) ** $alpha}]
+    }
+}
+
+# trim_sar against the model in Icarus
+proc trim::search {model} {
+    variable root
+    set dir [env SIGNOFF_DIR]
+    set image [file join $dir harness.vvp]
+    if {![file exists $image]} {
+        if {[catch {exec iverilog -g2012 -o $image \
+                [file join $root rtl trim_sar.sv] \
+                [file join $root model qosc_model.sv] \
+                [file join $root model trim_harness.sv] 2>@1} message]} {
+            fail "iverilog failed: $message"
+        }
+    }
+    set args {}
+    foreach name {f12_hz b alpha tdelay_ns eps amp a0 tstart_us} {
+        lappend args +$name=[format %.6g [dict get $model $name]]
+    }
+    if {[catch {exec vvp -n $image {*}$args 2>@1} output]} {
+        fail "the search did not finish: $output"
+    }
+    set result [dict create]
+    foreach name {code range_err count trim_us} {
+        if {![regexp -line "^$name = (\[0-9.\]+)\$" $output -> value]} {
+            fail "the search printed no $name: $output"
+        }
+        dict set result $name $value
+    }
+    if {[dict get $result range_err]} {
+        fail "the search ended in range_err at code [dict get $result code]"
+    }
+    return $result
+}
+
+# characterise, search, and characterise again on a spare pair when the
+# code found is one of the characterisation codes
+proc trim::pick {temp} {
+    variable codes
+    variable spare_codes
+    set model [characterise $codes $temp]
+    set found [search $model]
+    if {[dict get $found code] in $codes} {
+        set model [characterise $spare_codes $temp]
+        set found [search $model]
+        if {[dict get $found code] in $spare_codes} {
+            fail "the code [dict get $found code] is a characterisation code twice over"
+        }
+    }
+    return [list $model $found]
+}
+
+# the transistors at one code
+proc trim::frequency_at {code temp} {
+    set table [simulate verify_$code [deck "verification at code $code" [list [list 0 $code]] 32u $temp]]
+    return [comp_frequency $table 16e-6 31.5e-6]
+}
+
+proc trim::print {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc trim::report_model {model found} {
+    foreach name {f12_hz alpha tdelay_ns eps amp tstart_us} {
+        print model_$name [dict get $model $name]
+    }
+    print code [dict get $found code]
+    print count [dict get $found count]
+}

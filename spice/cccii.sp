@@ -1,0 +1,162 @@
+* translinear class-AB CCCII with cascoded Z outputs
+*
+* Y sits on the sources of a native NMOS diode and an LVT PMOS diode, X on the
+* sources of the matching pair, so X follows Y with no offset and
+* Rx = 1/(gm3 + gm4). The native X device drains into a folded branch, so no
+* PMOS gate-source drop sits above X.
+* Sign convention: ix = i(m4) - i(m3) flows into X. A Z+ output sinks ix from
+* its node, a Z- output sources it. The ib port is sunk by the bias block.
+*
+* Unit devices, all at about IB = 5 uA and one current density, so one vcasn
+* and one vcasp serve every cascode. Ratios are repeated units: W scaling is
+* not linear in this kit (W=2 against W=1 gave 20 % more than twice).
+*   pmos bias 32/6, cascode 16/1 a unit; nmos bias 8/4, cascode 8/2 a unit
+*   signal mirrors: nmos 3/1.5 with cascode 4/1, pmos 8/1.5 with cascode 16/1;
+*   shorter ones copied 3 % to 5 % high at ff, 105 C (cascode DIBL moving the
+*   mirror's vds with the output voltage)
+
+.subckt cccii_core y x ib vcasn vcasp vbn ga gb h vdd vss
+
+* bias references
+* vbp is the ib node itself: a wide-swing pmos diode carrying IB. The copy
+* that makes vbn is cascoded from h, so it sits at vdd - g1 like mf and vbn
+* sinks match mf's 2*IB in every Z- output.
+xpib   pib  ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpibc  ib   vcasp pib  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpnr   pnr  ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpnrc  vbn  h     pnr  vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xnbc   vbn  vcasn snb  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb    snb  vbn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* translinear loop
+* Each native is two 6/0.9 devices in series (the kit's bins stop at
+* L = 0.9) and the pmos is 7/0.7: both near gm/Id = 13 at 5 uA, so the two
+* halves are alike and the stage's second harmonic stays near 1 %, with
+* Rx near 8k. Wide enough for headroom at ss, 1.62 V, -40 C, and about
+* 5 um2 or more each for matching.
+xm1a   g1   g1    m1   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1b   m1   g1    y    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2    g2   g2    y    y    sky130_fd_pr__pfet_01v8_lvt w=7 l=0.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3a   f    g1    m3   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm3b   m3   g1    x    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4    ga   g2    x    x    sky130_fd_pr__pfet_01v8_lvt w=7 l=0.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* diode biasing
+* g1 takes 2*IB: IB for the native diode, IB for the fold level shift.
+* At ss, 1.62 V, -40 C g1 sits 0.26 V under vdd, no room for a cascode
+* (one in triode let Y draw 5 uA/V and cost eps 0.05), so the sources are
+* long instead. mb2 has no room either at the low window edge.
+xmb1a  g1   ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmb1b  g1   ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmb2   g2   vbn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.65 l=4 ad=2.22 as=2.22 pd=15.88 ps=15.88
+
+* folded branch of the native X device
+* The native's drain is held at g1 (the diode's own drain) instead of near
+* vdd, so both see the same vds and X - Y stays within a few mV.
+* mh drops g1 by one pmos vsg and mfc climbs it back, so f = g1.
+xmh    h    h     g1   vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xmhc   h    vcasn mhs  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmhs   mhs  vbn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2*IB at the top bounds the native peak current at 2*IB; it sits at g1
+* too, so it is long and uncascoded like mb1
+xmfa   f    ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmfb   f    ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmfc   gb   h     f    vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38
+
+* mirror a carries i(m4), mirror b carries 2*IB - i(m3)
+* 3/1.5 keeps the gate load small enough for a pole near 90 MHz with four
+* gates on the line
+xac    ga   vcasn sa   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xain   sa   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbc    gb   vcasn sb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbin   sb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* wire load estimate
+cwy    y    vss  6f
+cwx    x    vss  6f
+cwg1   g1   vss  3f
+cwg2   g2   vss  3f
+cwf    f    vss  3f
+cwh    h    vss  2f
+cwga   ga   vss  4f
+cwgb   gb   vss  4f
+cwib   ib   vss  6f
+.ends
+
+* Z+ output: sources 2*IB, sinks copies of mirrors a and b
+* The source's cascode takes h, so its units sit at vdd - g1 exactly like
+* mf, whose 2*IB they must cancel; a vcasp cascode left 0.5 uA of offset at
+* ff, 105 C. The cascodes are two of mh's device (one device of twice the
+* width lands in another model bin and sat 0.17 V off). Z+ must then stay
+* 0.25 V under g1, which every Z+ load does.
+.subckt cccii_zplus z ib h ga gb vcasn vdd vss
+xsa    s    ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xsb    s    ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xsca   z    h     s    vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xscb   z    h     s    vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xka    ka   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkac   z    vcasn ka   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkb    kb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkbc   z    vcasn kb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wire load estimate
+cwz    z    vss  5f
+.ends
+
+* pmos copies of mirrors a and b, shared by every Z- output
+.subckt cccii_pmirror pa pb ga gb vcasn vcasp vdd vss
+xna    na   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnac   pa   vcasn na   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa    spa  pa    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpac   pa   vcasp spa  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnb    nb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnbc   pb   vcasn nb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb    spb  pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbc   pb   vcasp spb  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* wire load estimate
+cwpa   pa   vss  4f
+cwpb   pb   vss  4f
+.ends
+
+* Z- output: sources the pmos copies of a and b, sinks 2*IB
+.subckt cccii_zminus z vbn pa pb vcasn vcasp vdd vss
+xsa    sa   pa    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsac   z    vcasp sa   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsb    sb   pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsbc   z    vcasp sb   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xka    k    vbn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xkb    k    vbn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xkc    z    vcasn k    vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* wire load estimate
+cwz    z    vss  5f
+.ends
+
+* position variants
+
+* CCCII1: current to voltage, no Z output
+.subckt cccii_z0 y x ib vcasn vcasp vdd vss
+xcore  y x ib vcasn vcasp vbn ga gb h vdd vss cccii_core
+.ends
+
+* CCCII2: one Z+ into the all-pass capacitor node
+.subckt cccii_zp y x zp ib vcasn vcasp vdd vss
+xcore  y x ib vcasn vcasp vbn ga gb h vdd vss cccii_core
+xzp zp ib h ga gb vcasn vdd vss cccii_zplus
+.ends
+
+* CCCII3: two Z- copies, node-4 feed and Q
+.subckt cccii_zm2 y x zm1 zm2 ib vcasn vcasp vdd vss
+xcore  y x ib vcasn vcasp vbn ga gb h vdd vss cccii_core
+xpm    pa pb ga gb vcasn vcasp vdd vss cccii_pmirror
+xzm1   zm1 vbn pa pb vcasn vcasp vdd vss cccii_zminus
+xzm2   zm2 vbn pa pb vcasn vcasp vdd vss cccii_zminus
+.ends
+
+* CCCII4: Z+ for I, Z- into the limiter, Z+ and Z- for the comparator
+.subckt cccii_zp2m2 y x zp1 zp2 zm1 zm2 ib vcasn vcasp vdd vss
+xcore  y x ib vcasn vcasp vbn ga gb h vdd vss cccii_core
+xzp1 zp1 ib h ga gb vcasn vdd vss cccii_zplus
+xzp2 zp2 ib h ga gb vcasn vdd vss cccii_zplus
+xpm    pa pb ga gb vcasn vcasp vdd vss cccii_pmirror
+xzm1   zm1 vbn pa pb vcasn vcasp vdd vss cccii_zminus
+xzm2   zm2 vbn pa pb vcasn vcasp vdd vss cccii_zminus
+.ends

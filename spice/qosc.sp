@@ -1,0 +1,32 @@
+* qosc: trimmed 2 MHz quadrature sine source
+* The loop (allpass, integrator) gives iout_q and iout_i; the comparator
+* squares a differential copy of I into comp. fcode sets IB through the DAC,
+* ccode sets IB1 = IB*(16 + ccode)/16.
+
+.subckt qosc vdd vss iref en fcode4 fcode3 fcode2 fcode1 fcode0 ccode2 ccode1 ccode0 iout_i iout_q comp
+xdac   iref fcode4 fcode3 fcode2 fcode1 fcode0 en idac vdd vss trim_dac
+xbias  idac ccode2 ccode1 ccode0 en ib1 ib2 ib3 ib4 ilim ibvcm ibcomp vcasn vcasp vdd vss bias
+xvcm   ibvcm en vcm vcm_a vcm_b vdd vss vcm
+xap    fb iout_q n4 vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd vss allpass
+xint   n4 fb iout_i cmpp cmpn vcm_b ib4 ilim en vcasn vcasp vdd vss integrator
+xcmp   cmpp cmpn en comp ibcomp vdd vss comparator
+
+* wire load estimate: routes between blocks, about 0.1 fF/um
+cwidac idac   vss 20f
+cwib1  ib1    vss 20f
+cwib2  ib2    vss 20f
+cwib3  ib3    vss 20f
+cwib4  ib4    vss 30f
+cwilim ilim   vss 20f
+cwibv  ibvcm  vss 20f
+cwibc  ibcomp vss 20f
+cwcn   vcasn  vss 40f
+cwcp   vcasp  vss 40f
+cwvcm  vcm    vss 20f
+cwvcma vcm_a  vss 20f
+cwvcmb vcm_b  vss 20f
+cwfb   fb     vss 10f
+cwn4   n4     vss 10f
+cwcmpp cmpp   vss 10f
+cwcmpn cmpn   vss 10f
+.ends

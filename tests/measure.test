@@ -1,0 +1,182 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+# non-uniform time grid, as a simulator writes it
+proc grid {stop} {
+    set t {}
+    set time 0.0
+    set k 0
+    while {$time <= $stop} {
+        lappend t $time
+        set time [expr {$time + (1.0 + 0.5 * sin($k * 0.37)) * 2e-9}]
+        incr k
+    }
+    return $t
+}
+
+proc wave {t script} {
+    set y {}
+    foreach time $t {
+        lappend y [apply [list {time} $script] $time]
+    }
+    return $y
+}
+
+set pi [expr {acos(-1)}]
+set t [grid 20e-6]
+
+test frequency-2mhz {a 2 MHz sine reads 2 MHz} -body {
+    set y [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    expr {abs([measure::frequency $t $y 0.0 1e-6 19e-6] / 2e6 - 1) < 1e-4}
+} -result 1
+
+test frequency-half {a 1 MHz sine reads 1 MHz, not 2} -body {
+    set y [wave $t {expr {sin(2 * acos(-1) * 1e6 * $time)}}]
+    format %.4f [expr {[measure::frequency $t $y 0.0 1e-6 19e-6] / 1e6}]
+} -result 1.0000
+
+test frequency-square {a 50 % square wave at 1.25 MHz through a 0.9 V threshold} -body {
+    set y [wave $t {expr {fmod($time, 0.8e-6) < 0.4e-6 ? 1.8 : 0.0}}]
+    format %.3f [expr {[measure::frequency $t $y 0.9 0.5e-6 19e-6] / 1e6}]
+} -result 1.250
+
+test frequency-flat {a flat signal has no frequency and fails} -body {
+    measure::frequency $t [wave $t {expr {0.3}}] 0.9 0 20e-6
+} -returnCodes error -match glob -result {*too few*}
+
+test crossings-edges {rise and fall are told apart} -body {
+    set tt {0 1 2 3 4}
+    set yy {0 2 0 2 0}
+    list [measure::crossings $tt $yy 1.0 rise] [measure::crossings $tt $yy 1.0 fall]
+} -result {{0.5 2.5} {1.5 3.5}}
+
+test crossings-bad-edge {an unknown edge name fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 both
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test fourier-phase {cosine, sine and a shifted cosine give 0, -90 and 30 degrees} -body {
+    set f 2e6
+    set out {}
+    foreach script {
+        {expr {2.0 * cos(2 * acos(-1) * 2e6 * $time)}}
+        {expr {2.0 * sin(2 * acos(-1) * 2e6 * $time)}}
+        {expr {2.0 * cos(2 * acos(-1) * 2e6 * $time + acos(-1) / 6)}}
+    } {
+        set c [lindex [measure::fourier $t [wave $t $script] $f 0 10 1] 0]
+        lappend out [format "%.3f %.2f" {*}$c]
+    }
+    set out
+} -result {{2.000 0.00} {2.000 -90.00} {2.000 30.00}}
+
+test fourier-harmonics {harmonic amplitudes and THD of 1 + 3 % H2 + 4 % H3} -body {
+    set y [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time) + 0.03 * sin(4 * acos(-1) * 2e6 * $time) + 0.04 * cos(6 * acos(-1) * 2e6 * $time)}}]
+    set c [measure::fourier $t $y 2e6 2e-6 10 5]
+    list [format %.4f [lindex $c 1 0]] [format %.4f [lindex $c 2 0]] [format %.2f [measure::thd_pct $c]]
+} -result {0.0300 0.0400 5.00}
+
+test fourier-dc {a DC offset does not enter the fundamental} -body {
+    set y [wave $t {expr {5.0 + sin(2 * acos(-1) * 2e6 * $time)}}]
+    format %.3f [lindex [measure::fourier $t $y 2e6 0 10 1] 0 0]
+} -result 1.000
+
+test fourier-outside {a window past the record fails} -body {
+    measure::fourier $t [wave $t {expr {sin($time)}}] 2e6 15e-6 20 1
+} -returnCodes error -match glob -result {*not inside the record*}
+
+test quadrature-ideal {Q leading I by 90 degrees is no error} -body {
+    format %.3f [measure::quadrature_error_deg -90.0 0.0]
+} -result 0.000
+
+test quadrature-sign {Q leading by 92 gives +2, by 88 gives -2} -body {
+    list [format %.1f [measure::quadrature_error_deg 10.0 102.0]] [format %.1f [measure::quadrature_error_deg 102.0 190.0]]
+} -result {2.0 -2.0}
+
+test quadrature-swapped {I and Q swapped read as 180 degrees off} -body {
+    format %.1f [measure::quadrature_error_deg 0.0 -90.0]
+} -result 180.0
+
+test quadrature-from-waves {a 2 degree lag of I measured from waveforms} -body {
+    set i [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time - 2 * acos(-1) / 180)}}]
+    set q [wave $t {expr {cos(2 * acos(-1) * 2e6 * $time)}}]
+    set pi [lindex [measure::fourier $t $i 2e6 0 10 1] 0 1]
+    set pq [lindex [measure::fourier $t $q 2e6 0 10 1] 0 1]
+    format %.2f [measure::quadrature_error_deg $pi $pq]
+} -result 2.00
+
+test mean-known {mean of 0.5 + a whole number of sine cycles} -body {
+    set y [wave $t {expr {0.5 + sin(2 * acos(-1) * 2e6 * $time)}}]
+    format %.3f [measure::mean $t $y 1e-6 11e-6]
+} -result 0.500
+
+test mean-empty {a window with no samples fails} -body {
+    measure::mean {0 1 2} {1 1 1} 5 6
+} -returnCodes error -match glob -result {*too few samples*}
+
+test t90-known {growth with a 1 us time constant from 1 %, enable at 2 us} -body {
+    # amplitude a(t) = 1/(1 + 99*exp(-(t-2us)/1us)), 90 % at 2 us + 1 us*ln(891);
+    # a swing is read at the end of its period and lags a fast rise, so the
+    # reading may be up to 0.8 us late here, never early
+    set y [wave $t {expr {$time < 2e-6 ? 0.0 : sin(2 * acos(-1) * 2e6 * $time) / (1 + 99 * exp(-($time - 2e-6) / 1e-6))}}]
+    lassign [measure::t90 $t $y 2e6 2e-6 20e-6] t90 final
+    list [expr {$t90 - 1e-6 * log(891) >= 0 && $t90 - 1e-6 * log(891) < 0.8e-6}] [format %.2f $final]
+} -result {1 1.00}
+
+test t90-rail {a bias rail before the growth does not count as amplitude} -body {
+    set y [wave $t {expr {$time < 2e-6 ? 0.0 : ($time < 6e-6 ? 5.0 : sin(2 * acos(-1) * 2e6 * $time) / (1 + 99 * exp(-($time - 6e-6) / 1e-6)))}}]
+    lassign [measure::t90 $t $y 2e6 2e-6 20e-6] t90 final
+    set late [expr {$t90 - (4e-6 + 1e-6 * log(891))}]
+    expr {$late >= 0 && $late < 0.8e-6}
+} -result 1
+
+test t90-short {a record too short for the final window fails} -body {
+    set y [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    measure::t90 $t $y 2e6 0 20e-6 25
+} -returnCodes error -match glob -result {*too short*}
+
+test cycle-swings {a DC step has no swing, a sine of 2 has a swing of 2} -body {
+    set y [wave $t {expr {$time < 5e-6 ? 3.0 : 2.0 * sin(2 * acos(-1) * 2e6 * $time)}}]
+    set swings [measure::cycle_swings $t $y 2e6 1e-6 9e-6]
+    list [format %.3f [lindex $swings 1 1]] [format %.2f [lindex $swings end 1]] [llength $swings]
+} -result {0.000 2.00 16}
+
+proc write_file {name text} {
+    set path [file join [temporaryDirectory] $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test table-read {a wrdata table reads by vector name} -body {
+    set path [write_file good.txt " time v(comp) i(vi)\n 0 0.1 1e-6\n 1e-9 0.2 2e-6\n 2e-9 0.3 3e-6\n"]
+    set table [measure::read_table $path]
+    list [measure::column $table v(comp)] [measure::column $table i(vi)]
+} -result {{0.1 0.2 0.3} {1e-6 2e-6 3e-6}}
+
+test table-missing {a missing file fails} -body {
+    measure::read_table [file join [temporaryDirectory] none.txt]
+} -returnCodes error -match glob -result {*no table*}
+
+test table-garbled {a garbled number fails} -body {
+    measure::read_table [write_file bad.txt " time v(a)\n 0 0.1\n 1e-9 nan(x)\n 2e-9 0.3\n"]
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-short {a short row fails} -body {
+    measure::read_table [write_file short.txt " time v(a)\n 0 0.1\n 1e-9\n 2e-9 0.3\n"]
+} -returnCodes error -match glob -result {*fields*}
+
+test table-header {a table without vector names fails} -body {
+    measure::read_table [write_file noheader.txt " 0 0.1\n 1e-9 0.2\n 2e-9 0.3\n"]
+} -returnCodes error -match glob -result {*header*}
+
+test table-column {asking for an absent vector fails} -body {
+    measure::column [measure::read_table [write_file good2.txt " time v(a)\n 0 1\n 1 2\n 2 3\n"]] v(b)
+} -returnCodes error -match glob -result {*no vector*}
+
+removeFile good.txt
+removeFile bad.txt
+removeFile short.txt
+removeFile noheader.txt
+removeFile good2.txt
+cleanupTests
