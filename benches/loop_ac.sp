@@ -23,5 +23,8 @@ meas ac sense_phase_deg find phase at=200k
 let eps = loop_gain - 1
 let f0_mhz = f0_hz/1e6
 print eps f0_mhz
+let gain_db = db(gain)
+set wr_singlescale
+wrdata loop_ac.txt gain_db phase
 .endc
 .end

@@ -29,7 +29,7 @@ rql    lq    mid   5k
 cql    lq    mid   1p
 
 .save v(comp) i(vsi) i(vsq)
-.tran 5n 36u
+.tran 10n 36u
 .meas tran ta when v(comp)='vdd/2' rise=1 td=21u
 .meas tran tb when v(comp)='vdd/2' rise=21 td=21u
 .meas tran freq_mhz param='20/(tb-ta)/1e6'

@@ -1,6 +1,6 @@
 frequency tuning by the reference current at code 12
 * The macro runs twice, iref at 5 uA and at 18 uA, and the ratio of the two
-* comp frequencies is printed.
+* comp frequencies is printed. It runs at tt alone, so comp is read at 0.9 V.
 
 .include ../spice/qosc.sp
 .include ../spice/allpass.sp
@@ -26,19 +26,19 @@ rql    iout_q mid  5k
 cql    iout_q mid  1p
 
 .save v(comp)
-.tran 5n 26u
+.tran 10n 26u
 .control
 alterparam iref_ua=5
 reset
 run
-meas tran ta when v(comp)='vdd/2' rise=1 td=15u
-meas tran tb when v(comp)='vdd/2' rise=11 td=15u
+meas tran ta when v(comp)=0.9 rise=1 td=15u
+meas tran tb when v(comp)=0.9 rise=11 td=15u
 let f_low = 10/(tb - ta)
 alterparam iref_ua=18
 reset
 run
-meas tran tc when v(comp)='vdd/2' rise=1 td=15u
-meas tran td when v(comp)='vdd/2' rise=11 td=15u
+meas tran tc when v(comp)=0.9 rise=1 td=15u
+meas tran td when v(comp)=0.9 rise=11 td=15u
 let f_high = 10/(td - tc)
 let f_low_mhz = tran1.f_low/1e6
 let f_high_mhz = f_high/1e6

@@ -208,26 +208,25 @@ proc measure::mean {t y from to} {
     return [expr {$sum / ($previous_t - $first)}]
 }
 
-# time from the enable step to the end of the first period from which the
-# swing of y stays at 90 % or more of its final value (the mean swing of the
-# last final_cycles); returns {t90 final_amplitude}. Swings, not peaks about
-# a centre, so a bias that rails for a while does not count as amplitude.
-proc measure::t90 {t y f enable stop {final_cycles 10}} {
-    if {($stop - $enable) * $f < 2 * $final_cycles} {
-        error "measure: the record after the enable step is too short for a final amplitude"
+# mean swing of y over the last cycles periods before stop
+proc measure::final_swing {t y f stop cycles} {
+    set swings [cycle_swings $t $y $f [expr {$stop - $cycles / double($f)}] $stop]
+    if {[llength $swings] < $cycles} {
+        error "measure: too few periods for a final swing"
     }
-    set swings [cycle_swings $t $y $f $enable $stop]
     set sum 0.0
-    foreach swing [lrange $swings end-[expr {$final_cycles - 1}] end] {
+    foreach swing $swings {
         set sum [expr {$sum + [lindex $swing 1]}]
     }
-    set final [expr {$sum / $final_cycles}]
-    if {$final <= 0} {
-        error "measure: no final amplitude"
-    }
+    return [expr {$sum / [llength $swings]}]
+}
+
+# time from enable to the end of the first period from which the swing of y
+# stays at level*final or more
+proc measure::settle_time {t y f enable stop level final} {
     set reached {}
-    foreach swing $swings {
-        if {[lindex $swing 1] >= 0.9 * $final} {
+    foreach swing [cycle_swings $t $y $f $enable $stop] {
+        if {[lindex $swing 1] >= $level * $final} {
             if {$reached eq {}} {
                 set reached [lindex $swing 0]
             }
@@ -236,9 +235,47 @@ proc measure::t90 {t y f enable stop {final_cycles 10}} {
         }
     }
     if {$reached eq {}} {
-        error "measure: the amplitude never settled above 90 % of its final value"
+        error "measure: the swing never stays above [expr {round(100 * $level)}] % of its final value"
     }
-    return [list [expr {$reached - $enable}] $final]
+    return [expr {$reached - $enable}]
+}
+
+# time from the enable step until the swing of y stays at 90 % or more of
+# its final value (the mean swing of the last final_cycles); returns
+# {t90 final_amplitude}. Swings, not peaks about a centre, so a bias that
+# rails for a while does not count as amplitude.
+proc measure::t90 {t y f enable stop {final_cycles 10}} {
+    if {($stop - $enable) * $f < 2 * $final_cycles} {
+        error "measure: the record after the enable step is too short for a final amplitude"
+    }
+    set final [final_swing $t $y $f $stop $final_cycles]
+    if {$final <= 0} {
+        error "measure: no final amplitude"
+    }
+    return [list [settle_time $t $y $f $enable $stop 0.9 $final] $final]
+}
+
+# mean delay from each rising crossing of reference through its mean to the
+# next rising edge of signal through threshold, modulo the period 1/f
+proc measure::edge_delay {t reference signal threshold f from to} {
+    set centre [mean $t $reference $from $to]
+    set zero [crossings $t $reference $centre rise $from $to]
+    set edges [crossings $t $signal $threshold rise $from $to]
+    set period [expr {1.0 / $f}]
+    set delays {}
+    foreach edge $edges {
+        set last {}
+        foreach crossing $zero {
+            if {$crossing <= $edge} {set last $crossing}
+        }
+        if {$last ne {}} {
+            lappend delays [expr {fmod($edge - $last, $period)}]
+        }
+    }
+    if {[llength $delays] < 3} {
+        error "measure: too few edges after reference crossings to read a delay"
+    }
+    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
 }
 
 # half the peak-to-peak of y over each period 1/f from start, so a DC shift

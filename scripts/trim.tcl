@@ -89,7 +89,7 @@ proc trim::deck {title steps stop {temp {}}} {
         "rql lq mid 5k" \
         "cql lq mid 1p" \
         ".save v(comp) i(vsi) i(vsq) i(vdd)" \
-        ".tran 5n $stop" \
+        ".tran 10n $stop" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -143,26 +143,10 @@ proc trim::comp_frequency {table from to} {
 # comp rising edges against the rising mean crossings of I before them
 proc trim::comp_delay {table f from to} {
     set t [measure::column $table time]
-    set i [measure::column $table i(vsi)]
-    set centre [measure::mean $t $i $from $to]
-    set zero [measure::crossings $t $i $centre rise $from $to]
-    set edges [measure::crossings $t [measure::column $table v(comp)] [threshold] rise $from $to]
-    set period [expr {1.0 / $f}]
-    set delays {}
-    foreach edge $edges {
-        set last -Inf
-        foreach crossing $zero {
-            if {$crossing <= $edge} {set last $crossing}
-        }
-        if {$last != -Inf} {
-            set delay [expr {fmod($edge - $last, $period)}]
-            lappend delays $delay
-        }
+    if {[catch {measure::edge_delay $t [measure::column $table i(vsi)] [measure::column $table v(comp)] [threshold] $f $from $to} delay]} {
+        fail "comparator delay: $delay"
     }
-    if {[llength $delays] < 3} {
-        fail "too few comparator edges after I crossings to read the delay"
-    }
-    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    return $delay
 }
 
 # start-up of I after the enable step: the time its swing first stays above
@@ -173,27 +157,14 @@ proc trim::comp_delay {table f from to} {
 proc trim::startup_model {table f enable stop final} {
     set t [measure::column $table time]
     set i [measure::column $table i(vsi)]
-    set peaks [measure::cycle_swings $t $i $f $enable $stop]
-    set times {}
-    foreach level {0.2 0.8} {
-        set reached {}
-        foreach peak $peaks {
-            lassign $peak when value
-            if {$value >= $level * $final} {
-                if {$reached eq {}} {set reached $when}
-            } else {
-                set reached {}
-            }
-        }
-        if {$reached eq {}} {
-            fail "the start-up never stays above [expr {round(100 * $level)}] % of its final amplitude"
-        }
-        lappend times $reached
+    if {[catch {
+        set t20 [measure::settle_time $t $i $f $enable $stop 0.2 $final]
+        set t80 [measure::settle_time $t $i $f $enable $stop 0.8 $final]
+    } message]} {
+        fail "start-up: $message"
     }
-    lassign $times t20 t80
     set span [expr {max($t80 - $t20, 0.5 / $f)}]
-    set eps [expr {2.0 * log(4.0) / (2.0 * acos(-1) * $f * $span)}]
-    return [list [expr {$t20 - $enable}] $eps]
+    return [list $t20 [expr {2.0 * log(4.0) / (2.0 * acos(-1) * $f * $span)}]]
 }
 
 # one transient: code a from enable, code b from 30 us

@@ -140,6 +140,31 @@ test cycle-swings {a DC step has no swing, a sine of 2 has a swing of 2} -body {
     list [format %.3f [lindex $swings 1 1]] [format %.2f [lindex $swings end 1]] [llength $swings]
 } -result {0.000 2.00 16}
 
+test edge-delay {a square wave 20 ns after the rising zero of a sine reads 20 ns} -body {
+    set i [wave $t {expr {1e-6 * sin(2 * acos(-1) * 2e6 * $time)}}]
+    set comp [wave $t {expr {fmod($time - 20e-9 + 1.0, 0.5e-6) < 0.25e-6 ? 1.8 : 0.0}}]
+    expr {abs(1e9 * [measure::edge_delay $t $i $comp 0.9 2e6 2e-6 18e-6] - 20.0) < 1.0}
+} -result 1
+
+test edge-delay-inverted {a comparator in anti-phase reads half a period more} -body {
+    set i [wave $t {expr {1e-6 * sin(2 * acos(-1) * 2e6 * $time)}}]
+    set comp [wave $t {expr {fmod($time - 20e-9 + 1.0, 0.5e-6) < 0.25e-6 ? 0.0 : 1.8}}]
+    expr {abs(1e9 * [measure::edge_delay $t $i $comp 0.9 2e6 2e-6 18e-6] - 270.0) < 1.0}
+} -result 1
+
+test edge-delay-silent {a comparator that never toggles fails} -body {
+    set i [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    measure::edge_delay $t $i [wave $t {expr {0.0}}] 0.9 2e6 2e-6 18e-6
+} -returnCodes error -match glob -result {*too few edges*}
+
+test settle-levels {20 % and 80 % of a 1 us growth from 1 % at 2 us} -body {
+    set y [wave $t {expr {$time < 2e-6 ? 0.0 : sin(2 * acos(-1) * 2e6 * $time) / (1 + 99 * exp(-($time - 2e-6) / 1e-6))}}]
+    set t20 [measure::settle_time $t $y 2e6 2e-6 20e-6 0.2 1.0]
+    set t80 [measure::settle_time $t $y 2e6 2e-6 20e-6 0.8 1.0]
+    # 1 us*ln(99/4) and 1 us*ln(99*4); readings lag by under 0.8 us
+    list [expr {$t20 - 1e-6 * log(99 / 4.0) >= 0 && $t20 - 1e-6 * log(99 / 4.0) < 0.8e-6}] [expr {$t80 - 1e-6 * log(396.0) >= 0 && $t80 - 1e-6 * log(396.0) < 0.8e-6}]
+} -result {1 1}
+
 proc write_file {name text} {
     set path [file join [temporaryDirectory] $name]
     set channel [open $path w]

@@ -1,0 +1,106 @@
+Design failures
+===============
+
+Each failure below was met while the first cut was designed, in plain
+ngspice runs of one block or of the loop with ideal bias sources (scratch
+decks, not kept) unless a bench is named. Each gives the cause and the fix
+now in the netlists.
+
+X - Y offset of 15 mV in the CCCII
+----------------------------------
+
+The native X device first drained into a fold node held near vdd by a
+cascode. The short native's output resistance is low (its current nearly
+doubled from 0.15 V to 0.6 V of drain voltage), so the diode (drain at one
+vgs) and the X device (drain near vdd) carried different currents for the
+same gate voltage. The fold node is now held at g1, the diode's own drain,
+by a PMOS level shift (mh) and the folding cascode (mfc), which takes the
+offset to a few mV (cccii_offset).
+
+Current ratios by device width
+------------------------------
+
+A 2/1 NMOS against a 1/1 one gave 20 % more than twice the current, and a
+10.8 um PMOS against a 5.4 um one sat 0.17 V off in vsg, because wider
+devices fall in other model bins. Every ratio is now a count of identical
+unit instances.
+
+Second harmonic of 3.8 % in each CCCII
+--------------------------------------
+
+With one 6/0.9 native against a 5/1 LVT PMOS, the native ran at gm/Id near
+18 and the PMOS near 10. The two halves of the class-AB stage were unlike,
+and a +-30 mV signal came out with 3.8 % second harmonic. Each native is now
+two 6/0.9 devices in series against a 7/0.7 PMOS, both near the same gm/Id,
+for about 1 % at the same swing.
+
+Input window closed at ss, 1.62 V, -40 C
+----------------------------------------
+
+With narrower natives (larger vgs) and cascodes on the g1 sources, the
+window needed more than 1.62 V at ss, -40 C. The translinear devices were
+widened, and the g1 sources (mb1 and the fold source mf) were made long
+(32/6) and left uncascoded; their cascodes had sat in triode there and let Y
+draw 5 uA/V. cccii_window holds 40 mV of margin on each side of vcm.
+
+Z offsets from the fold source
+------------------------------
+
+mf sits at vdd - g1 while the Z+ sources sat under a vcasp cascode, so the
+two 2*IB currents differed by up to 0.5 uA at ff, 105 C. The Z+ source
+cascodes and the copy that sets vbn now take their gates from h, which puts
+their units at vdd - g1 like mf.
+
+Limiter clipping one side
+-------------------------
+
+The loop's DC current (a few tenths of a uA from CCCII and vcm offsets)
+reached X1 through the limiter, so the signal sat off centre between its
+fixed clamps, clipped one side and ran CCCII4 off centre: 10 % second
+harmonic in I. A servo now integrates the limiter's input against its
+reference and sinks the DC at fb, so the clamps sit equally either side of
+the signal. The servo's sense had to be inverted when the limiter moved to
+CCCII4's Z- copy; with the old sense it railed.
+
+Limiter clamps unlike each other
+--------------------------------
+
+The lower clamp was a diode cutting off and the upper one a starved node;
+the diode's slow turn-on clipped one side later than the other (second
+harmonic near 6 % at the limiter output). Both clamps are now starved nodes
+and every diode keeps at least ilim.
+
+Bias latched off at enable
+--------------------------
+
+vcasp came from a diode fed through cascodes biased by vcasp itself. At
+enable, with vcasp near vdd, those cascodes were off and nothing could pull
+vcasp down, so the whole macro stayed off. vcasp is now fed from the idac
+input through plain diodes.
+
+Mirrors in triode at ff, 105 C
+------------------------------
+
+With a quarter-size vcasn diode the signal mirrors sat at 0.15 V of drain
+voltage at ff, 105 C, where gds was half of gm; the Z outputs copied 3 % to
+5 % high there and 2 % low at ss, -40 C, which spread the excess loop gain
+over the corners by 0.4. An eighth-size diode raised vcasn and cut that
+spread to about 0.2 (cccii_zplus_gain, cccii_zminus_gain, loop_excess_gain).
+
+Servo start from zero
+---------------------
+
+The servo's capacitor first hung from vss, so ctl started at 0 after enable
+and the loop sat railed while it charged. It now hangs from a replica of the
+servo's sink device carrying ilim, so ctl rises with the bias. The loop
+still rails for about 4 us at tt: node 4 starts near 0.1 V with the bias
+off, overshoots to 1.3 V as the bias comes up, and the servo then slews back
+at its own rate. t90 is 8.5 us at tt (wave bench, run build/wave_tt),
+within the 50 us of the startup row, so this part is left as it is.
+
+Simulation time of the bench fixture
+------------------------------------
+
+A kit flip-flop clocked at 20 MHz on comp made each macro transient about
+five times slower. The flip-flop's clock is held low in the fixture; its D
+input is still the load.
