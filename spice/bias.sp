@@ -129,9 +129,14 @@ xcnp3  pcn   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.1
 xcnp4  pcn   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcnpc  vcasn vcasp pcn   vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcn    vcasn vcasn vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vcasp: a pmos diode of 4/3 against the 16/3 unit, sunk by a copy of idac
+* vcasp: a pmos diode of 2/3 against the 16/3 unit, sunk by a copy of idac
 * taken through plain diodes. Fed through any vcasp cascode it latched off at
 * enable: vcasp high, cascodes shut, no current to pull vcasp down.
+* At ff, 105 C the lvt pmos threshold is near 0.2 V, and a 4/3 diode left
+* the pmos mirror devices at vsd 0.28 V against a vdsat of 0.29 V, so every
+* Z- copy ran 1 % high. With 2/3 the mirror devices keep their margin and the
+* input cascodes of the wide-swing diodes go into triode there instead, which
+* only moves the diode voltage.
 xcsp0  nst   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcsp1  nst   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcsp2  nst   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -139,7 +144,7 @@ xcsp3  nst   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.1
 xcsp4  nst   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcsn   nst   nst   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcpn   vcasp nst   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcp    vcasp vcasp vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp    vcasp vcasp vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire load estimate
 cwnib  nib   vss 20f

@@ -30,16 +30,20 @@ xnb    snb  vbn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 
 
 * translinear loop
 * Each native is two 6/0.9 devices in series (the kit's bins stop at
-* L = 0.9) and the pmos is 7/0.7: both near gm/Id = 13 at 5 uA, so the two
-* halves are alike and the stage's second harmonic stays near 1 %, with
-* Rx near 8k. Wide enough for headroom at ss, 1.62 V, -40 C, and about
-* 5 um2 or more each for matching.
+* L = 0.9), about 5 um2 or more each for matching.
+* m4 drains into ga while m2 is a diode, so their vds differ by up to 0.4 V.
+* At 7/0.7 that gave X - Y offsets of +7 mV at ss, -40 C and -3 mV at ff,
+* 105 C, and the offsets of CCCII1 and CCCII2 add as a DC current in X1,
+* which took 0.05 off eps at ss. 20/1 brings the offset to +4 mV and
+* -3 mV, matches the curvature of the native half (second harmonic of the
+* stage near zero) and lowers vsg2, so mb2 keeps its room at the low window
+* edge, where its gds loaded Y.
 xm1a   g1   g1    m1   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm1b   m1   g1    y    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2    g2   g2    y    y    sky130_fd_pr__pfet_01v8_lvt w=7 l=0.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm2    g2   g2    y    y    sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm3a   f    g1    m3   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm3b   m3   g1    x    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm4    ga   g2    x    x    sky130_fd_pr__pfet_01v8_lvt w=7 l=0.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4    ga   g2    x    x    sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * diode biasing
 * g1 takes 2*IB: IB for the native diode, IB for the fold level shift.

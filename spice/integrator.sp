@@ -58,6 +58,18 @@ xp2b   p2    ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.
 xp2c   p2    ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmr2   fb    vcasp p2    vdd  sky130_fd_pr__pfet_01v8_lvt w=10.8 l=0.35 ad=3.132 as=3.132 pd=22.18 ps=22.18
 
+* clamp catches
+* p and p2 are starved while their clamp holds and fell to about 0.2 V, so
+* the output stayed clipped while they recharged (1.7 degrees of extra lag
+* at full swing, hence deeper clipping and more third harmonic). An nmos
+* follower now holds each just under the level where its cascode runs dry.
+* Its gate comes from a replica of that cascode carrying a trickle.
+xqs    qg    ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqd    qg    qg    qs    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqr    vss   vcasp qs    vdd  sky130_fd_pr__pfet_01v8_lvt w=10.8 l=0.35 ad=3.132 as=3.132 pd=22.18 ps=22.18
+xcat1  vdd   qg    p     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcat2  vdd   qg    p2    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * servo
 * The loop's DC current (a few tenths of a uA from CCCII and vcm offsets)
 * must reach fb. Through the clamps it would shift x against them, clip one
@@ -107,4 +119,5 @@ cwp    p     vss 5f
 cwrd   rd    vss 5f
 cwp2   p2    vss 5f
 cwfb   fb    vss 10f
+cwqg   qg    vss 3f
 .ends
