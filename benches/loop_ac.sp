@@ -17,11 +17,27 @@ op
 ac dec 50 1k 100meg
 let gain = mag(i(vret))
 let phase = 180/pi*cph(i(vret))
-meas ac f0_hz when phase=0 cross=last
-meas ac loop_gain find gain when phase=0 cross=last
+* last fall of the phase through 0, interpolated; with none (a loop that
+* cannot oscillate, such as one with a wrong Z sense) f0 and the gain stay 0
+* and eps reads -1
+let fr = frequency
+let f0_hz = 0
+let loop_gain = 0
+let k = 1
+while k < length(phase)
+  if phase[k-1] > 0
+    if phase[k] <= 0
+      let w = phase[k-1]/(phase[k-1] - phase[k])
+      let f0_hz = real(fr[k-1]) + w*(real(fr[k]) - real(fr[k-1]))
+      let loop_gain = gain[k-1] + w*(gain[k] - gain[k-1])
+    end
+  end
+  let k = k + 1
+end
 meas ac sense_phase_deg find phase at=200k
 let eps = loop_gain - 1
 let f0_mhz = f0_hz/1e6
+print f0_hz loop_gain
 print eps f0_mhz
 let gain_db = db(gain)
 set wr_singlescale
