@@ -15,17 +15,18 @@ one at the zero-phase frequency, near 2.14 MHz at tt.
 =====  ======  =======  ======
 ccode  tt      ss_cold  ff_hot
 =====  ======  =======  ======
-0      0.263   0.192    0.322
-1      0.210   0.143    0.266
-2      0.163   0.099    0.217
-3      0.120   0.059    0.172
-4      0.082   0.023    0.132
-5      0.046   -0.009   0.095
-6      0.014   -0.039   0.062
-7      -0.016  -0.067   0.030
+0      0.284   0.205    0.349
+1      0.230   0.156    0.293
+2      0.182   0.111    0.243
+3      0.139   0.071    0.197
+4      0.100   0.035    0.156
+5      0.064   0.002    0.118
+6      0.031   -0.028   0.084
+7      0.001   -0.056   0.052
 =====  ======  =======  ======
 
-ccode = 3 was chosen: 0.120 at tt, and the only code that keeps every
-corner inside 0.04 to 0.20. One step moves eps by about 0.04. Over 20
-mismatch samples at tt eps has a sigma near 0.06 (from runs outside CI),
-so a sample can still fall outside that range.
+ccode = 3 was chosen: 0.139 at tt, the code nearest 0.12 there, and the
+only one that keeps every corner inside 0.04 to 0.20. One step moves eps by
+about 0.04. Over 20 mismatch samples at tt (``signoff sim signoff/qosc.toml
+loop_ac --corner tt --samples 20``, run build/lac_mm1) eps spans 0.076 to
+0.251 with a sigma of 0.048, so mean less three sigma is near 0.
