@@ -26,19 +26,19 @@ rql    iout_q mid  5k
 cql    iout_q mid  1p
 
 .save v(comp)
-.tran 10n 26u
+.tran 10n 40u
 .control
 alterparam iref_ua=5
 reset
 run
-meas tran ta when v(comp)=0.9 rise=1 td=15u
-meas tran tb when v(comp)=0.9 rise=11 td=15u
+meas tran ta when v(comp)=0.9 rise=1 td=29u
+meas tran tb when v(comp)=0.9 rise=11 td=29u
 let f_low = 10/(tb - ta)
 alterparam iref_ua=18
 reset
 run
-meas tran tc when v(comp)=0.9 rise=1 td=15u
-meas tran td when v(comp)=0.9 rise=11 td=15u
+meas tran tc when v(comp)=0.9 rise=1 td=29u
+meas tran td when v(comp)=0.9 rise=11 td=29u
 let f_high = 10/(td - tc)
 let f_low_mhz = tran1.f_low/1e6
 let f_high_mhz = f_high/1e6

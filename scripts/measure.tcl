@@ -256,7 +256,9 @@ proc measure::t90 {t y f enable stop {final_cycles 10}} {
 }
 
 # mean delay from each rising crossing of reference through its mean to the
-# next rising edge of signal through threshold, modulo the period 1/f
+# next rising edge of signal through threshold, modulo the period 1/f: an
+# edge that leads the crossing by x reads as 1/f - x, the same edge timing
+# for a periodic signal
 proc measure::edge_delay {t reference signal threshold f from to} {
     set centre [mean $t $reference $from $to]
     set zero [crossings $t $reference $centre rise $from $to]

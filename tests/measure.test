@@ -152,6 +152,12 @@ test edge-delay-inverted {a comparator in anti-phase reads half a period more} -
     expr {abs(1e9 * [measure::edge_delay $t $i $comp 0.9 2e6 2e-6 18e-6] - 270.0) < 1.0}
 } -result 1
 
+test edge-delay-leading {an edge 20 ns ahead of the crossing reads one period less 20 ns} -body {
+    set i [wave $t {expr {1e-6 * sin(2 * acos(-1) * 2e6 * $time)}}]
+    set comp [wave $t {expr {fmod($time + 20e-9 + 1.0, 0.5e-6) < 0.25e-6 ? 1.8 : 0.0}}]
+    expr {abs(1e9 * [measure::edge_delay $t $i $comp 0.9 2e6 2e-6 18e-6] - 480.0) < 1.0}
+} -result 1
+
 test edge-delay-silent {a comparator that never toggles fails} -body {
     set i [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
     measure::edge_delay $t $i [wave $t {expr {0.0}}] 0.9 2e6 2e-6 18e-6

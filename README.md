@@ -40,7 +40,35 @@ schematic figures (transistors with estimated junction and wire loads), not
 extracted ones; the model figure is the real-number model's. The rows that
 are not met, and the parts not built yet, are listed in signoff/pending.
 
-RESULTS_TABLE
+All figures are from run S2: `signoff run signoff/qosc.toml` at commit
+def95b0 on 2026-12-24 (folder build/signoff/qosc), schematic, with ccode = 3.
+Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and
+ff_hot (ff, 1.98 V, 105 C, R and C low); trimmed figures are after a trim at
+27 C at each corner's process and supply.
+
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| frequency at code 12, untrimmed, from comp (MHz) | 1.8 to 2.2 at tt, 1.55 to 2.9 | 2.090 | 2.049 | 2.076 | schematic |
+| trimmed frequency error at 1.62 / 1.8 / 1.98 V (%) | +-3 | 1.80 / 0.95 / 0.38 | 0.26 / 0.96 / 1.01 | 1.54 / 1.19 / -0.04 | schematic |
+| code chosen by the search (1.8 V) | | 11 | 11 | 11 | schematic |
+| model against transistors at that code (%) | +-3 | 0.14 | -0.06 | 0.18 | model |
+| drift at -40 / 105 C, code held (%) | +-25 | 7.6 / -6.2 | 6.9 / -5.5 | 8.7 / -6.9 | schematic |
+| I/Q phase error (deg) | +-3 | 2.12 | 1.88 | 2.34 | schematic |
+| I/Q phase error, 20 mismatch samples, mean +- 3 sigma (deg) | +-3 | 1.93 to 2.34 | | | schematic |
+| THD of I (%) | 5 | 3.60 | 2.63 | 4.71 | schematic |
+| start-up to 90 % of the final amplitude (us) | 50 | 12.9 | 18.1 | 19.7 | schematic |
+| supply current (uA) | 700 at tt | 516 | 504 | 526 | schematic |
+| I and Q amplitudes (uA) | | 5.80, 4.46 | 5.15, 4.13 | 6.31, 4.65 | schematic |
+| excess loop gain eps, code 12 | 0.04 to 0.20 (own) | 0.139 | 0.071 | 0.197 | schematic |
+| vcm buffer phase margin, worst of three loops (deg) | 45 | 54.8 | 54.2 | 53.3 | schematic |
+| comparator valid after enable (us) | 5 | 0.44 | 0.46 | 0.45 | schematic |
+| comparator offset, nominal / 20 samples 3 sigma (nA) | +-300 (own) | 2.4 / -197 to 229 | 1.3 | 5.3 | schematic |
+| tuning ratio by iref, 5 uA to 18 uA (stretch) | 2 | 2.77 | | | schematic |
+
+The tuning figure is from run S3: `signoff sim signoff/qosc.toml tuning
+--corner tt` at the same commit (build/tun). The logic and flow rows of the
+specification are not built yet and stand in signoff/pending, so S2 ended
+in SIGNOFF FAIL on those rows alone; every measured row was met.
 
 ## Use
 
@@ -60,7 +88,16 @@ SIGNOFF PASS is signed off. It also uses ngspice 45, Icarus Verilog 13,
 Yosys with read_slang, Tcl 8.6 with tcltest, the sky130A PDK under
 $PDK_ROOT, and gnuplot for the plots in doc/plots (`make plots`).
 
-CPU_TIMES
+## Run times
+
+Measured on this machine (8 cores) at commit def95b0:
+
+| what | time | budget |
+|---|---|---|
+| one whole-macro transient (benches/osc.sp at tt, 36 us, one thread) | 24 CPU s after 8.5 s of netlist set-up, 0.67 CPU s per simulated us | 1 s per us |
+| longest bench run (wave at ss_cold: characterisation, Icarus search, 100 us enable step) | 174 s wall while sharing the machine with the whole sign-off | 5 min |
+| whole sign-off run (S2) | 15.5 min wall, 102 CPU min | 30 min on 8 cores |
+
 
 ## Ports
 
