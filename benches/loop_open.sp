@@ -1,5 +1,4 @@
 * oscillator loop opened between the limiter output fb and the all-pass input
-.include ../spice/allpass.sp
 .include ../spice/integrator.sp
 
 vdd    vdd   0     {vdd}

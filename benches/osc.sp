@@ -2,7 +2,6 @@ quadrature oscillator at the nominal code 12, untrimmed
 * frequency from comp edges 20 us after enable, then the I and Q amplitudes
 
 .include ../spice/qosc.sp
-.include ../spice/allpass.sp
 .include ../spice/integrator.sp
 .include fixture.sp
 .include ccode.sp

@@ -3,7 +3,6 @@ frequency tuning by the reference current at code 12
 * comp frequencies is printed. It runs at tt alone, so comp is read at 0.9 V.
 
 .include ../spice/qosc.sp
-.include ../spice/allpass.sp
 .include ../spice/integrator.sp
 .include fixture.sp
 .include ccode.sp

@@ -66,7 +66,7 @@ proc trim::deck {title steps stop {temp {}}} {
     if {$temp ne ""} {
         lappend lines ".temp $temp"
     }
-    foreach level {spice/qosc.sp spice/allpass.sp spice/integrator.sp benches/fixture.sp benches/ccode.sp} {
+    foreach level {spice/qosc.sp spice/integrator.sp benches/fixture.sp benches/ccode.sp} {
         lappend lines ".include [file join $root $level]"
     }
     lappend lines \

@@ -15,7 +15,7 @@
 *   shorter ones copied 3 % to 5 % high at ff, 105 C (cascode DIBL moving the
 *   mirror's vds with the output voltage)
 
-.subckt cccii_core y x ib vcasn vcasp vbn ga gb h vdd vss
+.subckt cccii_core y x ib vcasn vcasp vbn ga gb h g1 g2 f vdd vss
 
 * bias references
 * vbp is the ib node itself: a wide-swing pmos diode carrying IB. The copy
@@ -75,16 +75,6 @@ xain   sa   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.8
 xbc    gb   vcasn sb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbin   sb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* wire load estimate
-cwy    y    vss  6f
-cwx    x    vss  6f
-cwg1   g1   vss  3f
-cwg2   g2   vss  3f
-cwf    f    vss  3f
-cwh    h    vss  2f
-cwga   ga   vss  4f
-cwgb   gb   vss  4f
-cwib   ib   vss  6f
 .ends
 
 * Z+ output: sources 2*IB, sinks copies of mirrors a and b
@@ -102,8 +92,6 @@ xka    ka   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.8
 xkac   z    vcasn ka   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkb    kb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xkbc   z    vcasn kb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wire load estimate
-cwz    z    vss  5f
 .ends
 
 * pmos copies of mirrors a and b, shared by every Z- output
@@ -116,9 +104,6 @@ xnb    nb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.8
 xnbc   pb   vcasn nb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb    spb  pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpbc   pb   vcasp spb  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* wire load estimate
-cwpa   pa   vss  4f
-cwpb   pb   vss  4f
 .ends
 
 * Z- output: sources the pmos copies of a and b, sinks 2*IB
@@ -130,37 +115,54 @@ xsbc   z    vcasp sb   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64
 xka    k    vbn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xkb    k    vbn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xkc    z    vcasn k    vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* wire load estimate
-cwz    z    vss  5f
 .ends
 
 * position variants
 
 * CCCII1: current to voltage, no Z output
 .subckt cccii_z0 y x ib vcasn vcasp vdd vss
-xcore  y x ib vcasn vcasp vbn ga gb h vdd vss cccii_core
+xcore  y x ib vcasn vcasp vbn ga gb h g1 g2 f vdd vss cccii_core
 .ends
 
 * CCCII2: one Z+ into the all-pass capacitor node
 .subckt cccii_zp y x zp ib vcasn vcasp vdd vss
-xcore  y x ib vcasn vcasp vbn ga gb h vdd vss cccii_core
+xcore  y x ib vcasn vcasp vbn ga gb h g1 g2 f vdd vss cccii_core
 xzp zp ib h ga gb vcasn vdd vss cccii_zplus
 .ends
 
 * CCCII3: two Z- copies, node-4 feed and Q
 .subckt cccii_zm2 y x zm1 zm2 ib vcasn vcasp vdd vss
-xcore  y x ib vcasn vcasp vbn ga gb h vdd vss cccii_core
+xcore  y x ib vcasn vcasp vbn ga gb h g1 g2 f vdd vss cccii_core
 xpm    pa pb ga gb vcasn vcasp vdd vss cccii_pmirror
 xzm1   zm1 vbn pa pb vcasn vcasp vdd vss cccii_zminus
 xzm2   zm2 vbn pa pb vcasn vcasp vdd vss cccii_zminus
 .ends
 
 * CCCII4: Z+ for I, Z- into the limiter, Z+ and Z- for the comparator
+* It stays a schematic, so it carries the wire load estimate that the drawn
+* cells get from extraction; its X-to-Z pole depends on ga and gb.
 .subckt cccii_zp2m2 y x zp1 zp2 zm1 zm2 ib vcasn vcasp vdd vss
-xcore  y x ib vcasn vcasp vbn ga gb h vdd vss cccii_core
+xcore  y x ib vcasn vcasp vbn ga gb h g1 g2 f vdd vss cccii_core
 xzp1 zp1 ib h ga gb vcasn vdd vss cccii_zplus
 xzp2 zp2 ib h ga gb vcasn vdd vss cccii_zplus
 xpm    pa pb ga gb vcasn vcasp vdd vss cccii_pmirror
 xzm1   zm1 vbn pa pb vcasn vcasp vdd vss cccii_zminus
 xzm2   zm2 vbn pa pb vcasn vcasp vdd vss cccii_zminus
+
+* wire load estimate
+cwy    y    vss  6f
+cwx    x    vss  6f
+cwg1   g1   vss  3f
+cwg2   g2   vss  3f
+cwf    f    vss  3f
+cwh    h    vss  2f
+cwga   ga   vss  4f
+cwgb   gb   vss  4f
+cwib   ib   vss  6f
+cwpa   pa   vss  4f
+cwpb   pb   vss  4f
+cwzp1  zp1  vss  5f
+cwzp2  zp2  vss  5f
+cwzm1  zm1  vss  5f
+cwzm2  zm2  vss  5f
 .ends

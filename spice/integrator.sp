@@ -7,11 +7,14 @@
 .subckt integrator in fb i cmp_p cmp_n vcm_b ib ilim en vcasn vcasp vdd vss
 xc4    in    vcm_b i     cmp_p lim   cmp_n ib vcasn vcasp vdd vss cccii_zp2m2
 
-* C2 = 10 pF as four 2.5 pF units, top plate on node 4
-xcap2a in vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcap2b in vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcap2c in vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcap2d in vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+* C2 = 10 pF as six units of 28.74 um, the same units as C1; top plate
+* on node 4
+xcap2a in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
+xcap2b in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
+xcap2c in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
+xcap2d in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
+xcap2e in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
+xcap2f in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
 
 * limiter bias: wide-swing pmos diode on the sunk ilim
 xpl    pl    ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
