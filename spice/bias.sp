@@ -3,9 +3,9 @@
 * the cascode biases. Every output is an nmos sink; every consumer takes its
 * current into a pmos diode. No self-biased loop: everything follows idac.
 *
-* IB = 0.4*idac + g(T)*0.3*idac, where g(T) is the gain of a mirror from an
+* IB = (4 + 3*g(T))*idac/13, where g(T) is the gain of a mirror from an
 * lvt diode into a standard-vt device in weak inversion (about 0.95 at 27 C,
-* 0.5 %/K). IB is near 6.8 uA at code 12 and rises about 0.2 %/K.
+* 0.5 %/K). IB is near 5.0 uA at code 12 and rises about 0.2 %/K.
 
 .subckt bias idac ccode2 ccode1 ccode0 en ib1 ib2 ib3 ib4 ilim ibvcm ibcomp vcasn vcasp vdd vss
 
@@ -13,7 +13,8 @@
 xenp   enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenn   enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* input: idac into ten 4/3 pmos sub-units (1 uA each at code 12)
+* input: idac into thirteen 4/3 pmos sub-units, so the CCCIIs run near an
+* inversion coefficient of 1 at the Rx of 2 MHz
 xin0   pin   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin1   pin   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin2   pin   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -24,9 +25,12 @@ xin6   pin   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.1
 xin7   pin   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin8   pin   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin9   pin   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin10  pin   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin11  pin   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin12  pin   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinc   idac  vcasp pin   vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* flat part: four sub-units, 0.4*idac, into the IB diode
+* flat part: four sub-units, 4/13 of idac, into the IB diode
 xfa0   pfa   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfa1   pfa   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfa2   pfa   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -11,7 +11,7 @@
 * and one vcasp serve every cascode. Ratios are repeated units: W scaling is
 * not linear in this kit (W=2 against W=1 gave 20 % more than twice).
 *   pmos bias 32/6, cascode 16/1 a unit; nmos bias 8/4, cascode 8/2 a unit
-*   signal mirrors: nmos 3/1.5 with cascode 4/1, pmos 8/1.5 with cascode 16/1;
+*   signal mirrors: nmos 3/1 with cascode 4/1, pmos 8/1 with cascode 16/1;
 *   shorter ones copied 3 % to 5 % high at ff, 105 C (cascode DIBL moving the
 *   mirror's vds with the output voltage)
 
@@ -29,21 +29,31 @@ xnbc   vbn  vcasn snb  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 
 xnb    snb  vbn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * translinear loop
-* Each native is two 6/0.9 devices in series (the kit's bins stop at
-* L = 0.9), about 5 um2 or more each for matching.
+* The X stage sits near an inversion coefficient of 1 (gm/Id about 21 for the
+* natives and 15 for the pmos at tt, code 12), so every gate-source drop and
+* every source's vdsat is small enough for code 31 at ss, 1.62 V. Each native
+* position is three parallel pairs of 6/0.9 devices in series (the kit's bins
+* stop at L = 0.9), each pmos position two 20/1 devices, repeated rather than
+* widened to stay in one model bin.
 * m4 drains into ga while m2 is a diode, so their vds differ by up to 0.4 V.
-* At 7/0.7 that gave X - Y offsets of +7 mV at ss, -40 C and -3 mV at ff,
-* 105 C, and the offsets of CCCII1 and CCCII2 add as a DC current in X1,
-* which took 0.05 off eps at ss. 20/1 brings the offset to +4 mV and
-* -3 mV, matches the curvature of the native half (second harmonic of the
-* stage near zero) and lowers vsg2, so mb2 keeps its room at the low window
-* edge, where its gds loaded Y.
+* 20/1 pmos units keep the X - Y offset near +4 mV and -5 mV at the extreme
+* corners and match the curvature of the native half.
 xm1a   g1   g1    m1   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm1b   m1   g1    y    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2    g2   g2    y    y    sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1c   g1   g1    m1   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1d   m1   g1    y    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1e   g1   g1    m1   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1f   m1   g1    y    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2a   g2   g2    y    y    sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2b   g2   g2    y    y    sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm3a   f    g1    m3   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm3b   m3   g1    x    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm4    ga   g2    x    x    sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm3c   f    g1    m3   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm3d   m3   g1    x    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm3e   f    g1    m3   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm3f   m3   g1    x    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4a   ga   g2    x    x    sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm4b   ga   g2    x    x    sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * diode biasing
 * g1 takes 2*IB: IB for the native diode, IB for the fold level shift.
@@ -68,12 +78,11 @@ xmfb   f    ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.28 as=9.28
 xmfc   gb   h     f    vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38
 
 * mirror a carries i(m4), mirror b carries 2*IB - i(m3)
-* 3/1.5 keeps the gate load small enough for a pole near 90 MHz with four
-* gates on the line
+* 3/1 keeps the lag of the four gates on each line near 2 degrees at 2 MHz
 xac    ga   vcasn sa   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xain   sa   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xain   sa   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbc    gb   vcasn sb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbin   sb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbin   sb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends
 
@@ -88,29 +97,29 @@ xsa    s    ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.28 as=9.28
 xsb    s    ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xsca   z    h     s    vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38
 xscb   z    h     s    vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xka    ka   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xka    ka   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xkac   z    vcasn ka   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xkb    kb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkb    kb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xkbc   z    vcasn kb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 * pmos copies of mirrors a and b, shared by every Z- output
 .subckt cccii_pmirror pa pb ga gb vcasn vcasp vdd vss
-xna    na   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna    na   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnac   pa   vcasn na   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa    spa  pa    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa    spa  pa    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpac   pa   vcasp spa  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnb    nb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnb    nb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnbc   pb   vcasn nb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb    spb  pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb    spb  pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpbc   pb   vcasp spb  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
 
 * Z- output: sources the pmos copies of a and b, sinks 2*IB
 .subckt cccii_zminus z vbn pa pb vcasn vcasp vdd vss
-xsa    sa   pa    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsa    sa   pa    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsac   z    vcasp sa   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsb    sb   pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsb    sb   pb    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsbc   z    vcasp sb   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xka    k    vbn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xkb    k    vbn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
