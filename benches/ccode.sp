@@ -1,3 +1,3 @@
-* condition code 3, chosen at typical for an excess loop gain near 0.12
+* condition code 5, chosen at typical and held everywhere
 * (doc/condition_code.rst)
-.param ccode2=0 ccode1=1 ccode0=1
+.param ccode2=1 ccode1=0 ccode0=1

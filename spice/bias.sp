@@ -1,5 +1,5 @@
 * bias: IB with a positive temperature coefficient from the DAC current,
-* the per-CCCII copies, IB1 = IB*(16 + ccode)/16, the limiter current and
+* the per-CCCII copies, IB1 = IB*(32 + ccode)/32, the limiter current and
 * the cascode biases. Every output is an nmos sink; every consumer takes its
 * current into a pmos diode. No self-biased loop: everything follows idac.
 *
@@ -93,20 +93,20 @@ xq14   nq    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.2
 xq15   nq    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqoff  nq    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ccode adds 1, 2 and 4 sixteenths of IB to ib1; each switch is also the
-* cascode of its units
-xk0    k0    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ccode adds 1, 2 and 4 thirty-seconds of IB to ib1; each switch is also the
+* cascode of its units. Steps of IB/32 move eps by about 0.025, finer than
+* its spread over the corners needs to be centred in its window. Bit 0 is
+* two units in series, the same device at half the current.
+xk0a   k0    nq    k0s   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk0b   k0s   nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk0s   ib1   ccode0 k0    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk1a   k1    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk1b   k1    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk1s   ib1   ccode1 k1    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk2a   k2    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk2b   k2    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk2c   k2    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk2d   k2    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk2s   ib1   ccode2 k2    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ilim: eleven sixteenths of IB, about 0.7*IB1 near the chosen ccode
+* ilim: eleven sixteenths of IB
 xl0    ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl1    ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl2    ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

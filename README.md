@@ -107,7 +107,7 @@ Measured on this machine (8 cores) at commit def95b0:
 | iref | current in | 10 uA reference, sunk by the DAC |
 | en | digital in | 1 runs the oscillator, 0 turns every bias off |
 | fcode[4:0] | digital in | frequency code, from trim_sar |
-| ccode[2:0] | digital in | condition code, static; 1 is the chosen value |
+| ccode[2:0] | digital in | condition code, static, chosen once at typical (doc/condition_code.rst) |
 | iout_i, iout_q | current out | I and Q currents into a load near 0.9 V |
 | comp | digital out | squared I phase |
 
