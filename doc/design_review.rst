@@ -112,3 +112,91 @@ Second review
        for its start-up delay.
      - trim_late_start (benches/trim_start.tcl), and the late-start case of
        tests/logic/run.tcl
+
+Review of the first cut
+-----------------------
+
+The first cut (run S2, schematic) was run outside CI over the code range,
+at the crossings and over mismatch at the slow corner, and its netlists were
+read against the plan. The cases below came from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - At ss and 1.62 V the loop stops at the top of the DAC (no comparator
+       edge at codes 20 to 31 at 105 C, at 28 and 31 at -40 C). The PMOS
+       bias sources of each CCCII sat at 0.28 V against a vdsat of 0.32 V.
+       The window row ran only at the current of code 12.
+     - blocking
+     - The X stages moved toward weak inversion: three native and two PMOS
+       translinear units a position and IB lowered by 10/13, so the native
+       drop and every vdsat fell.
+     - code_ends rows at 1.62 V, -40 C and 105 C of every corner;
+       cccii_window_code31
+   * - R10
+     - The excess gain eps spreads over the corners and over mismatch so far
+       that a part at the slow corner can fail to start while a part at the
+       fast corner misses the THD limit.
+     - blocking
+     - See R13.
+     - loop_excess_gain, and the eps rows over 20 samples
+   * - R11
+     - Q carries about 11 % THD and its zero crossings sit about 11 degrees
+       from quadrature, because the all-pass passes the limiter's clipped
+       current at full gain.
+     - serious
+     - No limit applies. Q's THD and its zero-crossing phase are printed by
+       wave and given in the datasheet. The amplitude loop is the cure.
+     - wave.q_thd_pct and wave.q_zero_cross_deg
+   * - R12
+     - With the code held, the frequency moves several percent between
+       1.62 V and 1.98 V.
+     - serious
+     - No limit applies. The pushing bench gives the figure at each corner
+       and the datasheet its cause.
+     - make pushing
+   * - R13
+     - 1 + eps follows the condition code alike at every corner, so the
+       spread comes from excess loop lag and from mismatch of the four Rx,
+       not from the current ratio.
+     - blocking
+     - The lag of each block was measured and the largest cut, the limiter
+       made soft, and ccode chosen again in steps of IB/32.
+     - loop_excess_gain, the eps rows over 20 samples, and a wave run at
+       ff_hot at the eps of mean + 3 sigma
+   * - R14
+     - Widening the translinear devices at the same current raises gm/Id,
+       so code 12 would run far above 2 MHz.
+     - serious
+     - IB was lowered with the widening, by 10/13 rather than the planned
+       1.4 to 1.7 times, because gm/Id saturates near weak inversion.
+     - function_typical, function_corners, freq_trimmed
+   * - R15
+     - The drawn core's cells shared cccii.sp with CCCII4 and its wire
+       loads, and the trim decks included allpass.sp, so every bench would
+       have run the schematic core.
+     - serious
+     - The drawn cells hold no ideal element; CCCII4 keeps its wire load
+       estimate in its own variant. allpass is a leaf cell with its layout,
+       and no deck includes its schematic.
+     - LVS of the core, and every bench of the whole macro on the extracted
+       core
+   * - R16
+     - A search that reads a dead window as slow ends at a dead code.
+     - serious
+     - Not built yet: a window under 200 counts drops its bit, and the flag
+       rises when the final count lies outside 388 to 412.
+     - pending
+   * - R17
+     - The kit's Magic generator refuses a MIM unit above 30 um a side, and
+       C1 was four 35.2 um units.
+     - minor
+     - C1 and C2 are six 28.74 um units.
+     - LVS of the core

@@ -104,3 +104,35 @@ Simulation time of the bench fixture
 A kit flip-flop clocked at 20 MHz on comp made each macro transient about
 five times slower. The flip-flop's clock is held low in the fixture; its D
 input is still the load.
+
+Loop stopped at the top codes at ss, 1.62 V
+-------------------------------------------
+
+At code 31 the CCCII bias current is 51/32 of that at code 12. At ss,
+1.62 V and 105 C the native drop put g1 at 1.34 V, so the 32/6 PMOS sources
+on g1 and f (mb1, mf and the Z+ sources) had 0.28 V against a vdsat of
+0.32 V and sat in triode. The open-loop gain at code 31 fell to 0.80 (eps
+-0.20) at 105 C and 0.97 at -40 C, and the loop stopped. The translinear
+devices now have three native and two PMOS units a position and IB is
+10/13 of its former value. At the same corner the native drop is 0.27 V,
+the sources keep 0.31 V against a vdsat of 0.17 V, and eps at code 31 is
++0.15 (scratch open-loop runs at code 31; code_ends covers it now).
+
+Frequency fell with the widening
+--------------------------------
+
+With two units a position and IB at two thirds, code 12 ran at 1.72 MHz
+(open-loop zero-phase frequency at tt). A third unit gave only 1.79 MHz,
+because gm/Id saturates as the stage nears weak inversion, so the current
+and not the width had to move. IB at 10/13 of its former value brings
+code 12 back to 2.05 MHz from comp at tt.
+
+Mirror lag after the widening
+-----------------------------
+
+The wider translinear PMOS and the lower current raised the lag of each
+CCCII from Y to its Z- outputs at 2 MHz from 4.3 to 5.2 degrees at tt and
+raised eps at code 12 by about 0.04 at every corner. The signal mirrors
+moved from L = 1.5 to L = 1 (NMOS 3/1, PMOS 8/1), which brought the Z- lag
+to 3.5 degrees and the Z+ lag to 2.2 degrees. It costs about 15 % more
+mismatch sigma in eps, which the shorter mirrors' smaller area explains.
