@@ -1,8 +1,4 @@
 comparator offset and hysteresis from a slow current sweep
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/comparator.sp
-.param vdd=1.8
 
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}

@@ -1,5 +1,4 @@
 vcm buffer loops, output impedance, offsets and start-up
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vddl vddl 0 {vdd}
 
