@@ -19,13 +19,18 @@ lassign $result t90 amplitude
 set start [expr {99.5e-6 - 12.0 / $f}]
 set fi [measure::fourier $t $i $f $start 12 9]
 set fq [measure::fourier $t $q $f $start 12 9]
-set idd [measure::mean $t [measure::column $table i(vdd)] $start [expr {$start + 12.0 / $f}]]
+set stop [expr {$start + 12.0 / $f}]
+if {[catch {measure::zero_cross_error_deg $t $i $q $f $start $stop} crossing]} {
+    trim::fail "zero crossings: $crossing"
+}
+set idd [measure::mean $t [measure::column $table i(vdd)] $start $stop]
 
 trim::print code $code
 trim::print freq_mhz [expr {$f / 1e6}]
 trim::print iq_error_deg [measure::quadrature_error_deg [lindex $fi 0 1] [lindex $fq 0 1]]
 trim::print i_thd_pct [measure::thd_pct $fi]
 trim::print q_thd_pct [measure::thd_pct $fq]
+trim::print q_zero_cross_deg [lindex $crossing 0]
 trim::print t90_us [expr {1e6 * $t90}]
 trim::print i_amp_ua [expr {1e6 * [lindex $fi 0 0]}]
 trim::print q_amp_ua [expr {1e6 * [lindex $fq 0 0]}]

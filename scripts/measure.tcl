@@ -308,3 +308,55 @@ proc measure::cycle_swings {t y f start stop} {
     }
     return $out
 }
+
+# phase error of Q's zero crossings against I's, each through its own mean
+# over [from, to]: Q's rising crossings against I's rising ones and falling
+# against falling, less 90 degrees, positive when Q leads I by more than 90;
+# returns {mean rise fall} in degrees
+proc measure::zero_cross_error_deg {t i q f from to} {
+    if {$f <= 0} {
+        error "measure: zero-crossing phase needs a positive frequency"
+    }
+    set sums {}
+    foreach edge {rise fall} {
+        set zero_i [crossings $t $i [window_mean $t $i $from $to] $edge $from $to]
+        set zero_q [crossings $t $q [window_mean $t $q $from $to] $edge $from $to]
+        set errors {}
+        foreach crossing $zero_q {
+            foreach reference $zero_i {
+                if {$reference >= $crossing} {
+                    lappend errors [expr {360.0 * ($reference - $crossing) * $f - 90.0}]
+                    break
+                }
+            }
+        }
+        if {[llength $errors] < 3} {
+            error "measure: [llength $errors] $edge crossings of Q before one of I, too few for a phase"
+        }
+        lappend sums [circular_mean_deg $errors]
+    }
+    return [list [circular_mean_deg $sums] {*}$sums]
+}
+
+# mean of uniform samples over exactly [from, to), so a window of whole
+# periods has no end error
+proc measure::window_mean {t y from to {count 4096}} {
+    set values [resample $t $y $from $to $count]
+    return [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+}
+
+# mean direction of angles in degrees, in (-180, 180]; errors near 180
+# average to 180, not to 0
+proc measure::circular_mean_deg {angles} {
+    set x 0.0
+    set y 0.0
+    set pi [expr {acos(-1)}]
+    foreach angle $angles {
+        set x [expr {$x + cos($angle * $pi / 180)}]
+        set y [expr {$y + sin($angle * $pi / 180)}]
+    }
+    if {hypot($x, $y) < 1e-9 * [llength $angles]} {
+        error "measure: the angles have no mean direction"
+    }
+    return [quadrature_error_deg 0.0 [expr {atan2($y, $x) * 180 / $pi + 90.0}]]
+}

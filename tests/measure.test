@@ -104,6 +104,63 @@ test quadrature-from-waves {a 2 degree lag of I measured from waveforms} -body {
     format %.2f [measure::quadrature_error_deg $pi $pq]
 } -result 2.00
 
+# degrees to two places, with no negative zero
+proc hundredths {values} {
+    lmap value $values {format %.2f [expr {abs($value) < 0.005 ? 0.0 : $value}]}
+}
+
+test zero-cross-lead {Q leading I by 93 degrees reads +3 on both edges} -body {
+    set i [wave $t {expr {1e-6 * sin(2 * acos(-1) * 2e6 * $time)}}]
+    set q [wave $t {expr {0.5e-6 + 1e-6 * cos(2 * acos(-1) * 2e6 * $time + 3 * acos(-1) / 180)}}]
+    hundredths [measure::zero_cross_error_deg $t $i $q 2e6 2e-6 8e-6]
+} -result {3.00 3.00 3.00}
+
+test zero-cross-lag {Q leading I by 88 degrees reads -2} -body {
+    set i [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    set q [wave $t {expr {cos(2 * acos(-1) * 2e6 * $time - 2 * acos(-1) / 180)}}]
+    format %.2f [lindex [measure::zero_cross_error_deg $t $i $q 2e6 2e-6 8e-6] 0]
+} -result -2.00
+
+test zero-cross-swapped {I and Q swapped read 180 degrees off} -body {
+    set i [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    set q [wave $t {expr {cos(2 * acos(-1) * 2e6 * $time)}}]
+    format %.1f [expr {abs([lindex [measure::zero_cross_error_deg $t $q $i 2e6 2e-6 8e-6] 0])}]
+} -result 180.0
+
+test zero-cross-third {a 5 % third harmonic in Q delays both of its crossings by 2.83 degrees} -body {
+    # cos(x) - 0.05*sin(3x) crosses zero 0.04947 rad late at both edges,
+    # while its fundamental sits exactly in quadrature
+    set i [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    set q [wave $t {expr {cos(2 * acos(-1) * 2e6 * $time) - 0.05 * sin(6 * acos(-1) * 2e6 * $time)}}]
+    set fi [lindex [measure::fourier $t $i 2e6 2e-6 12 1] 0 1]
+    set fq [lindex [measure::fourier $t $q 2e6 2e-6 12 1] 0 1]
+    list [hundredths [measure::quadrature_error_deg $fi $fq]] [hundredths [measure::zero_cross_error_deg $t $i $q 2e6 2e-6 8e-6]]
+} -result {0.00 {-2.83 -2.83 -2.83}}
+
+test zero-cross-edges {a second harmonic moves the rising and falling crossings apart} -body {
+    # cos(x) + 0.05*cos(2x) rises 2.85 degrees late and falls 2.85 early
+    set i [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    set q [wave $t {expr {cos(2 * acos(-1) * 2e6 * $time) + 0.05 * cos(4 * acos(-1) * 2e6 * $time)}}]
+    hundredths [measure::zero_cross_error_deg $t $i $q 2e6 2e-6 8e-6]
+} -result {0.00 -2.85 2.85}
+
+test zero-cross-flat {a Q that never crosses its mean fails} -body {
+    set i [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    measure::zero_cross_error_deg $t $i [wave $t {expr {0.2}}] 2e6 2e-6 8e-6
+} -returnCodes error -match glob -result {*too few*}
+
+test zero-cross-garbled {a garbled sample fails} -body {
+    set i [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    set q [lreplace [wave $t {expr {cos(2 * acos(-1) * 2e6 * $time)}}] 2000 2000 nan(x)]
+    measure::zero_cross_error_deg $t $i $q 2e6 2e-6 8e-6
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test zero-cross-short {a Q list shorter than the time list fails} -body {
+    set i [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    set q [lrange [wave $t {expr {cos(2 * acos(-1) * 2e6 * $time)}}] 0 end-10]
+    measure::zero_cross_error_deg $t $i $q 2e6 2e-6 8e-6
+} -returnCodes error -match glob -result {*differ in length*}
+
 test mean-known {mean of 0.5 + a whole number of sine cycles} -body {
     set y [wave $t {expr {0.5 + sin(2 * acos(-1) * 2e6 * $time)}}]
     format %.3f [measure::mean $t $y 1e-6 11e-6]
