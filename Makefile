@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/qosc.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl test typical signoff ccode plots clean
+.PHONY: all rtl test typical signoff ccode pushing plots clean
 
 all: rtl test
 
@@ -33,6 +33,12 @@ signoff:
 # the condition-code sweep behind doc/condition_code.rst (outside CI)
 ccode:
 	$(SIGNOFF) sim tools/ccode.toml ccode_sweep --corner tt,ss_cold,ff_hot
+
+# frequency against supply at the trimmed code (outside CI, for the datasheet)
+pushing:
+	mkdir -p build/pushing
+	$(SIGNOFF) sim tools/pushing.toml pushing --corner tt,ss_cold,ff_hot -j 2 --out build/pushing/runs > build/pushing/figures.txt; \
+	status=$$?; cat build/pushing/figures.txt; exit $$status
 
 plots:
 	tclsh tools/plots.tcl

@@ -2,7 +2,8 @@ CCCII input window and X - Y offset
 * CCCII2 variants on the macro's own bias and vcm, X open. The first sits at
 * Y = vcm and gives the offset; the second's Y is swept. The window is where
 * X - Y stays within 10 mV and the Z output, held at Y, carries under
-* 0.5 uA of offset. vcm must sit inside with 40 mV to spare on each side.
+* 0.5 uA of offset. vcm must sit inside with 40 mV to spare on each side,
+* at the bias of code 12 and again at that of code 31.
 
 .include ccode.sp
 .include biasing.sp
@@ -34,5 +35,27 @@ let below = op1.vcm_v - window_lo_v
 let above = window_hi_v - op1.vcm_v
 let vcm_margin_mv = 500 * (below + above - abs(below - above))
 print window_lo_v window_hi_v vcm_margin_mv
+
+* code 31
+alterparam fcode4=1
+alterparam fcode3=1
+alterparam fcode2=1
+alterparam fcode1=1
+alterparam fcode0=1
+reset
+op
+let vcm31_v = v(vcm)
+print vcm31_v
+dc vy 0.6 1.6 0.002
+let offset = v(x) - v(y)
+let iz = i(ez)
+let ok = (abs(offset) lt 0.01) * (abs(iz) lt 0.5e-6)
+let yv = v(y)
+let window31_lo_v = vecmin(ok * yv + (1 - ok) * 9)
+let window31_hi_v = vecmax(ok * yv - (1 - ok) * 9)
+let below = op2.vcm31_v - window31_lo_v
+let above = window31_hi_v - op2.vcm31_v
+let vcm_margin31_mv = 500 * (below + above - abs(below - above))
+print window31_lo_v window31_hi_v vcm_margin31_mv
 .endc
 .end

@@ -17,6 +17,8 @@ namespace eval trim {
     variable codes {6 20}
     variable spare_codes {8 18}
     variable target_hz 2.0e6
+    # supply of the decks when set, in place of the run's
+    variable supply {}
 }
 
 proc trim::fail {message} {
@@ -60,11 +62,15 @@ proc trim::bit_source {name node bit steps} {
 # kit's standard cells come with the header from the configuration
 proc trim::deck {title steps stop {temp {}}} {
     variable root
+    variable supply
     set lines [list "* $title" \
         ".include [env SIGNOFF_HEADER]" \
         ".include [env SIGNOFF_NETLIST]"]
     if {$temp ne ""} {
         lappend lines ".temp $temp"
+    }
+    if {$supply ne ""} {
+        lappend lines ".param vdd=$supply"
     }
     foreach level {spice/qosc.sp spice/integrator.sp benches/fixture.sp benches/ccode.sp} {
         lappend lines ".include [file join $root $level]"
@@ -129,6 +135,10 @@ proc trim::simulate {name text} {
 }
 
 proc trim::threshold {} {
+    variable supply
+    if {$supply ne ""} {
+        return [expr {$supply / 2.0}]
+    }
     return [expr {[env SIGNOFF_VDD] / 2.0}]
 }
 
@@ -247,8 +257,11 @@ proc trim::pick {temp} {
 }
 
 # the transistors at one code
-proc trim::frequency_at {code temp} {
-    set table [simulate verify_$code [deck "verification at code $code" [list [list 0 $code]] 32u $temp]]
+proc trim::frequency_at {code temp {name {}}} {
+    if {$name eq ""} {
+        set name verify_$code
+    }
+    set table [simulate $name [deck "verification at code $code" [list [list 0 $code]] 32u $temp]]
     return [comp_frequency $table 16e-6 31.5e-6]
 }
 
