@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/qosc.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl test typical signoff ccode pushing plots clean
+.PHONY: all rtl test typical signoff ccode pushing crossings plots clean
 
 all: rtl test
 
@@ -39,6 +39,11 @@ pushing:
 	mkdir -p build/pushing
 	$(SIGNOFF) sim tools/pushing.toml pushing --corner tt,ss_cold,ff_hot -j 2 --out build/pushing/runs > build/pushing/figures.txt; \
 	status=$$?; cat build/pushing/figures.txt; exit $$status
+
+# each block's shortest bench at the process, supply and temperature
+# crossings (outside CI); CROSSINGS="ss_1v62_hot ..." runs some of them
+crossings:
+	tclsh tools/crossings.tcl $(CROSSINGS)
 
 plots:
 	tclsh tools/plots.tcl

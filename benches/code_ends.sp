@@ -64,7 +64,7 @@ let amp31_ua = (imax31 - imin31)/2*1e6
 let freq0_mhz = tran1.freq0/1e6
 let freq31_mhz = freq31/1e6
 let running = (freq0_mhz gt 0) * (freq31_mhz gt 0)
-let ratio = running * freq31_mhz/freq0_mhz
+let ratio = running * abs(freq31_mhz/freq0_mhz)
 let amp0_ua = tran1.amp0_ua
 print freq0_mhz freq31_mhz amp0_ua amp31_ua ratio
 .endc
