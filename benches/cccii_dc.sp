@@ -14,7 +14,10 @@ ix1    0     x1    dc 0
 ez1    z1    0     y1 0 1
 xdut1  y1 x1 z1 ib2 vcasn vcasp vdd 0 cccii_zp
 
-vy     y     0     1.0
+* The window is read on a slow ramp (1 mV per 0.1 us) rather than a DC
+* sweep: in the kit's HSPICE mode the sweep took gmin stepping at every
+* point at ss_cold, 280 s against 3 s. Z and X lag the ramp by microvolts.
+vy     y     0     pwl(0 1.0 1u 1.0 4u 0.6 5u 0.6 105u 1.6)
 ix     0     x     dc 0
 ez     z     0     y 0 1
 xdut   y x z ib3 vcasn vcasp vdd 0 cccii_zp
@@ -24,7 +27,7 @@ op
 let vcm_v = v(vcm)
 let offset_mv = 1000 * (v(x1) - v(y1))
 print vcm_v offset_mv
-dc vy 0.6 1.6 0.002
+tran 0.1u 105u 5u 0.1u
 let offset = v(x) - v(y)
 let iz = i(ez)
 let ok = (abs(offset) lt 0.01) * (abs(iz) lt 0.5e-6)
@@ -46,7 +49,7 @@ reset
 op
 let vcm31_v = v(vcm)
 print vcm31_v
-dc vy 0.6 1.6 0.002
+tran 0.1u 105u 5u 0.1u
 let offset = v(x) - v(y)
 let iz = i(ez)
 let ok = (abs(offset) lt 0.01) * (abs(iz) lt 0.5e-6)

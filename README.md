@@ -81,6 +81,12 @@ Two commands cover normal work:
 
 `make signoff` runs the whole sign-off, `.ci/run` runs what CI runs, and
 `make ccode` repeats the condition-code sweep of doc/condition_code.rst.
+Two more runs stay outside CI. `make pushing` trims at 1.8 V at each
+corner's process and temperature and prints the frequency at 1.62 V and
+1.98 V with the code held (build/pushing). `make crossings` runs each
+block's shortest bench at the supply, temperature and process crossings,
+two runs at a time, and writes one table to build/crossings/table.txt;
+`make crossings CROSSINGS="ss_1v62_hot sf_1v62_cold"` runs some of them.
 
 The project needs `signoff`, the sign-off tool that judges every figure
 against the locked limits in signoff/qosc.limits.toml; only its last line
