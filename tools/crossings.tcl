@@ -5,6 +5,7 @@ package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
+fconfigure stdout -buffering line
 set config tools/crossings.toml
 set out [file join build crossings]
 set parallel 2
@@ -43,39 +44,40 @@ foreach crossing $chosen {
     }
 }
 
-# start the next queued run; its output goes to a log and is read at the end
+# start the next queued run, reading its output as it comes
 proc start {} {
     global queue running out config
     set job [lindex $queue 0]
     set queue [lrange $queue 1 end]
     lassign $job crossing bench
     lassign $crossing name corner temp vdd
-    set log [file join $out logs ${name}_$bench.txt]
     set command [list signoff sim $config $bench --corner $corner --at temp=$temp --at vdd=$vdd \
         --samples 0 -j 1 --out [file join $out runs $name $bench]]
     puts "start $name $bench"
-    set channel [open |[concat $command [list >& $log]] r]
+    set channel [open |[concat $command [list 2>@1]] r]
     fconfigure $channel -blocking 0
-    dict set running $channel [list $name $bench $log]
+    dict set running $channel [list $name $bench {}]
     fileevent $channel readable [list finish $channel]
 }
 
 # signoff sim exits non-zero when a row misses, so a run counts as failed
 # only when it printed no figures
 proc finish {channel} {
-    global running results failed done
-    read $channel
+    global running results failed done out
+    lassign [dict get $running $channel] name bench text
+    append text [read $channel]
     if {![eof $channel]} {
+        dict set running $channel [list $name $bench $text]
         return
     }
     fconfigure $channel -blocking 1
     catch {close $channel}
-    lassign [dict get $running $channel] name bench log
     dict unset running $channel
-    set file [open $log r]
-    set text [read $file]
+    set log [file join $out logs ${name}_$bench.txt]
+    set file [open $log w]
+    puts -nonewline $file $text
     close $file
-    set figures [figures $bench $text]
+    set figures [figures [file join $out runs $name $bench] $bench]
     if {[dict size $figures] == 0} {
         puts "FAIL $name $bench: no figures, see $log"
         incr failed
@@ -86,19 +88,22 @@ proc finish {channel} {
     set done 1
 }
 
-# "BENCH CORNER ...: a=1, b=2..3" from signoff sim
-proc figures {bench text} {
+# "name = value" lines of the run's ngspice log; a name printed more than
+# once shows as its least and greatest value
+proc figures {run bench} {
     set figures [dict create]
-    foreach line [split $text \n] {
-        if {[string first "$bench " $line] != 0 || [set colon [string first ": " $line]] < 0} {
-            continue
-        }
-        foreach item [split [string range $line [expr {$colon + 2}] end] ,] {
-            if {[regexp {^\s*([^=\s]+)=(\S+)\s*$} $item -> key value]} {
-                dict set figures $key $value
+    foreach log [glob -nocomplain [file join $run spec $bench * run.log]] {
+        set file [open $log r]
+        foreach line [split [read $file] \n] {
+            if {[regexp {^([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> key value] && [string is double -strict $value]} {
+                dict lappend figures $key $value
             }
         }
-        break
+        close $file
+    }
+    dict for {key values} $figures {
+        set values [lmap value [lsort -real -unique $values] {format %.5g $value}]
+        dict set figures $key [expr {[llength $values] == 1 ? [lindex $values 0] : "[lindex $values 0]..[lindex $values end]"}]
     }
     return $figures
 }
