@@ -95,7 +95,7 @@ proc figures {run bench} {
     foreach log [glob -nocomplain [file join $run spec $bench * run.log]] {
         set file [open $log r]
         foreach line [split [read $file] \n] {
-            if {[regexp {^([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> key value] && [string is double -strict $value]} {
+            if {[regexp {^([a-z_]\w*)\s*=\s*(\S+)} $line -> key value] && [string is double -strict $value]} {
                 dict lappend figures $key $value
             }
         }
