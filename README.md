@@ -87,6 +87,8 @@ corner's process and temperature and prints the frequency at 1.62 V and
 block's shortest bench at the supply, temperature and process crossings,
 two runs at a time, and writes one table to build/crossings/table.txt;
 `make crossings CROSSINGS="ss_1v62_hot sf_1v62_cold"` runs some of them.
+The bias currents and Rx behind the pushing figures come from
+`signoff sim tools/pushing.toml supply_op --corner ss_cold --at vdd=1.62,1.98`.
 
 The project needs `signoff`, the sign-off tool that judges every figure
 against the locked limits in signoff/qosc.limits.toml; only its last line
