@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/qosc.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl test typical signoff ccode plots clean
+.PHONY: all rtl layout test typical signoff ccode plots clean
 
-all: rtl test
+all: rtl layout test
 
 # logic built from source: the search, the model and the Icarus harness,
 # and a synthesis of the search
@@ -18,6 +18,16 @@ build/rtl/harness.vvp: rtl/trim_sar.sv model/qosc_model.sv model/trim_harness.sv
 build/rtl/trim_sar.stat: rtl/trim_sar.sv
 	mkdir -p build/rtl
 	yosys -q -p "read_slang $<; synth -top trim_sar; tee -o $@ stat"
+
+# the drawn all-pass core, from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/allpass.gds
+
+build/layout/allpass.gds: layout/allpass.tcl layout/place.tcl layout/top.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/allpass.tcl > magic.log 2>&1
+	grep -q "^allpass:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 
 test:
 	tclsh tests/run.tcl

@@ -1,0 +1,180 @@
+# all-pass core of qosc: CCCII1 to CCCII3 and C1, drawn with the kit's
+# device generators; run by make layout
+
+# sizes by device class: total width, length, fingers (or parts, or series
+# devices), as in spice/cccii.sp
+array set size {
+    pbias   {w 32   l 6    nf 2}
+    pcasc   {w 16   l 1    nf 2}
+    pfold   {w 5.4  l 0.35 nf 1}
+    ptrans  {w 20   l 1    nf 2}
+    native  {w 6    l 0.9  series 2}
+    nbias   {w 8    l 4    nf 2}
+    nbias2  {w 7.65 l 4    nf 2}
+    ncasc   {w 8    l 2    nf 2}
+    nmirror {w 3    l 1.5  nf 1}
+    nmircas {w 4    l 1    nf 1}
+    pmirror {w 8    l 1.5  nf 1}
+    nzcasc  {w 16   l 2    nf 2}
+}
+set unit_cap 28.74
+
+set out .
+set scratch devices
+file mkdir $scratch
+source [file join [file dirname [info script]] place.tcl]
+
+set pfet sky130_fd_pr__pfet_01v8_lvt
+set nfet sky130_fd_pr__nfet_01v8_lvt
+set nvt sky130_fd_pr__nfet_03v3_nvt
+
+proc fingers {class} {
+    if {![dict exists $::size($class) nf]} {return 1}
+    return [dict get $::size($class) nf]
+}
+
+proc generator_parameters {class count extra} {
+    set w [expr {double([dict get $::size($class) w]) / [fingers $class]}]
+    return [list w $w l [dict get $::size($class) l] nf $count topc 1 botc 0 {*}$extra]
+}
+
+# one device of a class, fingers alternating drain and source
+proc single {name generator class drain gate source {extra {}}} {
+    set nf [fingers $class]
+    set columns [list $drain]
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend columns [expr {$i % 2 ? $drain : $source}]
+    }
+    return [list $name $generator [generator_parameters $class $nf $extra] $columns [lrepeat $nf $gate]]
+}
+
+# devices of one class that share gate and source in one strip
+proc strip {name generator class gate source drains {extra {}}} {
+    set nf [fingers $class]
+    if {$nf % 2} {error "$class: a shared strip needs an even finger count"}
+    set columns [list $source]
+    foreach drain $drains {
+        for {set i 0} {$i < $nf / 2} {incr i} {lappend columns $drain $source}
+    }
+    set count [expr {$nf * [llength $drains]}]
+    return [list $name $generator [generator_parameters $class $count $extra] $columns [lrepeat $count $gate]]
+}
+
+# parts of one device, each a single finger of its own
+proc parts {name generator class drain gate source {extra {}}} {
+    set nf [fingers $class]
+    set list {}
+    for {set i 1} {$i <= $nf} {incr i} {
+        lappend list [list ${name}_$i $generator [generator_parameters $class 1 $extra] [list $drain $source] [list $gate]]
+    }
+    return $list
+}
+
+# series natives of the diode and the X device, interleaved as
+# dummy, diode, X, X, diode, dummy from the outer devices inwards
+proc chain {name drain gate source} {
+    set count [dict get $::size(native) series]
+    set nodes [list $drain]
+    for {set i 1} {$i < $count} {incr i} {lappend nodes ${name}_$i}
+    lappend nodes $source
+    set list {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend list [list ${name}_d$i $::nvt [generator_parameters native 1 {guard 0}] [lrange $nodes $i [expr {$i + 1}]] [list $gate]]
+    }
+    return $list
+}
+set diode [chain m1 g1 g1 y]
+set xdev [chain m3 f g1 x]
+set half [expr {[llength $diode] / 2}]
+set ndummy [list $nvt [generator_parameters native 1 {guard 0}] {vss vss} {vss}]
+set natives [list [list ndum1 {*}$ndummy]]
+foreach part [lrange $diode 0 [expr {$half - 1}]] {lappend natives $part}
+foreach part $xdev {lappend natives $part}
+foreach part [lrange $diode $half end] {lappend natives $part}
+lappend natives [list ndum2 {*}$ndummy]
+
+# CCCII core
+set ptl [parts m2 $pfet ptrans g2 g2 y]
+set pxl [parts m4 $pfet ptrans ga g2 x]
+set pdummy [list pdum1 $pfet [generator_parameters ptrans 1 {}] {vdd vdd} {vdd}]
+set core_rows [list \
+    [list \
+        [list vss 0.5 0 [list [strip nvbn $nfet nbias vbn vss {snb mhs}]]] \
+        [list vss 0.5 0 [list [single mb2 $nfet nbias2 g2 vbn vss]]] \
+        [list vss 0.5 0 [list [single nbc $nfet ncasc vbn vcasn snb]]] \
+        [list vss 0.5 0 [list [single mhc $nfet ncasc h vcasn mhs]]] \
+        [list vss 0.5 0 [list [single ac $nfet nmircas ga vcasn sa]]] \
+        [list vss 0.5 0 [list [single bc $nfet nmircas gb vcasn sb]]] \
+        [list vss 0.5 0 [list [single ain $nfet nmirror sa ga vss]]] \
+        [list vss 0.5 0 [list [single bin $nfet nmirror sb gb vss]]] \
+        [list vss 1.4 mv $natives] \
+        [list vdd 1.4 0 [list [single pibc $pfet pcasc ib vcasp pib]]] \
+        [list vdd 0.45 0 [list [single pnrc $pfet pfold vbn h pnr]]] \
+        [list vdd 0.45 0 [list [single mh $pfet pfold h h g1]]] \
+        [list vdd 0.45 0 [list [single mfc $pfet pfold gb h f]]] \
+    ] \
+    [list \
+        [list vdd 0.5 0 [list [strip pbias $pfet pbias ib vdd {pib pnr g1 g1 f f}]]] \
+        [list vdd 0.45 0 [list $pdummy]] \
+        [list y 1.9 0 [list [lindex $ptl 0]]] \
+        [list x 1.9 0 [list [lindex $pxl 0]]] \
+        [list x 1.9 0 [list [lindex $pxl 1]]] \
+        [list y 1.9 0 [list [lindex $ptl 1]]] \
+        [list vdd 1.9 0 [list [lreplace $pdummy 0 0 pdum2]]] \
+    ] \
+]
+
+set core [draw_cell cccii_core $core_rows {y x ib vcasn vcasp vbn ga gb h vdd vss} east]
+save cccii_core
+
+# Z+ output of CCCII2
+set zplus_rows [list \
+    [list \
+        [list vss 0.5 0 [list [single ka $nfet nmirror ka ga vss]]] \
+        [list vss 0.5 0 [list [single kb $nfet nmirror kb gb vss]]] \
+        [list vss 0.5 0 [list [single kac $nfet nmircas z vcasn ka]]] \
+        [list vss 0.5 0 [list [single kbc $nfet nmircas z vcasn kb]]] \
+    ] \
+    [list \
+        [list vdd 0.5 0 [list [strip sab $pfet pbias ib vdd {s s}]]] \
+        [list vdd 0.45 0 [list [single sca $pfet pfold z h s]]] \
+        [list vdd 0.45 0 [list [single scb $pfet pfold z h s]]] \
+    ] \
+]
+set zplus [draw_cell cccii_zplus $zplus_rows {z ib h ga gb vcasn vdd vss} west]
+save cccii_zplus
+
+# pmos copy mirror and two Z- outputs of CCCII3
+set zminus_rows [list \
+    [list \
+        [list vss 0.5 0 [list [single na $nfet nmirror na ga vss]]] \
+        [list vss 0.5 0 [list [single nb $nfet nmirror nb gb vss]]] \
+        [list vss 0.5 0 [list [single nac $nfet nmircas pa vcasn na]]] \
+        [list vss 0.5 0 [list [single nbc $nfet nmircas pb vcasn nb]]] \
+        [list vss 0.5 0 [list [strip k1 $nfet nbias vbn vss {k1 k1}]]] \
+        [list vss 0.5 0 [list [strip k2 $nfet nbias vbn vss {k2 k2}]]] \
+    ] \
+    [list \
+        [list vss 0.5 0 [list [single kc1 $nfet nzcasc z1 vcasn k1]]] \
+        [list vss 0.5 0 [list [single kc2 $nfet nzcasc z2 vcasn k2]]] \
+        [list vdd 1.4 0 [list [single pa $pfet pmirror spa pa vdd]]] \
+        [list vdd 0.45 0 [list [single pb $pfet pmirror spb pb vdd]]] \
+        [list vdd 0.45 0 [list [single pac $pfet pcasc pa vcasp spa]]] \
+        [list vdd 0.45 0 [list [single pbc $pfet pcasc pb vcasp spb]]] \
+        [list vdd 0.45 0 [list [single sa1 $pfet pmirror sa1 pa vdd]]] \
+        [list vdd 0.45 0 [list [single sb1 $pfet pmirror sb1 pb vdd]]] \
+        [list vdd 0.45 0 [list [single sac1 $pfet pcasc z1 vcasp sa1]]] \
+        [list vdd 0.45 0 [list [single sbc1 $pfet pcasc z1 vcasp sb1]]] \
+        [list vdd 0.45 0 [list [single sa2 $pfet pmirror sa2 pa vdd]]] \
+        [list vdd 0.45 0 [list [single sb2 $pfet pmirror sb2 pb vdd]]] \
+        [list vdd 0.45 0 [list [single sac2 $pfet pcasc z2 vcasp sa2]]] \
+        [list vdd 0.45 0 [list [single sbc2 $pfet pcasc z2 vcasp sb2]]] \
+    ] \
+]
+set zminus [draw_cell cccii_zm2_out $zminus_rows {z1 z2 vbn ga gb vcasn vcasp vdd vss} west]
+save cccii_zm2_out
+foreach cell {core zplus zminus} {
+    puts "$cell: [expr {[dict get [set $cell] width] / 200.0}] x [expr {[dict get [set $cell] height] / 200.0}] um"
+}
+
+source [file join [file dirname [info script]] top.tcl]

@@ -1,0 +1,274 @@
+# drawing helpers for the all-pass core; every length in magic internal
+# units (5 nm) unless a name says um
+
+proc u {microns} {
+    return [expr {int(round($microns * 200.0))}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# contact centred on x y, with its two metals
+proc via {kind x y} {
+    switch $kind {
+        li  {set cut viali; set size 34; set below {li 34 34}; set above {m1 58 34}}
+        v1  {set cut via1; set size 52; set below {m1 52 64}; set above {m2 64 52}}
+        v2  {set cut via2; set size 56; set below {m2 56 74}; set above {m3 64 64}}
+        v3  {set cut via3; set size 64; set below {m3 64 64}; set above {m4 64 64}}
+    }
+    foreach spec [list $below $above] {
+        lassign $spec layer w h
+        rect $layer [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
+    }
+    set half [expr {$size / 2}]
+    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# vertical and horizontal wires of a given width, centred on the line
+proc vwire {layer x y0 y1 width} {
+    set half [expr {$width / 2}]
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+proc hwire {layer y x0 x1 width} {
+    set half [expr {$width / 2}]
+    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+# Places a kit device with its lower left corner (of the generator's fixed
+# box) at x y and returns the contacts that it drew, read back from the
+# saved cell: columns {x ybottom ytop} from left to right, gates {x y}.
+proc device {name generator x y parameters} {
+    global scratch editcell
+    box values $x $y $x $y
+    magic::gencell sky130::$generator $name {*}$parameters
+    set def [instance list celldef $name]
+    cellname filepath $def $scratch
+    load $def
+    save
+    load $editcell
+
+    # with no fixed box, the generator aligns the drawn extent
+    set columns {}
+    set gates {}
+    set layer ""
+    set fixed {}
+    set extent {}
+    set handle [open $scratch/$def.mag]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^string FIXED_BBOX (.*)$} $line -> fixed]} continue
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} continue
+        if {$layer eq "checkpaint"} continue
+        if {$extent eq ""} {set extent [list $a $b $c $d]}
+        lassign $extent ea eb ec ed
+        set extent [list [expr {min($a,$ea)}] [expr {min($b,$eb)}] [expr {max($c,$ec)}] [expr {max($d,$ed)}]]
+        if {$layer ne "viali"} continue
+        if {$d - $b > $c - $a + 2} {
+            lappend columns [list [expr {($a + $c) / 2}] $b $d]
+        } else {
+            lappend gates [list [expr {($a + $c) / 2}] [expr {($b + $d) / 2}]]
+        }
+    }
+    close $handle
+    if {$fixed eq ""} {set fixed $extent}
+    if {[info exists ::env(LAYOUT_DEBUG)]} {puts "device $name at $x $y fixed $fixed extent $extent"}
+    lassign $fixed fx0 fy0 fx1 fy1
+    set dx [expr {$x - $fx0}]
+    set dy [expr {$y - $fy0}]
+    set placed_columns {}
+    foreach column $columns {
+        lassign $column cx cy0 cy1
+        lappend placed_columns [list [expr {$cx + $dx}] [expr {$cy0 + $dy}] [expr {$cy1 + $dy}]]
+    }
+    set placed_gates {}
+    foreach gate $gates {
+        lassign $gate gx gy
+        lappend placed_gates [list [expr {$gx + $dx}] [expr {$gy + $dy}]]
+    }
+    return [dict create box [list $x $y [expr {$fx1 - $fx0 + $x}] [expr {$fy1 - $fy0 + $y}]] \
+        columns [lsort -integer -index 0 $placed_columns] gates [lsort -integer -index 0 $placed_gates]]
+}
+
+# wiring pitch: tracks on metal2, stubs and spines on metal1
+set track_pitch 84
+set track_width 52
+set stub_width 52
+set spine_pitch 92
+set channel_margin 60
+
+proc unique {items} {
+    set seen {}
+    foreach item $items {
+        if {$item ni $seen} {lappend seen $item}
+    }
+    return $seen
+}
+
+# Draws one cell from rows of device groups, bottom row first. A group is
+# {bulk gap ring devices}; a device is {name generator parameters columns
+# gates}. Each row has its source and drain channel below and its gate
+# channel above. Nets that reach more than one channel, and every port, get
+# a metal1 spine on the side given; a port ends on metal2 at that edge.
+proc draw_cell {name rows ports side} {
+    global track_pitch track_width stub_width spine_pitch channel_margin editcell
+    load $name
+    set editcell $name
+    snap internal
+    set tracks [dict create]
+    set stubs {}
+    set y 0
+    set right 0
+    foreach row $rows {
+        set below {}
+        set above {}
+        foreach group $row {
+            lassign $group bulk gap ring devices
+            if {$bulk ne ""} {lappend above $bulk}
+            foreach dev $devices {
+                lassign $dev dname generator parameters columns gates
+                lappend below {*}$columns
+                lappend above {*}$gates
+            }
+        }
+        set below [unique $below]
+        set above [unique $above]
+
+        # source and drain channel
+        set index 0
+        foreach net $below {
+            dict lappend tracks $net [expr {$y + $channel_margin + $index * $track_pitch}]
+            set level($net,down) [expr {$y + $channel_margin + $index * $track_pitch}]
+            incr index
+        }
+        set y [expr {$y + 2 * $channel_margin + [llength $below] * $track_pitch}]
+
+        # devices
+        set x 0
+        set top $y
+        set previous ""
+        foreach group $row {
+            lassign $group bulk gap ring devices
+            if {$previous ne ""} {set x [expr {$x + [u $gap]}]}
+            set previous $group
+            set start $x
+            if {$ring ne "0"} {set x [expr {$x + [u 0.6]}]}
+            set ybase [expr {$ring ne "0" ? $y + [u 0.6] : $y}]
+            foreach dev $devices {
+                lassign $dev dname generator parameters columns gates
+                set got [device $dname $generator $x $ybase $parameters]
+                lassign [dict get $got box] bx0 by0 bx1 by1
+                if {[llength [dict get $got columns]] != [llength $columns] || [llength [dict get $got gates]] != [llength $gates]} {
+                    error "$name $dname: drawn contacts do not match its nets"
+                }
+                foreach column [dict get $got columns] net $columns {
+                    lassign $column cx cy0 cy1
+                    lappend stubs [list $net $cx $cy0 down]
+                }
+                foreach gate [dict get $got gates] net $gates {
+                    lassign $gate gx gy
+                    lappend stubs [list $net $gx $gy up]
+                }
+                if {$ring eq "0" && $bulk ne ""} {
+                    lappend stubs [list $bulk [expr {$bx0 + [u 0.3]}] $by1 bulk]
+                }
+                set top [expr {max($top, $by1)}]
+                set x [expr {$bx1 + ($ring ne "0" ? [u 0.35] : 0)}]
+            }
+            if {$ring ne "0"} {
+                set x [expr {$x - [u 0.35] + [u 0.6]}]
+                set rtop [expr {$top + [u 0.6]}]
+                box values $start $y $x $rtop
+                if {$ring eq "mv"} {sky130::mvsubconn_guard_draw} else {sky130::subconn_guard_draw}
+                lappend stubs [list $bulk [expr {$start + [u 0.3]}] $rtop bulk]
+                set top [expr {max($top, $rtop)}]
+            }
+        }
+        set right [expr {max($right, $x)}]
+        puts "row of $name: [expr {$x / 200.0}] um wide, devices [expr {($top - $y) / 200.0}] um"
+
+        # gate channel
+        set y [expr {$top + $channel_margin}]
+        set index 0
+        foreach net $above {
+            dict lappend tracks $net [expr {$y + $index * $track_pitch}]
+            set level($net,up) [expr {$y + $index * $track_pitch}]
+            incr index
+        }
+        set y [expr {$y + [llength $above] * $track_pitch + $channel_margin}]
+
+        # stubs of this row
+        set reach [dict create]
+        foreach stub $stubs {
+            lassign $stub net sx sy kind
+            set half [expr {$stub_width / 2}]
+            if {$kind eq "down"} {
+                set ty $level($net,down)
+                vwire m1 $sx [expr {$ty - $half}] [expr {$sy + $half}] $stub_width
+            } else {
+                set ty $level($net,up)
+                if {$kind eq "bulk"} {via li $sx $sy}
+                vwire m1 $sx [expr {$sy - $half}] [expr {$ty + $half}] $stub_width
+            }
+            via v1 $sx $ty
+            dict lappend reach "$net,$ty" $sx
+        }
+        set stubs {}
+        foreach key [dict keys $reach] {
+            set track_x($key) [dict get $reach $key]
+        }
+        array unset level
+    }
+    set height $y
+
+    # spines
+    set shared {}
+    foreach net [dict keys $tracks] {
+        if {[llength [dict get $tracks $net]] > 1 || $net in $ports} {lappend shared $net}
+    }
+    set index 0
+    set pins {}
+    foreach net $shared {
+        set levels [lsort -integer [dict get $tracks $net]]
+        if {$side eq "east"} {
+            set sx [expr {$right + [u 0.8] + $index * $spine_pitch}]
+        } else {
+            set sx [expr {- [u 0.8] - $index * $spine_pitch}]
+        }
+        set spine($net) $sx
+        if {[llength $levels] > 1} {
+            vwire m1 $sx [expr {[lindex $levels 0] - $stub_width / 2}] [expr {[lindex $levels end] + $stub_width / 2}] $stub_width
+            foreach ty $levels {via v1 $sx $ty}
+        }
+        incr index
+    }
+    if {$side eq "east"} {
+        set edge [expr {$right + [u 1.2] + $index * $spine_pitch}]
+        set left 0
+    } else {
+        set edge [expr {- [u 1.2] - $index * $spine_pitch}]
+        set left $edge
+        set right $right
+    }
+
+    # tracks, each from its first stub to its spine or the edge
+    foreach key [array names track_x] {
+        lassign [split $key ,] net ty
+        set xs $track_x($key)
+        if {[info exists spine($net)]} {lappend xs $spine($net)}
+        if {$net in $ports && [lindex [lsort -integer [dict get $tracks $net]] end] == $ty} {
+            lappend xs $edge
+            lappend pins [list $net $ty]
+        }
+        set xs [lsort -integer $xs]
+        hwire m2 $ty [expr {[lindex $xs 0] - $track_width / 2}] [expr {[lindex $xs end] + $track_width / 2}] $track_width
+    }
+    set xmin [expr {$side eq "east" ? 0 : $edge}]
+    set xmax [expr {$side eq "east" ? $edge : $right}]
+    property FIXED_BBOX "$xmin 0 $xmax $height"
+    return [dict create width [expr {$xmax - $xmin}] height $height xmin $xmin pins $pins]
+}

@@ -1,0 +1,181 @@
+# top cell: three cores on the left, their ports east into channel one;
+# the output cells and C1 on the right, their ports west into channel two;
+# metal4 links join the two channels
+
+load allpass
+set editcell allpass
+snap internal
+
+set top_edge [u 150]
+set vpitch [u 0.62]
+set vwidth [u 0.3]
+set gap [u 0.5]
+
+set channel1 {vcm in ib1 vcm_a ib2 h2 ga2 gb2 n2 ib3 vbn3 ga3 gb3 vcasn vcasp vdd vss}
+set channel2 {out q n2 ib2 h2 ga2 gb2 vbn3 ga3 gb3 vcasn vcasp vdd vss}
+set ports {in q out vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd vss}
+
+# the fixed box's lower left corner lands on x y
+proc place {cell instance x y} {
+    box values $x $y $x $y
+    getcell $cell
+    identify $instance
+    lassign [instance list abutment $instance] ax ay
+    move [expr {$x - $ax}]i [expr {$y - $ay}]i
+}
+
+set core_w [dict get $core width]
+set core_h [dict get $core height]
+set x1 [expr {$core_w + [u 0.8]}]
+set index 0
+foreach net $channel1 {
+    set vx1($net) [expr {$x1 + $index * $vpitch}]
+    incr index
+}
+set x2 [expr {$x1 + $index * $vpitch + [u 0.3]}]
+set index 0
+foreach net $channel2 {
+    set vx2($net) [expr {$x2 + $index * $vpitch}]
+    incr index
+}
+set right_x [expr {$x2 + ($index - 1) * $vpitch + [u 0.8]}]
+
+# pins reached by each channel track: net -> list of y
+array set reach1 {}
+array set reach2 {}
+
+set maps {
+    xc1 {y vcm x in ib ib1 vcasn vcasn vcasp vcasp vdd vdd vss vss}
+    xc2 {y in x vcm_a ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vcasp vcasp vdd vdd vss vss}
+    xc3 {y in x n2 ib ib3 vbn vbn3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss}
+}
+set y 0
+foreach {instance map} $maps {
+    place cccii_core $instance 0 $y
+    foreach pin [dict get $core pins] {
+        lassign $pin net py
+        if {![dict exists $map $net]} continue
+        set top [dict get $map $net]
+        set py [expr {$py + $y}]
+        hwire m2 $py [expr {$core_w - [u 0.2]}] [expr {$vx1($top) + [u 0.2]}] $::track_width
+        via v2 $vx1($top) $py
+        lappend reach1($top) $py
+    }
+    set y [expr {$y + $core_h + $gap}]
+}
+
+set right_maps [list \
+    zm cccii_zm2_out $zminus {z1 out z2 q vbn vbn3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
+    zp cccii_zplus $zplus {z n2 ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vdd vdd vss vss}]
+set y 0
+foreach {instance cell info map} $right_maps {
+    place $cell $instance [expr {$right_x}] $y
+    foreach pin [dict get $info pins] {
+        lassign $pin net py
+        set top [dict get $map $net]
+        set py [expr {$py + $y}]
+        hwire m2 $py [expr {$vx2($top) - [u 0.2]}] [expr {$right_x + [u 0.2]}] $::track_width
+        via v2 $vx2($top) $py
+        lappend reach2($top) $py
+    }
+    set y [expr {$y + [dict get $info height] + $gap}]
+}
+set right_top $y
+
+# C1: six units in two columns of three, bottom plates joined on metal3
+set cap_x [expr {$right_x + [u 0.5]}]
+box values $cap_x 0 $cap_x 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcap1 w $unit_cap l $unit_cap nx 2 ny 3
+set def [instance list celldef xcap1]
+cellname filepath $def $scratch
+load $def
+save
+load allpass
+set plates {}
+set layer ""
+set extent {}
+set handle [open $scratch/$def.mag]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} continue
+    if {$layer eq "checkpaint"} continue
+    if {$extent eq ""} {set extent [list $a $b $c $d]}
+    lassign $extent ea eb ec ed
+    set extent [list [expr {min($a,$ea)}] [expr {min($b,$eb)}] [expr {max($c,$ec)}] [expr {max($d,$ed)}]]
+    if {$layer eq "metal4" && $c - $a > [u 20]} {lappend plates [list $a $b $c $d]}
+}
+close $handle
+lassign $extent ex0 ey0 ex1 ey1
+
+# the array sits under the top edge with room for the comb; it may overlap
+# the output cells, which hold no metal3
+set cap_y [expr {$top_edge - [u 1.9] - ($ey1 - $ey0)}]
+select cell xcap1
+lassign [box values] bx by
+move [expr {$cap_x - $bx}]i [expr {$cap_y - $by}]i
+select clear
+set dx [expr {$cap_x - $ex0}]
+set dy [expr {$cap_y - $ey0}]
+set cap_top [expr {$ey1 + $dy}]
+rect m3 [expr {$ex0 + $dx}] [expr {$ey0 + $dy}] [expr {$ex1 + $dx}] $cap_top
+rect m3 [expr {$vx2(vss) - $vwidth / 2}] [expr {$ey0 + $dy + [u 1]}] [expr {$ex0 + $dx}] [expr {$ey0 + $dy + [u 6]}]
+lappend reach2(vss) [expr {$ey0 + $dy + [u 3.5]}]
+
+# top plates: a metal4 comb above the array, into the n2 track
+set comb [expr {$cap_top + [u 1.2]}]
+set columns {}
+foreach plate $plates {
+    lassign $plate a b c d
+    set key [expr {$a + $dx}]
+    if {![info exists column_top($key)] || $d + $dy > $column_top($key)} {
+        set column_top($key) [expr {$d + $dy}]
+        set column_right($key) [expr {$c + $dx}]
+    }
+}
+foreach key [array names column_top] {
+    rect m4 $key [expr {$column_top($key) - [u 1]}] [expr {$key + [u 3]}] [expr {$comb + [u 0.5]}]
+}
+set far [lindex [lsort -integer [array names column_top]] end]
+rect m4 [expr {$vx2(n2) - [u 0.3]}] [expr {$comb - [u 0.5]}] [expr {$far + [u 3]}] [expr {$comb + [u 0.5]}]
+via v3 $vx2(n2) $comb
+lappend reach2(n2) $comb
+
+# links between the channels, on metal4 above every pin
+set shared {}
+foreach net $channel1 {
+    if {$net in $channel2} {lappend shared $net}
+}
+set index 0
+foreach net $shared {
+    set ly [expr {$comb - [u 1.2] - $index * [u 0.7]}]
+    hwire m4 $ly [expr {$vx1($net) - [u 0.2]}] [expr {$vx2($net) + [u 0.2]}] [u 0.3]
+    via v3 $vx1($net) $ly
+    via v3 $vx2($net) $ly
+    lappend reach1($net) $ly
+    lappend reach2($net) $ly
+    incr index
+}
+
+# channel tracks, each over the span of its pins
+foreach channel {1 2} {
+    foreach net [array names reach$channel] {
+        set levels [lsort -integer [set reach${channel}($net)]]
+        set tx [set vx${channel}($net)]
+        vwire m3 $tx [expr {[lindex $levels 0] - [u 0.2]}] [expr {[lindex $levels end] + [u 0.2]}] $vwidth
+        set track_end($net) [list $tx [lindex $levels end]]
+    }
+}
+
+# port labels on the channel tracks
+foreach net $ports {
+    lassign $track_end($net) tx ty
+    box values [expr {$tx - [u 0.1]}] [expr {$ty - [u 0.1]}] [expr {$tx + [u 0.1]}] [expr {$ty + [u 0.1]}]
+    label $net c metal3
+    port make
+}
+
+select top cell
+set bbox [box values]
+puts "allpass: [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}] x [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}] um"
+save allpass
+gds write allpass.gds
