@@ -178,3 +178,4 @@ foreach cell {core zplus zminus} {
 }
 
 source [file join [file dirname [info script]] top.tcl]
+quit -noprompt

@@ -17,8 +17,8 @@ proc via {kind x y} {
     switch $kind {
         li  {set cut viali; set size 34; set below {li 34 34}; set above {m1 58 34}}
         v1  {set cut via1; set size 52; set below {m1 52 64}; set above {m2 64 52}}
-        v2  {set cut via2; set size 56; set below {m2 56 74}; set above {m3 64 64}}
-        v3  {set cut via3; set size 64; set below {m3 64 64}; set above {m4 64 64}}
+        v2  {set cut via2; set size 56; set below {m2 74 56}; set above {m3 66 66}}
+        v3  {set cut via3; set size 64; set below {m3 64 76}; set above {m4 66 66}}
     }
     foreach spec [list $below $above] {
         lassign $spec layer w h

@@ -118,8 +118,8 @@ set dx [expr {$cap_x - $ex0}]
 set dy [expr {$cap_y - $ey0}]
 set cap_top [expr {$ey1 + $dy}]
 rect m3 [expr {$ex0 + $dx}] [expr {$ey0 + $dy}] [expr {$ex1 + $dx}] $cap_top
-rect m3 [expr {$vx2(vss) - $vwidth / 2}] [expr {$ey0 + $dy + [u 1]}] [expr {$ex0 + $dx}] [expr {$ey0 + $dy + [u 6]}]
-lappend reach2(vss) [expr {$ey0 + $dy + [u 3.5]}]
+rect m3 [expr {$vx2(vss) - $vwidth / 2}] [expr {$ey0 + $dy + [u 2]}] [expr {$ex0 + $dx}] [expr {$ey0 + $dy + [u 4]}]
+lappend reach2(vss) [expr {$ey0 + $dy + [u 3]}]
 
 # top plates: a metal4 comb above the array, into the n2 track
 set comb [expr {$cap_top + [u 1.2]}]
@@ -161,7 +161,7 @@ foreach channel {1 2} {
     foreach net [array names reach$channel] {
         set levels [lsort -integer [set reach${channel}($net)]]
         set tx [set vx${channel}($net)]
-        vwire m3 $tx [expr {[lindex $levels 0] - [u 0.2]}] [expr {[lindex $levels end] + [u 0.2]}] $vwidth
+        vwire m3 $tx [expr {[lindex $levels 0] - [u 0.5]}] [expr {[lindex $levels end] + [u 0.5]}] $vwidth
         set track_end($net) [list $tx [lindex $levels end]]
     }
 }
