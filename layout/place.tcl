@@ -95,7 +95,7 @@ proc device {name generator x y parameters} {
 }
 
 # wiring pitch: tracks on metal2, stubs and spines on metal1
-set track_pitch 84
+set track_pitch 96
 set track_width 52
 set stub_width 52
 set spine_pitch 92

@@ -92,6 +92,7 @@ load $def
 save
 load allpass
 set plates {}
+set mimcap {}
 set layer ""
 set extent {}
 set handle [open $scratch/$def.mag]
@@ -103,26 +104,69 @@ foreach line [split [read $handle] \n] {
     lassign $extent ea eb ec ed
     set extent [list [expr {min($a,$ea)}] [expr {min($b,$eb)}] [expr {max($c,$ec)}] [expr {max($d,$ed)}]]
     if {$layer eq "metal4" && $c - $a > [u 20]} {lappend plates [list $a $b $c $d]}
+    if {$layer eq "mimcap"} {lappend mimcap [list $a $b $c $d]}
 }
 close $handle
 lassign $extent ex0 ey0 ex1 ey1
+set capm {}
+foreach rect $mimcap {
+    lassign $rect a b c d
+    if {$capm eq ""} {set capm $rect}
+    lassign $capm ca cb cc cd
+    set capm [list [expr {min($a,$ca)}] [expr {min($b,$cb)}] [expr {max($c,$cc)}] [expr {max($d,$cd)}]]
+}
 
-# the array sits under the top edge with room for the comb; it may overlap
-# the output cells, which hold no metal3
-set cap_y [expr {$top_edge - [u 1.9] - ($ey1 - $ey0)}]
+# narrow dummy strips round the array, each a MIM with both plates on the
+# bottom plate, so LVS drops it; the array sits under the top edge with room
+# for the comb, and may overlap the output cells, which hold no metal3
+set strip [u 1.2]
+set space [u 0.9]
+set left_margin [expr {[u 3.0] - ($capm ne "" ? [lindex $capm 0] - $ex0 : 0)}]
+set cap_y [expr {$top_edge - [u 4.6] - ($ey1 - $ey0)}]
 select cell xcap1
 lassign [box values] bx by
-move [expr {$cap_x - $bx}]i [expr {$cap_y - $by}]i
+move [expr {$cap_x + $left_margin - $bx}]i [expr {$cap_y - $by}]i
 select clear
-set dx [expr {$cap_x - $ex0}]
+set dx [expr {$cap_x + $left_margin - $ex0}]
 set dy [expr {$cap_y - $ey0}]
-set cap_top [expr {$ey1 + $dy}]
-rect m3 [expr {$ex0 + $dx}] [expr {$ey0 + $dy}] [expr {$ex1 + $dx}] $cap_top
-rect m3 [expr {$vx2(vss) - $vwidth / 2}] [expr {$ey0 + $dy + [u 2]}] [expr {$ex0 + $dx}] [expr {$ey0 + $dy + [u 4]}]
-lappend reach2(vss) [expr {$ey0 + $dy + [u 3]}]
+lassign $capm ca cb cc cd
+set cx0 [expr {$ca + $dx}]
+set cy0 [expr {$cb + $dy}]
+set cx1 [expr {$cc + $dx}]
+set cy1 [expr {$cd + $dy}]
+set px1 [expr {$ex1 + $dx + $space + $strip + [u 0.2]}]
+set cap_top [expr {$cy1 + $space + $strip + [u 0.2]}]
+rect m3 $cap_x [expr {$cy0 - $space - $strip - [u 0.2]}] $px1 $cap_top
+
+# left strip, tied by a via down to the plate
+rect mimcap [expr {$cx0 - $space - $strip}] $cy0 [expr {$cx0 - $space}] $cy1
+set my [expr {($cy0 + $cy1) / 2}]
+rect mimcc [expr {$cx0 - $space - $strip / 2 - 32}] [expr {$my - 32}] [expr {$cx0 - $space - $strip / 2 + 32}] [expr {$my + 32}]
+rect m4 [expr {$cap_x + [u 0.2]}] [expr {$my - 40}] [expr {$cx0 - $space - $strip / 2 + 34}] [expr {$my + 40}]
+via v3 [expr {$cap_x + [u 0.45]}] $my
+
+# right, top and bottom strips, tied to the metal4 of the bottom plate
+# contacts at the right of the array
+set rx0 [expr {$ex1 + $dx + $space - [u 0.4]}]
+rect mimcap $rx0 $cy0 [expr {$rx0 + $strip}] $cy1
+rect mimcc [expr {$rx0 + $strip / 2 - 32}] [expr {$my - 32}] [expr {$rx0 + $strip / 2 + 32}] [expr {$my + 32}]
+rect m4 [expr {$ex1 + $dx - [u 0.3]}] [expr {$my - 40}] [expr {$rx0 + $strip / 2 + 34}] [expr {$my + 40}]
+foreach {y0 y1} [list [expr {$cy1 + $space}] [expr {$cy1 + $space + $strip}] [expr {$cy0 - $space - $strip}] [expr {$cy0 - $space}]] {
+    rect mimcap $cx0 $y0 $cx1 $y1
+    set ym [expr {($y0 + $y1) / 2}]
+    rect mimcc [expr {$cx1 - [u 0.5]}] [expr {$ym - 32}] [expr {$cx1 - [u 0.5] + 64}] [expr {$ym + 32}]
+    if {$y0 > $cy1} {
+        rect m4 [expr {$cx1 - [u 0.6]}] [expr {$cy1 + [u 0.5]}] [expr {$ex1 + $dx}] [expr {$ym + 40}]
+    } else {
+        rect m4 [expr {$cx1 - [u 0.6]}] [expr {$ym - 40}] [expr {$ex1 + $dx}] [expr {$cy0 - [u 0.5]}]
+    }
+}
+
+rect m3 [expr {$vx2(vss) - $vwidth / 2}] [expr {$cy0 + [u 2]}] [expr {$cap_x + [u 0.2]}] [expr {$cy0 + [u 4]}]
+lappend reach2(vss) [expr {$cy0 + [u 3]}]
 
 # top plates: a metal4 comb above the array, into the n2 track
-set comb [expr {$cap_top + [u 1.2]}]
+set comb [expr {$cap_top + [u 0.9]}]
 set columns {}
 foreach plate $plates {
     lassign $plate a b c d
