@@ -1,25 +1,23 @@
 # all-pass core of qosc: CCCII1 to CCCII3 and C1, drawn with the kit's
 # device generators; run by make layout
 
-# sizes by device class: total width, length, fingers (or parts, or series
-# devices), as in spice/cccii.sp
-array set size {
-    pbias   {w 32   l 6    nf 2}
-    pcasc   {w 16   l 1    nf 2}
-    pfold   {w 5.4  l 0.35 nf 1}
-    ptrans  {w 20   l 1    nf 2}
-    native  {w 6    l 0.9  series 2}
-    nbias   {w 8    l 4    nf 2}
-    nbias2  {w 7.65 l 4    nf 2}
-    ncasc   {w 8    l 2    nf 2}
-    nmirror {w 3    l 1.5  nf 1}
-    nmircas {w 4    l 1    nf 1}
-    pmirror {w 8    l 1.5  nf 1}
-    nzcasc  {w 16   l 2    nf 2}
-}
+# sizes by device class, as in spice/cccii.sp: total width, length and
+# fingers (parts for the translinear pmos, series devices for the natives)
+set size(pbias)   {w 32   l 6    nf 2}      ;# pmos bias units, 17 um tall strips
+set size(pcasc)   {w 16   l 1    nf 2}      ;# pmos cascodes
+set size(pfold)   {w 5.4  l 0.35 nf 1}      ;# fold and Z+ cascodes on h
+set size(ptrans)  {w 20   l 1    nf 2}      ;# translinear pmos, two parts for a common centroid
+set size(native)  {w 6    l 0.9  series 2}  ;# translinear natives
+set size(nbias)   {w 8    l 4    nf 2}      ;# nmos bias units on vbn
+set size(nbias2)  {w 7.65 l 4    nf 2}      ;# mb2
+set size(ncasc)   {w 8    l 2    nf 2}      ;# nmos cascodes of the bias
+set size(nmirror) {w 3    l 1.5  nf 1}      ;# signal mirrors a and b and their copies
+set size(nmircas) {w 4    l 1    nf 1}      ;# their cascodes
+set size(pmirror) {w 8    l 1.5  nf 1}      ;# pmos copies of a and b
+set size(nzcasc)  {w 16   l 2    nf 2}      ;# Z- sink cascode
 set unit_cap 28.74
 
-set out .
+# generated device cells are saved here to read their contacts back
 set scratch devices
 file mkdir $scratch
 source [file join [file dirname [info script]] place.tcl]
@@ -144,36 +142,40 @@ set zplus_rows [list \
 set zplus [draw_cell cccii_zplus $zplus_rows {z ib h ga gb vcasn vdd vss} west]
 save cccii_zplus
 
-# pmos copy mirror and two Z- outputs of CCCII3
-set zminus_rows [list \
+# pmos copies of mirrors a and b, shared by the Z- outputs of CCCII3
+set pmirror_rows [list \
     [list \
         [list vss 0.5 0 [list [single na $nfet nmirror na ga vss]]] \
         [list vss 0.5 0 [list [single nb $nfet nmirror nb gb vss]]] \
         [list vss 0.5 0 [list [single nac $nfet nmircas pa vcasn na]]] \
         [list vss 0.5 0 [list [single nbc $nfet nmircas pb vcasn nb]]] \
-        [list vss 0.5 0 [list [strip k1 $nfet nbias vbn vss {k1 k1}]]] \
-        [list vss 0.5 0 [list [strip k2 $nfet nbias vbn vss {k2 k2}]]] \
     ] \
     [list \
-        [list vss 0.5 0 [list [single kc1 $nfet nzcasc z1 vcasn k1]]] \
-        [list vss 0.5 0 [list [single kc2 $nfet nzcasc z2 vcasn k2]]] \
-        [list vdd 1.4 0 [list [single pa $pfet pmirror spa pa vdd]]] \
+        [list vdd 0.5 0 [list [single pa $pfet pmirror spa pa vdd]]] \
         [list vdd 0.45 0 [list [single pb $pfet pmirror spb pb vdd]]] \
         [list vdd 0.45 0 [list [single pac $pfet pcasc pa vcasp spa]]] \
         [list vdd 0.45 0 [list [single pbc $pfet pcasc pb vcasp spb]]] \
-        [list vdd 0.45 0 [list [single sa1 $pfet pmirror sa1 pa vdd]]] \
-        [list vdd 0.45 0 [list [single sb1 $pfet pmirror sb1 pb vdd]]] \
-        [list vdd 0.45 0 [list [single sac1 $pfet pcasc z1 vcasp sa1]]] \
-        [list vdd 0.45 0 [list [single sbc1 $pfet pcasc z1 vcasp sb1]]] \
-        [list vdd 0.45 0 [list [single sa2 $pfet pmirror sa2 pa vdd]]] \
-        [list vdd 0.45 0 [list [single sb2 $pfet pmirror sb2 pb vdd]]] \
-        [list vdd 0.45 0 [list [single sac2 $pfet pcasc z2 vcasp sa2]]] \
-        [list vdd 0.45 0 [list [single sbc2 $pfet pcasc z2 vcasp sb2]]] \
     ] \
 ]
-set zminus [draw_cell cccii_zm2_out $zminus_rows {z1 z2 vbn ga gb vcasn vcasp vdd vss} west]
-save cccii_zm2_out
-foreach cell {core zplus zminus} {
+set pmirror [draw_cell cccii_pmirror $pmirror_rows {pa pb ga gb vcasn vcasp vdd vss} west]
+save cccii_pmirror
+
+# Z- output, placed twice in CCCII3
+set zminus_rows [list \
+    [list \
+        [list vss 0.5 0 [list [strip ka $nfet nbias vbn vss {k k}]]] \
+        [list vss 0.5 0 [list [single kc $nfet nzcasc z vcasn k]]] \
+    ] \
+    [list \
+        [list vdd 0.5 0 [list [single sa $pfet pmirror sa pa vdd]]] \
+        [list vdd 0.45 0 [list [single sb $pfet pmirror sb pb vdd]]] \
+        [list vdd 0.45 0 [list [single sac $pfet pcasc z vcasp sa]]] \
+        [list vdd 0.45 0 [list [single sbc $pfet pcasc z vcasp sb]]] \
+    ] \
+]
+set zminus [draw_cell cccii_zminus $zminus_rows {z vbn pa pb vcasn vcasp vdd vss} west]
+save cccii_zminus
+foreach cell {core zplus pmirror zminus} {
     puts "$cell: [expr {[dict get [set $cell] width] / 200.0}] x [expr {[dict get [set $cell] height] / 200.0}] um"
 }
 

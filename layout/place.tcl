@@ -76,7 +76,6 @@ proc device {name generator x y parameters} {
     }
     close $handle
     if {$fixed eq ""} {set fixed $extent}
-    if {[info exists ::env(LAYOUT_DEBUG)]} {puts "device $name at $x $y fixed $fixed extent $extent"}
     lassign $fixed fx0 fy0 fx1 fy1
     set dx [expr {$x - $fx0}]
     set dy [expr {$y - $fy0}]

@@ -12,7 +12,7 @@ set vwidth [u 0.3]
 set gap [u 0.5]
 
 set channel1 {vcm in ib1 vcm_a ib2 h2 ga2 gb2 n2 ib3 vbn3 ga3 gb3 vcasn vcasp vdd vss}
-set channel2 {out q n2 ib2 h2 ga2 gb2 vbn3 ga3 gb3 vcasn vcasp vdd vss}
+set channel2 {out q pa3 pb3 n2 ib2 h2 ga2 gb2 vbn3 ga3 gb3 vcasn vcasp vdd vss}
 set ports {in q out vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd vss}
 
 # the fixed box's lower left corner lands on x y
@@ -38,7 +38,7 @@ foreach net $channel2 {
     set vx2($net) [expr {$x2 + $index * $vpitch}]
     incr index
 }
-set right_x [expr {$x2 + ($index - 1) * $vpitch + [u 0.8]}]
+set right_x [expr {$x2 + ($index - 1) * $vpitch + [u 0.7]}]
 
 # pins reached by each channel track: net -> list of y
 array set reach1 {}
@@ -65,8 +65,10 @@ foreach {instance map} $maps {
 }
 
 set right_maps [list \
-    zm cccii_zm2_out $zminus {z1 out z2 q vbn vbn3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
-    zp cccii_zplus $zplus {z n2 ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vdd vdd vss vss}]
+    xzm1 cccii_zminus $zminus {z out vbn vbn3 pa pa3 pb pb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
+    xzm2 cccii_zminus $zminus {z q vbn vbn3 pa pa3 pb pb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
+    xpm cccii_pmirror $pmirror {pa pa3 pb pb3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
+    xzp cccii_zplus $zplus {z n2 ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vdd vdd vss vss}]
 set y 0
 foreach {instance cell info map} $right_maps {
     place $cell $instance [expr {$right_x}] $y
@@ -219,7 +221,13 @@ foreach net $ports {
 }
 
 select top cell
-set bbox [box values]
-puts "allpass: [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}] x [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}] um"
+lassign [box values] bx0 by0 bx1 by1
+set width [expr {($bx1 - $bx0) / 200.0}]
+set height [expr {($by1 - $by0) / 200.0}]
 save allpass
 gds write allpass.gds
+if {$width > 200 || $height > 150} {
+    puts "too large: the core is $width x $height um, more than 200 x 150 um"
+} else {
+    puts "allpass: $width x $height um"
+}
