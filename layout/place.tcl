@@ -157,6 +157,7 @@ proc draw_cell {name rows ports side} {
             set start $x
             if {$ring ne "0"} {set x [expr {$x + [u 0.6]}]}
             set ybase [expr {$ring ne "0" ? $y + [u 0.6] : $y}]
+            set group_top $y
             foreach dev $devices {
                 lassign $dev dname generator parameters columns gates
                 set got [device $dname $generator $x $ybase $parameters]
@@ -176,11 +177,12 @@ proc draw_cell {name rows ports side} {
                     lappend stubs [list $bulk [expr {$bx0 + [u 0.3]}] $by1 bulk]
                 }
                 set top [expr {max($top, $by1)}]
+                set group_top [expr {max($group_top, $by1)}]
                 set x [expr {$bx1 + ($ring ne "0" ? [u 0.35] : 0)}]
             }
             if {$ring ne "0"} {
                 set x [expr {$x - [u 0.35] + [u 0.6]}]
-                set rtop [expr {$top + [u 0.6]}]
+                set rtop [expr {$group_top + [u 0.6]}]
                 box values $start $y $x $rtop
                 if {$ring eq "mv"} {sky130::mvsubconn_guard_draw} else {sky130::subconn_guard_draw}
                 lappend stubs [list $bulk [expr {$start + [u 0.3]}] $rtop bulk]
