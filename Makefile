@@ -44,8 +44,9 @@ signoff:
 ccode:
 	$(SIGNOFF) sim tools/ccode.toml ccode_sweep --corner tt,ss_cold,ff_hot
 
-plots:
+plots: layout
 	tclsh tools/plots.tcl
+	$(PYTHON_EXE) tools/layout_plot.py build/layout/allpass.gds doc/plots/allpass_layout.png
 
 clean:
 	rm -rf build
