@@ -6,7 +6,8 @@ qosc is a trimmed 2.00 MHz quadrature sine source for SKY130, supplied from
 currents, I and Q, with Q leading I by 90 degrees, and a digital comp output
 that squares the I phase. Every figure here is from a schematic simulation
 (transistors with estimated junction and wire loads) unless the model is
-named; the layout is not drawn yet.
+named. The all-pass core is now drawn, and its extracted figures are in
+doc/layout.rst; they are not in this datasheet yet.
 
 Operation
 ---------

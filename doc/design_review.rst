@@ -99,9 +99,10 @@ Second review
      - serious
      - The analog configuration, once the core is drawn, must place the
        extracted core in the whole macro and run the trim bench at every
-       process and supply corner at 27 C with the freq_trimmed limits. Not
-       built yet.
-     - pending: allpass_extracted_trim
+       process and supply corner at 27 C with the freq_trimmed limits.
+       signoff/qosc.toml gives allpass its layout, so the trim bench runs
+       the extracted core (doc/layout.rst).
+     - freq_trimmed
    * - S2
      - trim_sar's first window could open before the oscillator had started.
        A part whose code is 12, with its first comparator edge at 35 us,

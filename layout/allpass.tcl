@@ -7,7 +7,7 @@ set size(pbias)   {w 32   l 6    nf 2}      ;# pmos bias units, 17 um tall strip
 set size(pcasc)   {w 16   l 1    nf 2}      ;# pmos cascodes
 set size(pfold)   {w 5.4  l 0.35 nf 1}      ;# fold and Z+ cascodes on h
 set size(ptrans)  {w 20   l 1    nf 2}      ;# translinear pmos, two parts for a common centroid
-set size(native)  {w 6    l 0.9  series 2}  ;# translinear natives
+set size(native)  {w 6    l 0.9  series 2 nf 1}  ;# translinear natives
 set size(nbias)   {w 8    l 4    nf 2}      ;# nmos bias units on vbn
 set size(nbias2)  {w 7.65 l 4    nf 2}      ;# mb2
 set size(ncasc)   {w 8    l 2    nf 2}      ;# nmos cascodes of the bias
@@ -72,19 +72,23 @@ proc parts {name generator class drain gate source {extra {}}} {
 # dummy, diode, X, X, diode, dummy from the outer devices inwards
 proc chain {name drain gate source} {
     set count [dict get $::size(native) series]
+    set nf [fingers native]
     set nodes [list $drain]
     for {set i 1} {$i < $count} {incr i} {lappend nodes ${name}_$i}
     lappend nodes $source
     set list {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend list [list ${name}_d$i $::nvt [generator_parameters native 1 {guard 0}] [lrange $nodes $i [expr {$i + 1}]] [list $gate]]
+        set columns [list [lindex $nodes $i]]
+        for {set k 0} {$k < $nf} {incr k} {lappend columns [lindex $nodes [expr {$k % 2 ? $i : $i + 1}]]}
+        lappend list [list ${name}_d$i $::nvt [generator_parameters native $nf {guard 0}] $columns [lrepeat $nf $gate]]
     }
     return $list
 }
 set diode [chain m1 g1 g1 y]
 set xdev [chain m3 f g1 x]
 set half [expr {[llength $diode] / 2}]
-set ndummy [list $nvt [generator_parameters native 1 {guard 0}] {vss vss} {vss}]
+set nf [fingers native]
+set ndummy [list $nvt [generator_parameters native $nf {guard 0}] [lrepeat [expr {$nf + 1}] vss] [lrepeat $nf vss]]
 set natives [list [list ndum1 {*}$ndummy]]
 foreach part [lrange $diode 0 [expr {$half - 1}]] {lappend natives $part}
 foreach part $xdev {lappend natives $part}

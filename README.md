@@ -78,8 +78,10 @@ Two commands cover normal work:
 |---|---|
 | `make typical` | trims the macro at typical (characterisation, search in Icarus, transistors at the chosen code) and prints its figures, then runs the enable-step transient and prints phase, THD, start-up and supply current |
 | `make test` | the project's tests: the measurement code and the trim search |
+| `make layout` | draws the all-pass core in Magic into build/layout (part of `make`, needed before any signoff run) |
 
-`make signoff` runs the whole sign-off, `.ci/run` runs what CI runs, and
+`make signoff` runs the whole sign-off of the macro, `signoff run
+signoff/allpass.toml` that of the drawn core, `.ci/run` runs what CI runs, and
 `make ccode` repeats the condition-code sweep of doc/condition_code.rst.
 
 The project needs `signoff`, the sign-off tool that judges every figure
@@ -121,3 +123,4 @@ Measured on this machine (8 cores) at commit def95b0:
 | doc/condition_code.rst | the choice of ccode |
 | doc/trim.rst | trim_sar, its timing and the model |
 | doc/vcm.rst, doc/comparator.rst | block notes |
+| doc/layout.rst | the drawn all-pass core: floorplan, matching, extracted figures |
