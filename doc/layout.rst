@@ -14,7 +14,7 @@ simulates as the extracted core.
 Floorplan
 ---------
 
-The core measures 199.6 um by 148.2 um. One CCCII core cell is drawn once and
+The core measures 199.6 um by 148.5 um. One CCCII core cell is drawn once and
 placed three times in a column on the left. The output cells, also drawn
 once each, stand in a column on the right, and C1 lies above them.
 
@@ -29,7 +29,7 @@ cccii_pmirror  19.5 x 25.6      pmos copies of mirrors a   xpm (CCCII3)
                                 and b
 cccii_zminus   29.4 x 27.7      Z- output                  xzm1 (out) and xzm2
                                                            (q) of CCCII3
-C1             68 x 95          six 28.74 um MIM units,    over xpm and xzp
+C1             66 x 94          six 28.74 um MIM units,    over xpm and xzp
                                 2 columns of 3, with
                                 dummy strips
 ============== ================ ========================== =====================
@@ -114,18 +114,42 @@ bias and vcm at code 12, with out and q held at vcm.
 netlist          tt           ss_cold       ff_hot        limit
 ================ ============ ============= ============= ==========
 extracted (L1)   2.310 MHz    2.220 MHz     2.358 MHz     1.55 to 2.9
-schematic (L2)   SCHEM_TT     SCHEM_SS      SCHEM_FF
+schematic (L2)   2.544 MHz    2.428 MHz     2.620 MHz
 ================ ============ ============= ============= ==========
 
 Run L2 is `signoff sim signoff/allpass.toml allpass_ac --corner CORNER
---schematic` at the same commit, for each corner. Run at tt without the
-extracted wiring capacitors, the extracted core gives 2.549 MHz, so the shift
-is the wiring's, and about 4 % of it is the overlap on n2.
+--schematic` at the same commit, once for each corner (folders
+build/signoff/ap_sch_CORNER). The drawn core is 9 % to 10 % slower than its
+schematic, which has no wire loads.
 
 Inside the macro
 ----------------
 
-SIGNOFF_MACRO
+signoff/qosc.toml gives allpass its layout, so every bench of the macro
+simulates the extracted core with the other blocks as schematics. The runs
+below were made at commit 95557c5, one bench and one corner at a time with
+`signoff sim signoff/qosc.toml BENCH --corner CORNER`; S2 is the schematic
+run of the README.
+
+========================================= ================= ================= ================= ===========
+figure                                    tt                ss_cold           ff_hot            limit
+========================================= ================= ================= ================= ===========
+osc.freq_mhz, code 12 (M1)                1.930 (S2 2.090)                                      1.8 to 2.2
+loop_ac.eps, code 12 (M2)                 0.225 (S2 0.139)  0.146 (S2 0.071)  0.295 (S2 0.197)  0.04 to 0.20
+trim code at 1.62 / 1.8 / 1.98 V (M3)     15 / 14 / 13      17 / 16 / 15      13 / 12 / 11
+trim.freq_error_pct (M3)                  0.39 / 0.88 /     -0.89 / 0.55 /    0.67 / 1.03 /     +-3
+                                          0.50              0.21              -1.10
+========================================= ================= ================= ================= ===========
+
+M1 ran in build/signoff/qosc.sim.osc, M2 in build/signoff/qosc.sim.loop_ac,
+build/signoff/loop_ss and build/signoff/loop_ff, and M3 in
+build/signoff/qosc.sim.trim, build/signoff/trim_ss and build/signoff/trim_ff.
+The trim still lands within 1.1 % of 2.00 MHz at every process and supply,
+at codes two to five steps above those of S2. The excess loop gain, however,
+rises by 0.07 to 0.10 and leaves the row at tt and ff_hot, because the wiring
+of the core adds lag to the loop and the overlap on n2 makes C1 about 4 %
+larger than C2. The row stands in signoff/pending until the lag budget and
+the condition code are redone on the extracted core.
 
 What was not run
 ----------------
