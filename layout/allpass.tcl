@@ -95,10 +95,19 @@ foreach part $xdev {lappend natives $part}
 foreach part [lrange $diode $half end] {lappend natives $part}
 lappend natives [list ndum2 {*}$ndummy]
 
+# translinear pmos, each part in its own well on its source, interleaved
+# as dummy, diode, X, diode, dummy
+set pdiode [parts m2 $pfet ptrans g2 g2 y]
+set pxdev [parts m4 $pfet ptrans ga g2 x]
+set half [expr {[llength $pdiode] / 2}]
+set pdummy [list $pfet [generator_parameters ptrans 1 {}] {vdd vdd} {vdd}]
+set pgroups [list [list vdd 0.45 0 [list [list pdum1 {*}$pdummy]]]]
+foreach part [lrange $pdiode 0 [expr {$half - 1}]] {lappend pgroups [list y 1.9 0 [list $part]]}
+foreach part $pxdev {lappend pgroups [list x 1.9 0 [list $part]]}
+foreach part [lrange $pdiode $half end] {lappend pgroups [list y 1.9 0 [list $part]]}
+lappend pgroups [list vdd 1.9 0 [list [list pdum2 {*}$pdummy]]]
+
 # CCCII core
-set ptl [parts m2 $pfet ptrans g2 g2 y]
-set pxl [parts m4 $pfet ptrans ga g2 x]
-set pdummy [list pdum1 $pfet [generator_parameters ptrans 1 {}] {vdd vdd} {vdd}]
 set core_rows [list \
     [list \
         [list vss 0.5 0 [list [strip nvbn $nfet nbias vbn vss {snb mhs}]]] \
@@ -117,12 +126,7 @@ set core_rows [list \
     ] \
     [list \
         [list vdd 0.5 0 [list [strip pbias $pfet pbias ib vdd {pib pnr g1 g1 f f}]]] \
-        [list vdd 0.45 0 [list $pdummy]] \
-        [list y 1.9 0 [list [lindex $ptl 0]]] \
-        [list x 1.9 0 [list [lindex $pxl 0]]] \
-        [list x 1.9 0 [list [lindex $pxl 1]]] \
-        [list y 1.9 0 [list [lindex $ptl 1]]] \
-        [list vdd 1.9 0 [list [lreplace $pdummy 0 0 pdum2]]] \
+        {*}$pgroups \
     ] \
 ]
 
