@@ -1,6 +1,4 @@
-# top cell: three cores on the left, their ports east into channel one;
-# the output cells and C1 on the right, their ports west into channel two;
-# metal4 links join the two channels
+# top cell
 
 load allpass
 set editcell allpass
@@ -11,6 +9,9 @@ set vpitch [u 0.62]
 set vwidth [u 0.3]
 set gap [u 0.5]
 
+# metal3 channels: one takes the cores' ports from the west, two the output
+# cells' ports from the east. vss must stay last in channel two, because
+# C1's bottom plate reaches it on metal3 from the east.
 set channel1 {vcm in ib1 vcm_a ib2 h2 ga2 gb2 n2 ib3 vbn3 ga3 gb3 vcasn vcasp vdd vss}
 set channel2 {out q pa3 pb3 n2 ib2 h2 ga2 gb2 vbn3 ga3 gb3 vcasn vcasp vdd vss}
 set ports {in q out vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd vss}
