@@ -139,17 +139,23 @@ loop_ac.eps, code 12 (M2)                 0.225 (S2 0.139)  0.146 (S2 0.071)  0.
 trim code at 1.62 / 1.8 / 1.98 V (M3)     15 / 14 / 13      17 / 16 / 15      13 / 12 / 11
 trim.freq_error_pct (M3)                  0.39 / 0.88 /     -0.89 / 0.55 /    0.67 / 1.03 /     +-3
                                           0.50              0.21              -1.10
+wave.i_thd_pct (M4)                       4.67 (S2 3.60)                      5.71 (S2 4.71)    5
+wave.iq_error_deg (M4)                    1.87 (S2 2.12)                      2.12 (S2 2.34)    +-3
+wave.t90_us (M4)                          10.4 (S2 12.9)                      16.8 (S2 19.7)    50
+wave.idd_ua (M4)                          579 (S2 516)                        584 (S2 526)      700 at tt
 ========================================= ================= ================= ================= ===========
 
 M1 ran in build/signoff/qosc.sim.osc, M2 in build/signoff/qosc.sim.loop_ac,
-build/signoff/loop_ss and build/signoff/loop_ff, and M3 in
-build/signoff/qosc.sim.trim, build/signoff/trim_ss and build/signoff/trim_ff.
+build/signoff/loop_ss and build/signoff/loop_ff, M3 in
+build/signoff/qosc.sim.trim, build/signoff/trim_ss and build/signoff/trim_ff,
+and M4 (with `--samples 0`) in build/signoff/wave_tt and build/signoff/wave_ff.
 The trim still lands within 1.1 % of 2.00 MHz at every process and supply,
 at codes two to five steps above those of S2. The excess loop gain, however,
 rises by 0.07 to 0.10 and leaves the row at tt and ff_hot, because the wiring
 of the core adds lag to the loop and the overlap on n2 makes C1 about 4 %
-larger than C2. The row stands in signoff/pending until the lag budget and
-the condition code are redone on the extracted core.
+larger than C2. THD of I follows it and exceeds 5 % at ff_hot. Both rows
+stand in signoff/pending until the lag budget and the condition code are
+redone on the extracted core.
 
 What was not run
 ----------------
