@@ -14,14 +14,15 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# wells, implants, markers and the MIM's metal hide the devices
-hidden = {"64/20", "64/16", "93/44", "94/20", "78/44", "75/20", "81/4", "125/44",
-          "89/44", "70/20", "71/20", "70/16", "71/16", "235/4", "95/20", "22/21"}
+# diffusion, poly, li, metal1 to metal4, the MIM and the thick-oxide marker;
+# wells and implants would hide the devices
+shown = {"65/20", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "66/44", "67/44",
+         "68/44", "69/44", "89/44", "75/20"}
 layers = view.begin_layers()
 while not layers.at_end():
     node = layers.current()
     source = node.source.split("@")[0]
-    node.visible = source in {"65/20", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "66/44", "67/44", "68/44", "69/44", "89/44", "75/20"}
+    node.visible = source in shown
     view.set_layer_properties(layers, node)
     layers.next()
 view.zoom_fit()
