@@ -85,7 +85,7 @@ Results
 -------
 
 The figures below are from run L1: `signoff run signoff/allpass.toml` at
-commit 95557c5 (folder build/signoff/allpass), which ended in SIGNOFF PASS.
+commit 4d4eda4 (folder build/signoff/allpass), which ended in SIGNOFF PASS.
 DRC found no error in the kit's KLayout deck or in Magic's full rules,
 netgen matched the layout to the schematic, and the planted layout fault
 (tests/faults/core_mirror_drain.patch, a mirror cascode drained into the
@@ -127,7 +127,8 @@ Inside the macro
 
 signoff/qosc.toml gives allpass its layout, so every bench of the macro
 simulates the extracted core with the other blocks as schematics. The runs
-below were made at commit 95557c5, one bench and one corner at a time with
+below were made at commit 95557c5, whose extracted core is the same netlist
+as that of L1, one bench and one corner at a time with
 `signoff sim signoff/qosc.toml BENCH --corner CORNER`; S2 is the schematic
 run of the README.
 
