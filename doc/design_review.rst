@@ -136,7 +136,7 @@ read against the plan. The cases below came from those runs.
        bias sources of each CCCII sat at 0.28 V against a vdsat of 0.32 V.
        The window row ran only at the current of code 12.
      - blocking
-     - The X stages moved toward weak inversion: three native and two PMOS
+     - The X stages moved toward weak inversion: two native and two PMOS
        translinear units a position and IB lowered by 10/13, so the native
        drop and every vdsat fell.
      - code_ends rows at 1.62 V, -40 C and 105 C of every corner;

@@ -113,10 +113,12 @@ At code 31 the CCCII bias current is 51/32 of that at code 12. At ss,
 on g1 and f (mb1, mf and the Z+ sources) had 0.28 V against a vdsat of
 0.32 V and sat in triode. The open-loop gain at code 31 fell to 0.80 (eps
 -0.20) at 105 C and 0.97 at -40 C, and the loop stopped. The translinear
-devices now have three native and two PMOS units a position and IB is
+devices now have two native and two PMOS units a position and IB is
 10/13 of its former value. At the same corner the native drop is 0.27 V,
-the sources keep 0.31 V against a vdsat of 0.17 V, and eps at code 31 is
-+0.15 (scratch open-loop runs at code 31; code_ends covers it now).
+the sources keep 0.29 V against a vdsat of 0.17 V, and eps at code 31 is
++0.08 at -40 C and +0.09 at 105 C (scratch open-loop runs at code 31;
+code_ends covers it now). A third native unit gave more room (+0.11 and
++0.15) but a core too large to draw in 200 um by 150 um.
 
 Frequency fell with the widening
 --------------------------------
@@ -124,8 +126,8 @@ Frequency fell with the widening
 With two units a position and IB at two thirds, code 12 ran at 1.72 MHz
 (open-loop zero-phase frequency at tt). A third unit gave only 1.79 MHz,
 because gm/Id saturates as the stage nears weak inversion, so the current
-and not the width had to move. IB at 10/13 of its former value brings
-code 12 back to 2.05 MHz from comp at tt.
+and not the width had to move. IB at 10/13 of its former value brings the
+zero-phase frequency of code 12 back to 2.05 MHz at tt (schematic).
 
 Mirror lag after the widening
 -----------------------------

@@ -29,29 +29,26 @@ xnbc   vbn  vcasn snb  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 
 xnb    snb  vbn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * translinear loop
-* The X stage sits near an inversion coefficient of 1 (gm/Id about 21 for the
+* The X stage sits near an inversion coefficient of 1 (gm/Id about 20 for the
 * natives and 15 for the pmos at tt, code 12), so every gate-source drop and
-* every source's vdsat is small enough for code 31 at ss, 1.62 V. Each native
-* position is three parallel pairs of 6/0.9 devices in series (the kit's bins
-* stop at L = 0.9), each pmos position two 20/1 devices, repeated rather than
+* every source's vdsat leaves room at code 31 at ss, 1.62 V (mb1 and mf keep
+* 0.29 V against a vdsat of 0.17 V there). Each native position is two
+* parallel pairs of 6/0.9 devices in series (the kit's bins stop at
+* L = 0.9), each pmos position two 20/1 devices, repeated rather than
 * widened to stay in one model bin.
 * m4 drains into ga while m2 is a diode, so their vds differ by up to 0.4 V.
-* 20/1 pmos units keep the X - Y offset near +4 mV and -5 mV at the extreme
-* corners and match the curvature of the native half.
+* 20/1 pmos units keep the X - Y offset within about +4 mV and -5 mV at the
+* extreme corners and match the curvature of the native half.
 xm1a   g1   g1    m1   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm1b   m1   g1    y    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm1c   g1   g1    m1   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm1d   m1   g1    y    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm1e   g1   g1    m1   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm1f   m1   g1    y    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2a   g2   g2    y    y    sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2b   g2   g2    y    y    sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm3a   f    g1    m3   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm3b   m3   g1    x    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm3c   f    g1    m3   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm3d   m3   g1    x    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm3e   f    g1    m3   vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm3f   m3   g1    x    vss  sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm4a   ga   g2    x    x    sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm4b   ga   g2    x    x    sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
