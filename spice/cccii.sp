@@ -146,7 +146,8 @@ xzm2   zm2 vbn pa pb vcasn vcasp vdd vss cccii_zminus
 
 * CCCII4: Z+ for I, Z- into the limiter, Z+ and Z- for the comparator
 * It stays a schematic, so it carries the wire load estimate that the drawn
-* cells get from extraction; its X-to-Z pole depends on ga and gb.
+* cells get from extraction; its X-to-Z pole depends on ga and gb. The inner
+* nets take the capacitance extracted on the same nets of the drawn core.
 .subckt cccii_zp2m2 y x zp1 zp2 zm1 zm2 ib vcasn vcasp vdd vss
 xcore  y x ib vcasn vcasp vbn ga gb h g1 g2 f vdd vss cccii_core
 xzp1 zp1 ib h ga gb vcasn vdd vss cccii_zplus
@@ -158,12 +159,12 @@ xzm2   zm2 vbn pa pb vcasn vcasp vdd vss cccii_zminus
 * wire load estimate
 cwy    y    vss  6f
 cwx    x    vss  6f
-cwg1   g1   vss  3f
-cwg2   g2   vss  3f
-cwf    f    vss  3f
-cwh    h    vss  2f
-cwga   ga   vss  4f
-cwgb   gb   vss  4f
+cwg1   g1   vss  54f
+cwg2   g2   vss  48f
+cwf    f    vss  37f
+cwh    h    vss  40f
+cwga   ga   vss  36f
+cwgb   gb   vss  30f
 cwib   ib   vss  6f
 cwpa   pa   vss  4f
 cwpb   pb   vss  4f
