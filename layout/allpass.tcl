@@ -2,18 +2,18 @@
 # device generators; run by make layout
 
 # sizes by device class, as in spice/cccii.sp: total width, length and
-# fingers (parts for the translinear pmos, series devices for the natives)
+# fingers; parts of the translinear pmos, series and parallel natives
 set size(pbias)   {w 32   l 6    nf 2}      ;# pmos bias units, 17 um tall strips
 set size(pcasc)   {w 16   l 1    nf 2}      ;# pmos cascodes
 set size(pfold)   {w 5.4  l 0.35 nf 1}      ;# fold and Z+ cascodes on h
-set size(ptrans)  {w 20   l 1    nf 2}      ;# translinear pmos, two parts for a common centroid
-set size(native)  {w 6    l 0.9  series 2 nf 1}  ;# translinear natives
+set size(ptrans)  {w 20   l 1    nf 2 parts 2}     ;# translinear pmos, 10 um fingers fit the bias row
+set size(native)  {w 6    l 0.9  series 2 parallel 2 nf 1}  ;# translinear natives
 set size(nbias)   {w 8    l 4    nf 2}      ;# nmos bias units on vbn
 set size(nbias2)  {w 7.65 l 4    nf 2}      ;# mb2
 set size(ncasc)   {w 8    l 2    nf 2}      ;# nmos cascodes of the bias
-set size(nmirror) {w 3    l 1.5  nf 1}      ;# signal mirrors a and b and their copies
+set size(nmirror) {w 3    l 1    nf 1}      ;# signal mirrors a and b and their copies
 set size(nmircas) {w 4    l 1    nf 1}      ;# their cascodes
-set size(pmirror) {w 8    l 1.5  nf 1}      ;# pmos copies of a and b
+set size(pmirror) {w 8    l 1    nf 1}      ;# pmos copies of a and b
 set size(nzcasc)  {w 16   l 2    nf 2}      ;# Z- sink cascode
 set unit_cap 28.74
 
@@ -58,19 +58,21 @@ proc strip {name generator class gate source drains {extra {}}} {
     return [list $name $generator [generator_parameters $class $count $extra] $columns [lrepeat $count $gate]]
 }
 
-# parts of one device, each a single finger of its own
+# parts of one device, each drawn as fingers of its own with the drain inside
 proc parts {name generator class drain gate source {extra {}}} {
     set nf [fingers $class]
+    set columns [list $source]
+    for {set i 0} {$i < $nf} {incr i} {lappend columns [expr {$i % 2 ? $source : $drain}]}
     set list {}
-    for {set i 1} {$i <= $nf} {incr i} {
-        lappend list [list ${name}_$i $generator [generator_parameters $class 1 $extra] [list $drain $source] [list $gate]]
+    for {set i 1} {$i <= [dict get $::size($class) parts]} {incr i} {
+        lappend list [list ${name}_$i $generator [generator_parameters $class $nf $extra] $columns [lrepeat $nf $gate]]
     }
     return $list
 }
 
-# series natives of the diode and the X device, interleaved as
-# dummy, diode, X, X, diode, dummy from the outer devices inwards
-proc chain {name drain gate source} {
+# series natives of the diode and the X device, one chain for each parallel
+# pair, all chains on the same inner nodes
+proc chain {name tag drain gate source} {
     set count [dict get $::size(native) series]
     set nf [fingers native]
     set nodes [list $drain]
@@ -80,19 +82,26 @@ proc chain {name drain gate source} {
     for {set i 0} {$i < $count} {incr i} {
         set columns [list [lindex $nodes $i]]
         for {set k 0} {$k < $nf} {incr k} {lappend columns [lindex $nodes [expr {$k % 2 ? $i : $i + 1}]]}
-        lappend list [list ${name}_d$i $::nvt [generator_parameters native $nf {guard 0}] $columns [lrepeat $nf $gate]]
+        lappend list [list ${name}_${tag}$i $::nvt [generator_parameters native $nf {guard 0}] $columns [lrepeat $nf $gate]]
     }
     return $list
 }
-set diode [chain m1 g1 g1 y]
-set xdev [chain m3 f g1 x]
-set half [expr {[llength $diode] / 2}]
+
+# common centroid: dummy, then diode, X, X, diode for each parallel pair,
+# the second pair mirrored, then dummy
 set nf [fingers native]
 set ndummy [list $nvt [generator_parameters native $nf {guard 0}] [lrepeat [expr {$nf + 1}] vss] [lrepeat $nf vss]]
 set natives [list [list ndum1 {*}$ndummy]]
-foreach part [lrange $diode 0 [expr {$half - 1}]] {lappend natives $part}
-foreach part $xdev {lappend natives $part}
-foreach part [lrange $diode $half end] {lappend natives $part}
+for {set pair 0} {$pair < [dict get $size(native) parallel]} {incr pair} {
+    set tag [string index abcdefgh $pair]
+    set diode [chain m1 $tag g1 g1 y]
+    set xdev [chain m3 $tag f g1 x]
+    set half [expr {[llength $diode] / 2}]
+    set group [lrange $diode 0 [expr {$half - 1}]]
+    lappend group {*}$xdev {*}[lrange $diode $half end]
+    if {$pair % 2} {set group [lreverse $group]}
+    lappend natives {*}$group
+}
 lappend natives [list ndum2 {*}$ndummy]
 
 # translinear pmos, each part in its own well on its source, interleaved

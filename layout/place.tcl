@@ -114,7 +114,9 @@ proc unique {items} {
 # channel above. Nets that reach more than one channel, and every port, get
 # a metal1 spine on the side given; a port ends on metal2 at that edge.
 proc draw_cell {name rows ports side} {
-    global track_pitch track_width stub_width spine_pitch channel_margin editcell
+    global track_pitch track_width stub_width spine_pitch channel_margin editcell track_x
+    array unset track_x
+    array unset ::spine_x
     load $name
     set editcell $name
     snap internal
@@ -231,36 +233,33 @@ proc draw_cell {name rows ports side} {
     foreach net [dict keys $tracks] {
         if {[llength [dict get $tracks $net]] > 1 || $net in $ports} {lappend shared $net}
     }
-    set index 0
-    set pins {}
-    foreach net $shared {
-        set levels [lsort -integer [dict get $tracks $net]]
-        if {$side eq "east"} {
-            set sx [expr {$right + [u 0.8] + $index * $spine_pitch}]
-        } else {
-            set sx [expr {- [u 0.8] - $index * $spine_pitch}]
-        }
-        set spine($net) $sx
-        if {[llength $levels] > 1} {
-            vwire m1 $sx [expr {[lindex $levels 0] - $stub_width / 2}] [expr {[lindex $levels end] + $stub_width / 2}] $stub_width
-            foreach ty $levels {via v1 $sx $ty}
-        }
-        incr index
-    }
     if {$side eq "east"} {
-        set edge [expr {$right + [u 1.2] + $index * $spine_pitch}]
+        set edge [expr {$right + [u 1.2]}]
         set left 0
+        local_spines $shared $tracks $ports $edge
     } else {
+        set index 0
+        foreach net $shared {
+            set levels [lsort -integer [dict get $tracks $net]]
+            set sx [expr {- [u 0.8] - $index * $spine_pitch}]
+            set spine($net) $sx
+            if {[llength $levels] > 1} {
+                vwire m1 $sx [expr {[lindex $levels 0] - $stub_width / 2}] [expr {[lindex $levels end] + $stub_width / 2}] $stub_width
+                foreach ty $levels {via v1 $sx $ty}
+            }
+            incr index
+        }
         set edge [expr {- [u 1.2] - $index * $spine_pitch}]
         set left $edge
-        set right $right
     }
+    set pins {}
 
     # tracks, each from its first stub to its spine or the edge
     foreach key [array names track_x] {
         lassign [split $key ,] net ty
         set xs $track_x($key)
         if {[info exists spine($net)]} {lappend xs $spine($net)}
+        if {[info exists ::spine_x($net)]} {lappend xs $::spine_x($net)}
         if {$net in $ports && [lindex [lsort -integer [dict get $tracks $net]] end] == $ty} {
             lappend xs $edge
             lappend pins [list $net $ty]
@@ -272,4 +271,60 @@ proc draw_cell {name rows ports side} {
     set xmax [expr {$side eq "east" ? $edge : $right}]
     property FIXED_BBOX "$xmin 0 $xmax $height"
     return [dict create width [expr {$xmax - $xmin}] height $height xmin $xmin pins $pins]
+}
+
+# Joins the channels of each shared net by a metal3 spine over the devices,
+# as near its pins as a free slot allows, so that every metal2 track stays
+# within the span of its own pins. Only cells that C1 does not cover use it.
+set slot_pitch 130
+proc local_spines {shared tracks ports edge} {
+    global track_x slot_pitch
+    set taken {}
+    foreach net $shared {
+        set levels [lsort -integer [dict get $tracks $net]]
+        if {[llength $levels] < 2} continue
+        set spans {}
+        foreach ty $levels {
+            set xs [lsort -integer $track_x($net,$ty)]
+            set x1 [lindex $xs end]
+            if {$net in $ports && $ty == [lindex $levels end]} {set x1 $edge}
+            lappend spans [list [lindex $xs 0] $x1]
+        }
+
+        # the x that adds the least track, then the nearest free slot
+        set best ""
+        foreach span $spans {
+            foreach candidate $span {
+                set cost 0
+                foreach other $spans {
+                    lassign $other a b
+                    if {$candidate < $a} {incr cost [expr {$a - $candidate}]}
+                    if {$candidate > $b} {incr cost [expr {$candidate - $b}]}
+                }
+                if {$best eq "" || $cost < $best_cost} {set best $candidate; set best_cost $cost}
+            }
+        }
+        set y0 [expr {[lindex $levels 0] - 40}]
+        set y1 [expr {[lindex $levels end] + 40}]
+        set home [expr {int(round(double($best) / $slot_pitch))}]
+        for {set step 0} {1} {incr step} {
+            set found ""
+            foreach slot [list [expr {$home - $step}] [expr {$home + $step}]] {
+                if {$slot * $slot_pitch < [u 0.4] || $slot * $slot_pitch > $edge - [u 0.6]} continue
+                set free 1
+                foreach used $taken {
+                    lassign $used s a b
+                    if {$s == $slot && $a < $y1 + 80 && $b > $y0 - 80} {set free 0}
+                }
+                if {$free} {set found $slot; break}
+            }
+            if {$found ne ""} break
+            if {$step > 400} {error "no free spine slot for $net"}
+        }
+        lappend taken [list $found $y0 $y1]
+        set sx [expr {$found * $slot_pitch}]
+        set ::spine_x($net) $sx
+        vwire m3 $sx $y0 $y1 60
+        foreach ty $levels {via v2 $sx $ty}
+    }
 }
