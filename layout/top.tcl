@@ -45,10 +45,11 @@ set right_x [expr {$x2 + ($index - 1) * $vpitch + [u 0.7]}]
 array set reach1 {}
 array set reach2 {}
 
+# CCCII3 at the bottom beside its output cells, CCCII2 beside its Z+ cell
 set maps {
-    xc1 {y vcm x in ib ib1 vcasn vcasn vcasp vcasp vdd vdd vss vss}
-    xc2 {y in x vcm_a ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vcasp vcasp vdd vdd vss vss}
     xc3 {y in x n2 ib ib3 vbn vbn3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss}
+    xc2 {y in x vcm_a ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vcasp vcasp vdd vdd vss vss}
+    xc1 {y vcm x in ib ib1 vcasn vcasn vcasp vcasp vdd vdd vss vss}
 }
 set y 0
 foreach {instance map} $maps {
@@ -67,8 +68,8 @@ foreach {instance map} $maps {
 
 set right_maps [list \
     xzm1 cccii_zminus $zminus {z out vbn vbn3 pa pa3 pb pb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
-    xzm2 cccii_zminus $zminus {z q vbn vbn3 pa pa3 pb pb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
     xpm cccii_pmirror $pmirror {pa pa3 pb pb3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
+    xzm2 cccii_zminus $zminus {z q vbn vbn3 pa pa3 pb pb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
     xzp cccii_zplus $zplus {z n2 ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vdd vdd vss vss}]
 set y 0
 foreach {instance cell info map} $right_maps {
@@ -187,20 +188,45 @@ rect m4 [expr {$vx2(n2) - [u 0.3]}] [expr {$comb - [u 0.5]}] [expr {$far + [u 3]
 via v3 $vx2(n2) $comb
 lappend reach2(n2) $comb
 
-# links between the channels, on metal4 above every pin
+# links between the channels on metal4, each where the pins of its net
+# on the two sides come closest, so neither metal3 track runs further
 set shared {}
 foreach net $channel1 {
     if {$net in $channel2} {lappend shared $net}
 }
-set index 0
+set link_pitch [u 0.7]
+set taken {}
 foreach net $shared {
-    set ly [expr {$comb - [u 1.2] - $index * [u 0.7]}]
-    hwire m4 $ly [expr {$vx1($net) - [u 0.2]}] [expr {$vx2($net) + [u 0.2]}] [u 0.3]
-    via v3 $vx1($net) $ly
-    via v3 $vx2($net) $ly
-    lappend reach1($net) $ly
-    lappend reach2($net) $ly
-    incr index
+    set levels1 [lsort -integer $reach1($net)]
+    set levels2 [lsort -integer $reach2($net)]
+    set low [expr {max([lindex $levels1 0], [lindex $levels2 0])}]
+    set high [expr {min([lindex $levels1 end], [lindex $levels2 end])}]
+    if {$low > $high} {lassign [list $high $low] low high}
+    set wanted [expr {($low + $high) / 2}]
+    set best ""
+    foreach candidate [lsort -unique -integer [concat $levels1 $levels2 $wanted]] {
+        if {$candidate < $low || $candidate > $high} continue
+        if {$best eq "" || abs($candidate - $wanted) < abs($best - $wanted)} {set best $candidate}
+    }
+    for {set step 0} {1} {incr step} {
+        set found ""
+        foreach ly [list [expr {$best - $step * [u 0.05]}] [expr {$best + $step * [u 0.05]}]] {
+            if {$ly > $comb - [u 1.2] || $ly < [u 0.5]} continue
+            set free 1
+            foreach other $taken {
+                if {abs($other - $ly) < $link_pitch} {set free 0}
+            }
+            if {$free} {set found $ly; break}
+        }
+        if {$found ne ""} break
+        if {$step > 2000} {error "no room for the link of $net"}
+    }
+    lappend taken $found
+    hwire m4 $found [expr {$vx1($net) - [u 0.2]}] [expr {$vx2($net) + [u 0.2]}] [u 0.3]
+    via v3 $vx1($net) $found
+    via v3 $vx2($net) $found
+    lappend reach1($net) $found
+    lappend reach2($net) $found
 }
 
 # channel tracks, each over the span of its pins
