@@ -121,17 +121,17 @@ set core_rows [list \
     [list \
         [list vss 0.5 0 [list [strip nvbn $nfet nbias vbn vss {snb mhs}]]] \
         [list vss 0.5 0 [list [single nbc $nfet ncasc vbn vcasn snb]]] \
-        [list vss 0.5 0 [list [single mb2 $nfet nbias2 g2 vbn vss]]] \
-        [list vss 0.5 0 [list [single mhc $nfet ncasc h vcasn mhs]]] \
-        [list vdd 1.4 0 [list [single pibc $pfet pcasc ib vcasp pib]]] \
-        [list vdd 0.45 0 [list [single pnrc $pfet pfold vbn h pnr]]] \
-        [list vdd 0.45 0 [list [single mh $pfet pfold h h g1]]] \
-        [list vdd 0.45 0 [list [single mfc $pfet pfold gb h f]]] \
-        [list vss 1.4 0 [list [single ac $nfet nmircas ga vcasn sa]]] \
-        [list vss 0.5 0 [list [single bc $nfet nmircas gb vcasn sb]]] \
-        [list vss 0.5 0 [list [single ain $nfet nmirror sa ga vss]]] \
-        [list vss 0.5 0 [list [single bin $nfet nmirror sb gb vss]]] \
         [list vss 6 mv $natives] \
+        [list vdd 6 0 [list [single mh $pfet pfold h h g1]]] \
+        [list vdd 0.45 0 [list [single mfc $pfet pfold gb h f]]] \
+        [list vdd 0.45 0 [list [single pnrc $pfet pfold vbn h pnr]]] \
+        [list vdd 0.45 0 [list [single pibc $pfet pcasc ib vcasp pib]]] \
+        [list vss 1.4 0 [list [single mhc $nfet ncasc h vcasn mhs]]] \
+        [list vss 0.5 0 [list [single bc $nfet nmircas gb vcasn sb]]] \
+        [list vss 0.5 0 [list [single ac $nfet nmircas ga vcasn sa]]] \
+        [list vss 0.5 0 [list [single bin $nfet nmirror sb gb vss]]] \
+        [list vss 0.5 0 [list [single ain $nfet nmirror sa ga vss]]] \
+        [list vss 0.5 0 [list [single mb2 $nfet nbias2 g2 vbn vss]]] \
     ] \
     [list \
         [list vdd 0.5 0 [list [strip pbias $pfet pbias ib vdd {pib pnr g1 g1 f f}]]] \
