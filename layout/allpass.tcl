@@ -139,8 +139,16 @@ set core_rows [list \
     ] \
 ]
 
-set core [draw_cell cccii_core $core_rows {y x ib vcasn vcasp vbn ga gb h vdd vss} east]
-save cccii_core
+# one core cell for each position, with only the ports that its outputs
+# need, so an unused port takes no track to the edge
+foreach {variant ports} {
+    z0 {y x ib vcasn vcasp vdd vss}
+    zp {y x ib vcasn vcasp h ga gb vdd vss}
+    zm2 {y x ib vcasn vcasp vbn ga gb vdd vss}
+} {
+    set core($variant) [draw_cell cccii_core_$variant $core_rows $ports east]
+    save cccii_core_$variant
+}
 
 # Z+ output of CCCII2
 set zplus_rows [list \
@@ -151,9 +159,9 @@ set zplus_rows [list \
         [list vss 0.5 0 [list [single kbc $nfet nmircas z vcasn kb]]] \
     ] \
     [list \
-        [list vdd 0.5 0 [list [strip sab $pfet pbias ib vdd {s s}]]] \
-        [list vdd 0.45 0 [list [single sca $pfet pfold z h s]]] \
+        [list vdd 0.5 0 [list [single sca $pfet pfold z h s]]] \
         [list vdd 0.45 0 [list [single scb $pfet pfold z h s]]] \
+        [list vdd 0.45 0 [list [strip sab $pfet pbias ib vdd {s s}]]] \
     ] \
 ]
 set zplus [draw_cell cccii_zplus $zplus_rows {z ib h ga gb vcasn vdd vss} west]
@@ -192,8 +200,8 @@ set zminus_rows [list \
 ]
 set zminus [draw_cell cccii_zminus $zminus_rows {z vbn pa pb vcasn vcasp vdd vss} west]
 save cccii_zminus
-foreach cell {core zplus pmirror zminus} {
-    puts "$cell: [expr {[dict get [set $cell] width] / 200.0}] x [expr {[dict get [set $cell] height] / 200.0}] um"
+foreach {cell info} [list core_z0 $core(z0) core_zp $core(zp) core_zm2 $core(zm2) zplus $zplus pmirror $pmirror zminus $zminus] {
+    puts "$cell: [expr {[dict get $info width] / 200.0}] x [expr {[dict get $info height] / 200.0}] um"
 }
 
 source [file join [file dirname [info script]] top.tcl]

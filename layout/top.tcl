@@ -25,8 +25,12 @@ proc place {cell instance x y} {
     move [expr {$x - $ax}]i [expr {$y - $ay}]i
 }
 
-set core_w [dict get $core width]
-set core_h [dict get $core height]
+set core_w 0
+set core_h 0
+foreach variant [array names core] {
+    set core_w [expr {max($core_w, [dict get $core($variant) width])}]
+    set core_h [expr {max($core_h, [dict get $core($variant) height])}]
+}
 set x1 [expr {$core_w + [u 0.8]}]
 set index 0
 foreach net $channel1 {
@@ -47,16 +51,15 @@ array set reach2 {}
 
 # CCCII3 at the bottom beside its output cells, CCCII2 beside its Z+ cell
 set maps {
-    xc3 {y in x n2 ib ib3 vbn vbn3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss}
-    xc2 {y in x vcm_a ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vcasp vcasp vdd vdd vss vss}
-    xc1 {y vcm x in ib ib1 vcasn vcasn vcasp vcasp vdd vdd vss vss}
+    xc3 zm2 {y in x n2 ib ib3 vbn vbn3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss}
+    xc2 zp {y in x vcm_a ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vcasp vcasp vdd vdd vss vss}
+    xc1 z0 {y vcm x in ib ib1 vcasn vcasn vcasp vcasp vdd vdd vss vss}
 }
 set y 0
-foreach {instance map} $maps {
-    place cccii_core $instance 0 $y
-    foreach pin [dict get $core pins] {
+foreach {instance variant map} $maps {
+    place cccii_core_$variant $instance 0 $y
+    foreach pin [dict get $core($variant) pins] {
         lassign $pin net py
-        if {![dict exists $map $net]} continue
         set top [dict get $map $net]
         set py [expr {$py + $y}]
         hwire m2 $py [expr {$core_w - [u 0.2]}] [expr {$vx1($top) + [u 0.2]}] $::track_width
