@@ -95,10 +95,11 @@ proc device {name generator x y parameters} {
 
 # wiring pitch: tracks on metal2, stubs and spines on metal1
 set track_pitch 96
-set track_width 52
+set track_width 40
 set stub_width 52
 set spine_pitch 92
 set channel_margin 60
+set bias_nets {vdd vss ib vbn vcasn vcasp snb mhs pib pnr k}
 
 proc unique {items} {
     set seen {}
@@ -136,8 +137,21 @@ proc draw_cell {name rows ports side} {
                 lappend above {*}$gates
             }
         }
+        # signal nets on the tracks nearest the devices, for short stubs
         set below [unique $below]
         set above [unique $above]
+        set far_below {}
+        set near_below {}
+        foreach net $below {
+            if {$net in $::bias_nets} {lappend far_below $net} else {lappend near_below $net}
+        }
+        set below [concat $far_below $near_below]
+        set far_above {}
+        set near_above {}
+        foreach net $above {
+            if {$net in $::bias_nets} {lappend far_above $net} else {lappend near_above $net}
+        }
+        set above [concat $near_above $far_above]
 
         # source and drain channel
         set index 0
@@ -266,6 +280,11 @@ proc draw_cell {name rows ports side} {
         }
         set xs [lsort -integer $xs]
         hwire m2 $ty [expr {[lindex $xs 0] - $track_width / 2}] [expr {[lindex $xs end] + $track_width / 2}] $track_width
+
+        # via pads are taller than the track: close the notch between near ones
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            if {$xb - $xa < 130} {rect m2 $xa [expr {$ty - 28}] $xb [expr {$ty + 28}]}
+        }
     }
     set xmin [expr {$side eq "east" ? 0 : $edge}]
     set xmax [expr {$side eq "east" ? $edge : $right}]

@@ -5,7 +5,7 @@ set editcell allpass
 snap internal
 
 set top_edge [u 150]
-set vpitch [u 0.62]
+set vpitch [u 0.64]
 set vwidth [u 0.3]
 set gap [u 0.5]
 
