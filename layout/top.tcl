@@ -16,11 +16,13 @@ set channel1 {vcm in ib1 vcm_a ib2 h2 ga2 gb2 n2 ib3 vbn3 ga3 gb3 vcasn vcasp vd
 set channel2 {out q pa3 pb3 n2 ib2 h2 ga2 gb2 vbn3 ga3 gb3 vcasn vcasp vdd vss}
 set ports {in q out vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd vss}
 
-# the fixed box's lower left corner lands on x y
-proc place {cell instance x y} {
+# the fixed box's lower left corner lands on x y; a flipped cell is
+# mirrored top to bottom first
+proc place {cell instance x y {flip 0}} {
     box values $x $y $x $y
     getcell $cell
     identify $instance
+    if {$flip} {upsidedown}
     lassign [instance list abutment $instance] ax ay
     move [expr {$x - $ax}]i [expr {$y - $ay}]i
 }
@@ -72,13 +74,15 @@ foreach {instance variant map} $maps {
 set right_maps [list \
     xzm1 cccii_zminus $zminus {z out vbn vbn3 pa pa3 pb pb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
     xpm cccii_pmirror $pmirror {pa pa3 pb pb3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
-    xzm2 cccii_zminus $zminus {z q vbn vbn3 pa pa3 pb pb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
+    xzm2 cccii_zminus_flip $zminus {z q vbn vbn3 pa pa3 pb pb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
     xzp cccii_zplus $zplus {z n2 ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vdd vdd vss vss}]
 set y 0
 foreach {instance cell info map} $right_maps {
-    place $cell $instance [expr {$right_x}] $y
+    set flip [string match *_flip $cell]
+    place [string map {_flip {}} $cell] $instance [expr {$right_x}] $y $flip
     foreach pin [dict get $info pins] {
         lassign $pin net py
+        if {$flip} {set py [expr {[dict get $info height] - $py}]}
         set top [dict get $map $net]
         set py [expr {$py + $y}]
         hwire m2 $py [expr {$vx2($top) - [u 0.2]}] [expr {$right_x + [u 0.2]}] $::track_width
