@@ -33,7 +33,7 @@ proc fingers {class} {
 
 proc generator_parameters {class count extra} {
     set w [expr {double([dict get $::size($class) w]) / [fingers $class]}]
-    return [list w $w l [dict get $::size($class) l] nf $count topc 1 botc 0 {*}$extra]
+    return [dict merge [list w $w l [dict get $::size($class) l] nf $count topc 1 botc 0] $extra]
 }
 
 # one device of a class, fingers alternating drain and source
@@ -105,9 +105,11 @@ for {set pair 0} {$pair < [dict get $size(native) parallel]} {incr pair} {
 lappend natives [list ndum2 {*}$ndummy]
 
 # translinear pmos, each part in its own well on its source, interleaved
-# as dummy, diode, X, diode, dummy
-set pdiode [parts m2 $pfet ptrans g2 g2 y]
-set pxdev [parts m4 $pfet ptrans ga g2 x]
+# as dummy, diode, X, diode, dummy. Gate contacts at the bottom join g2 in
+# the drain channel, and a narrow gate via keeps them clear of the drain
+# and source stubs that pass them.
+set pdiode [parts m2 $pfet ptrans g2 g2 y {topc 0 botc 1 viagate 30}]
+set pxdev [parts m4 $pfet ptrans ga g2 x {topc 0 botc 1 viagate 30}]
 set half [expr {[llength $pdiode] / 2}]
 set pdummy [list $pfet [generator_parameters ptrans 1 {}] {vdd vdd} {vdd}]
 set pgroups [list [list vdd 0.45 0 [list [list pdum1 {*}$pdummy]]]]

@@ -112,8 +112,10 @@ proc unique {items} {
 # Draws one cell from rows of device groups, bottom row first. A group is
 # {bulk gap ring devices}; a device is {name generator parameters columns
 # gates}. Each row has its source and drain channel below and its gate
-# channel above. Nets that reach more than one channel, and every port, get
-# a metal1 spine on the side given; a port ends on metal2 at that edge.
+# channel above (below too for a device with its gate contacts at the
+# bottom). Nets that reach more than one channel are joined by a spine, of
+# metal3 near their pins in a cell that ports east, of metal1 at the edge in
+# one that ports west; a port ends on metal2 at that edge.
 proc draw_cell {name rows ports side} {
     global track_pitch track_width stub_width spine_pitch channel_margin editcell track_x
     array unset track_x
@@ -134,7 +136,7 @@ proc draw_cell {name rows ports side} {
             foreach dev $devices {
                 lassign $dev dname generator parameters columns gates
                 lappend below {*}$columns
-                lappend above {*}$gates
+                if {[dict get $parameters botc]} {lappend below {*}$gates} else {lappend above {*}$gates}
             }
         }
         # signal nets on the tracks nearest the devices, for short stubs
@@ -185,9 +187,10 @@ proc draw_cell {name rows ports side} {
                     lassign $column cx cy0 cy1
                     lappend stubs [list $net $cx $cy0 down]
                 }
+                set direction [expr {[dict get $parameters botc] ? "down" : "up"}]
                 foreach gate [dict get $got gates] net $gates {
                     lassign $gate gx gy
-                    lappend stubs [list $net $gx $gy up]
+                    lappend stubs [list $net $gx $gy $direction]
                 }
                 if {$ring eq "0" && $bulk ne ""} {
                     lappend stubs [list $bulk [expr {$bx0 + [u 0.3]}] $by1 bulk]
