@@ -93,7 +93,7 @@ proc device {name generator x y parameters} {
         columns [lsort -integer -index 0 $placed_columns] gates [lsort -integer -index 0 $placed_gates]]
 }
 
-# wiring pitch: tracks on metal2, stubs and spines on metal1
+# wiring pitch: metal2 tracks, metal1 stubs and edge spines
 set track_pitch 96
 set track_width 40
 set stub_width 52
@@ -284,7 +284,7 @@ proc draw_cell {name rows ports side} {
         set xs [lsort -integer $xs]
         hwire m2 $ty [expr {[lindex $xs 0] - $track_width / 2}] [expr {[lindex $xs end] + $track_width / 2}] $track_width
 
-        # via pads are taller than the track: close the notch between near ones
+        # close the notch between near via pads, which are taller than the track
         foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
             if {$xb - $xa < 130} {rect m2 $xa [expr {$ty - 28}] $xb [expr {$ty + 28}]}
         }
