@@ -191,21 +191,36 @@ loop_ac.f0_mhz, code 12, extracted (M5)   1.923             1.819             1.
 loop_ac.f0_mhz, code 12, schematic (S3)   2.047             1.930             2.078
 ========================================= ================= ================= ================= ===========
 
+Run M6 is `signoff sim signoff/qosc.toml wave --corner tt,ff_hot --samples 0`
+on the same extracted core (folder build/signoff/wave_l3), which trims the
+macro and then reads its waveforms.
+
+========================================= ================= ================= ===========
+figure                                    tt                ff_hot            limit
+========================================= ================= ================= ===========
+trim code (M6)                            15                13
+wave.i_thd_pct (M6)                       4.63              5.88              5
+wave.iq_error_deg (M6)                    2.07              2.26              +-3
+wave.t90_us (M6)                          14.0              16.9              50
+wave.idd_ua (M6)                          440               470               700 at tt
+========================================= ================= ================= ===========
+
 The extracted core raises eps by 0.063 to 0.080 and lowers the zero-phase
 frequency by about 6 %, against 0.075 to 0.098 with the first drawing. About
 half of the rise is the MIM overlap on n2, which makes C1 about 4 % larger
 than C2. A scratch copy of the M5 run at tt with the n2-to-vss capacitor of
 the extracted netlist cut from 499 fF to 63 fF (ngspice on the copied deck,
 build/scratch_n2) gave eps 0.167 and 1.987 MHz. The other half is the lag
-of the core's wiring. eps still leaves its row at tt and ff_hot, so
-loop_excess_gain stays in signoff/pending until the lag budget and the
-condition code are redone on the extracted core.
+of the core's wiring. eps still leaves its row at tt and ff_hot, and THD of I
+follows it over 5 % at ff_hot, so loop_excess_gain and thd_i stay in
+signoff/pending until the lag budget and the condition code are redone on
+the extracted core.
 
 What was not run
 ----------------
 
 Resistance was not extracted (capacitance only, the default). Antenna and
 density rules were not run. Mismatch was not simulated on the drawn core.
-The trim, oscillation and waveform benches of the macro have not been rerun
-on this drawing. The layout has no LEF, since the core is not handed to a
+Of the macro's benches only loop_ac and wave have been rerun on this
+drawing, and wave not at ss_cold. The layout has no LEF, since the core is not handed to a
 flow.
