@@ -171,7 +171,13 @@ bias and vcm at code 12, with out and q held at vcm.
 netlist          tt           ss_cold       ff_hot        limit
 ================ ============ ============= ============= ==========
 extracted (L3)   2.239 MHz    2.095 MHz     2.275 MHz     1.55 to 2.9
+schematic (L4)   2.414 MHz    2.247 MHz     2.472 MHz
 ================ ============ ============= ============= ==========
+
+Run L4 is `signoff sim signoff/allpass.toml allpass_ac --corner
+tt,ss_cold,ff_hot --schematic` (folder build/signoff/ap_sch). The drawn core
+is 7 % to 8 % slower than its schematic, which has no wire loads, against
+9 % to 10 % for the first drawing.
 
 Inside the macro
 ----------------
