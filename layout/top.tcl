@@ -51,14 +51,16 @@ set right_x [expr {$x2 + ($index - 1) * $vpitch + [u 0.7]}]
 array set reach1 {}
 array set reach2 {}
 
-# CCCII3 at the bottom beside its output cells, CCCII2 beside its Z+ cell
+# CCCII3 at the bottom beside its output cells, CCCII2 at the top beside
+# its Z+ cell
 set maps {
     xc3 zm2 {y in x n2 ib ib3 vbn vbn3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss}
-    xc2 zp {y in x vcm_a ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vcasp vcasp vdd vdd vss vss}
     xc1 z0 {y vcm x in ib ib1 vcasn vcasn vcasp vcasp vdd vdd vss vss}
+    xc2 zp {y in x vcm_a ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vcasp vcasp vdd vdd vss vss}
 }
 set y 0
 foreach {instance variant map} $maps {
+    set core_y($instance) $y
     place cccii_core_$variant $instance 0 $y
     foreach pin [dict get $core($variant) pins] {
         lassign $pin net py
@@ -78,6 +80,7 @@ set right_maps [list \
     xzp cccii_zplus $zplus {z n2 ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vdd vdd vss vss}]
 set y 0
 foreach {instance cell info map} $right_maps {
+    if {$instance eq "xzp"} {set y [expr {max($y, $core_y(xc2) + [u 8])}]}
     set flip [string match *_flip $cell]
     place [string map {_flip {}} $cell] $instance [expr {$right_x}] $y $flip
     foreach pin [dict get $info pins] {
@@ -242,6 +245,11 @@ foreach channel {1 2} {
         set levels [lsort -integer [set reach${channel}($net)]]
         set tx [set vx${channel}($net)]
         vwire m3 $tx [expr {[lindex $levels 0] - [u 0.5]}] [expr {[lindex $levels end] + [u 0.5]}] $vwidth
+
+        # close the notch between near via pads, which are wider than the track
+        foreach ya [lrange $levels 0 end-1] yb [lrange $levels 1 end] {
+            if {$yb - $ya < [u 0.8]} {rect m3 [expr {$tx - 33}] $ya [expr {$tx + 33}] $yb}
+        }
         set track_end($net) [list $tx [lindex $levels end]]
     }
 }
