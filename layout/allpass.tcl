@@ -2,18 +2,18 @@
 # device generators; run by make layout
 
 # sizes by device class, as in spice/cccii.sp: total width, length and
-# fingers (parts for the translinear pmos, series devices for the natives)
+# fingers; parts of the translinear pmos, series and parallel natives
 set size(pbias)   {w 32   l 6    nf 2}      ;# pmos bias units, 17 um tall strips
 set size(pcasc)   {w 16   l 1    nf 2}      ;# pmos cascodes
 set size(pfold)   {w 5.4  l 0.35 nf 1}      ;# fold and Z+ cascodes on h
-set size(ptrans)  {w 20   l 1    nf 2}      ;# translinear pmos, two parts for a common centroid
-set size(native)  {w 6    l 0.9  series 2 nf 1}  ;# translinear natives
+set size(ptrans)  {w 20   l 1    nf 2 parts 2}     ;# translinear pmos, 10 um fingers fit the bias row
+set size(native)  {w 6    l 0.9  series 2 parallel 2 nf 1}  ;# translinear natives
 set size(nbias)   {w 8    l 4    nf 2}      ;# nmos bias units on vbn
 set size(nbias2)  {w 7.65 l 4    nf 2}      ;# mb2
 set size(ncasc)   {w 8    l 2    nf 2}      ;# nmos cascodes of the bias
-set size(nmirror) {w 3    l 1.5  nf 1}      ;# signal mirrors a and b and their copies
+set size(nmirror) {w 3    l 1    nf 1}      ;# signal mirrors a and b and their copies
 set size(nmircas) {w 4    l 1    nf 1}      ;# their cascodes
-set size(pmirror) {w 8    l 1.5  nf 1}      ;# pmos copies of a and b
+set size(pmirror) {w 8    l 1    nf 1}      ;# pmos copies of a and b
 set size(nzcasc)  {w 16   l 2    nf 2}      ;# Z- sink cascode
 set unit_cap 28.74
 
@@ -33,7 +33,7 @@ proc fingers {class} {
 
 proc generator_parameters {class count extra} {
     set w [expr {double([dict get $::size($class) w]) / [fingers $class]}]
-    return [list w $w l [dict get $::size($class) l] nf $count topc 1 botc 0 {*}$extra]
+    return [dict merge [list w $w l [dict get $::size($class) l] nf $count topc 1 botc 0] $extra]
 }
 
 # one device of a class, fingers alternating drain and source
@@ -58,19 +58,21 @@ proc strip {name generator class gate source drains {extra {}}} {
     return [list $name $generator [generator_parameters $class $count $extra] $columns [lrepeat $count $gate]]
 }
 
-# parts of one device, each a single finger of its own
+# parts of one device, each drawn as fingers of its own with the drain inside
 proc parts {name generator class drain gate source {extra {}}} {
     set nf [fingers $class]
+    set columns [list $source]
+    for {set i 0} {$i < $nf} {incr i} {lappend columns [expr {$i % 2 ? $source : $drain}]}
     set list {}
-    for {set i 1} {$i <= $nf} {incr i} {
-        lappend list [list ${name}_$i $generator [generator_parameters $class 1 $extra] [list $drain $source] [list $gate]]
+    for {set i 1} {$i <= [dict get $::size($class) parts]} {incr i} {
+        lappend list [list ${name}_$i $generator [generator_parameters $class $nf $extra] $columns [lrepeat $nf $gate]]
     }
     return $list
 }
 
-# series natives of the diode and the X device, interleaved as
-# dummy, diode, X, X, diode, dummy from the outer devices inwards
-proc chain {name drain gate source} {
+# series natives of the diode and the X device, one chain for each parallel
+# pair, all chains on the same inner nodes
+proc chain {name tag drain gate source} {
     set count [dict get $::size(native) series]
     set nf [fingers native]
     set nodes [list $drain]
@@ -80,25 +82,34 @@ proc chain {name drain gate source} {
     for {set i 0} {$i < $count} {incr i} {
         set columns [list [lindex $nodes $i]]
         for {set k 0} {$k < $nf} {incr k} {lappend columns [lindex $nodes [expr {$k % 2 ? $i : $i + 1}]]}
-        lappend list [list ${name}_d$i $::nvt [generator_parameters native $nf {guard 0}] $columns [lrepeat $nf $gate]]
+        lappend list [list ${name}_${tag}$i $::nvt [generator_parameters native $nf {guard 0}] $columns [lrepeat $nf $gate]]
     }
     return $list
 }
-set diode [chain m1 g1 g1 y]
-set xdev [chain m3 f g1 x]
-set half [expr {[llength $diode] / 2}]
+
+# common centroid: dummy, then diode, X, X, diode for each parallel pair,
+# the second pair mirrored, then dummy
 set nf [fingers native]
 set ndummy [list $nvt [generator_parameters native $nf {guard 0}] [lrepeat [expr {$nf + 1}] vss] [lrepeat $nf vss]]
 set natives [list [list ndum1 {*}$ndummy]]
-foreach part [lrange $diode 0 [expr {$half - 1}]] {lappend natives $part}
-foreach part $xdev {lappend natives $part}
-foreach part [lrange $diode $half end] {lappend natives $part}
+for {set pair 0} {$pair < [dict get $size(native) parallel]} {incr pair} {
+    set tag [string index abcdefgh $pair]
+    set diode [chain m1 $tag g1 g1 y]
+    set xdev [chain m3 $tag f g1 x]
+    set half [expr {[llength $diode] / 2}]
+    set group [lrange $diode 0 [expr {$half - 1}]]
+    lappend group {*}$xdev {*}[lrange $diode $half end]
+    if {$pair % 2} {set group [lreverse $group]}
+    lappend natives {*}$group
+}
 lappend natives [list ndum2 {*}$ndummy]
 
 # translinear pmos, each part in its own well on its source, interleaved
-# as dummy, diode, X, diode, dummy
-set pdiode [parts m2 $pfet ptrans g2 g2 y]
-set pxdev [parts m4 $pfet ptrans ga g2 x]
+# as dummy, diode, X, diode, dummy. Gate contacts at the bottom join g2 in
+# the drain channel, and a narrow gate via keeps them clear of the drain
+# and source stubs that pass them.
+set pdiode [parts m2 $pfet ptrans g2 g2 y {topc 0 botc 1 viagate 30}]
+set pxdev [parts m4 $pfet ptrans ga g2 x {topc 0 botc 1 viagate 30}]
 set half [expr {[llength $pdiode] / 2}]
 set pdummy [list $pfet [generator_parameters ptrans 1 {}] {vdd vdd} {vdd}]
 set pgroups [list [list vdd 0.45 0 [list [list pdum1 {*}$pdummy]]]]
@@ -112,17 +123,17 @@ set core_rows [list \
     [list \
         [list vss 0.5 0 [list [strip nvbn $nfet nbias vbn vss {snb mhs}]]] \
         [list vss 0.5 0 [list [single nbc $nfet ncasc vbn vcasn snb]]] \
-        [list vss 0.5 0 [list [single mb2 $nfet nbias2 g2 vbn vss]]] \
-        [list vss 0.5 0 [list [single mhc $nfet ncasc h vcasn mhs]]] \
-        [list vdd 1.4 0 [list [single pibc $pfet pcasc ib vcasp pib]]] \
-        [list vdd 0.45 0 [list [single pnrc $pfet pfold vbn h pnr]]] \
-        [list vdd 0.45 0 [list [single mh $pfet pfold h h g1]]] \
-        [list vdd 0.45 0 [list [single mfc $pfet pfold gb h f]]] \
-        [list vss 1.4 0 [list [single ac $nfet nmircas ga vcasn sa]]] \
-        [list vss 0.5 0 [list [single bc $nfet nmircas gb vcasn sb]]] \
-        [list vss 0.5 0 [list [single ain $nfet nmirror sa ga vss]]] \
-        [list vss 0.5 0 [list [single bin $nfet nmirror sb gb vss]]] \
         [list vss 6 mv $natives] \
+        [list vdd 6 0 [list [single mh $pfet pfold h h g1]]] \
+        [list vdd 0.45 0 [list [single mfc $pfet pfold gb h f]]] \
+        [list vdd 0.45 0 [list [single pnrc $pfet pfold vbn h pnr]]] \
+        [list vdd 0.45 0 [list [single pibc $pfet pcasc ib vcasp pib]]] \
+        [list vss 1.4 0 [list [single mhc $nfet ncasc h vcasn mhs]]] \
+        [list vss 0.5 0 [list [single bc $nfet nmircas gb vcasn sb]]] \
+        [list vss 0.5 0 [list [single ac $nfet nmircas ga vcasn sa]]] \
+        [list vss 0.5 0 [list [single bin $nfet nmirror sb gb vss]]] \
+        [list vss 0.5 0 [list [single ain $nfet nmirror sa ga vss]]] \
+        [list vss 0.5 0 [list [single mb2 $nfet nbias2 g2 vbn vss]]] \
     ] \
     [list \
         [list vdd 0.5 0 [list [strip pbias $pfet pbias ib vdd {pib pnr g1 g1 f f}]]] \
@@ -130,8 +141,16 @@ set core_rows [list \
     ] \
 ]
 
-set core [draw_cell cccii_core $core_rows {y x ib vcasn vcasp vbn ga gb h vdd vss} east]
-save cccii_core
+# one core cell for each position, with only the ports that its outputs
+# need, so an unused port takes no track to the edge
+foreach {variant ports} {
+    z0 {y x ib vcasn vcasp vdd vss}
+    zp {y x ib vcasn vcasp h ga gb vdd vss}
+    zm2 {y x ib vcasn vcasp vbn ga gb vdd vss}
+} {
+    set core($variant) [draw_cell cccii_core_$variant $core_rows $ports east]
+    save cccii_core_$variant
+}
 
 # Z+ output of CCCII2
 set zplus_rows [list \
@@ -142,9 +161,9 @@ set zplus_rows [list \
         [list vss 0.5 0 [list [single kbc $nfet nmircas z vcasn kb]]] \
     ] \
     [list \
-        [list vdd 0.5 0 [list [strip sab $pfet pbias ib vdd {s s}]]] \
-        [list vdd 0.45 0 [list [single sca $pfet pfold z h s]]] \
+        [list vdd 0.5 0 [list [single sca $pfet pfold z h s]]] \
         [list vdd 0.45 0 [list [single scb $pfet pfold z h s]]] \
+        [list vdd 0.45 0 [list [strip sab $pfet pbias ib vdd {s s}]]] \
     ] \
 ]
 set zplus [draw_cell cccii_zplus $zplus_rows {z ib h ga gb vcasn vdd vss} west]
@@ -183,8 +202,8 @@ set zminus_rows [list \
 ]
 set zminus [draw_cell cccii_zminus $zminus_rows {z vbn pa pb vcasn vcasp vdd vss} west]
 save cccii_zminus
-foreach cell {core zplus pmirror zminus} {
-    puts "$cell: [expr {[dict get [set $cell] width] / 200.0}] x [expr {[dict get [set $cell] height] / 200.0}] um"
+foreach {cell info} [list core_z0 $core(z0) core_zp $core(zp) core_zm2 $core(zm2) zplus $zplus pmirror $pmirror zminus $zminus] {
+    puts "$cell: [expr {[dict get $info width] / 200.0}] x [expr {[dict get $info height] / 200.0}] um"
 }
 
 source [file join [file dirname [info script]] top.tcl]

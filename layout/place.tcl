@@ -93,12 +93,13 @@ proc device {name generator x y parameters} {
         columns [lsort -integer -index 0 $placed_columns] gates [lsort -integer -index 0 $placed_gates]]
 }
 
-# wiring pitch: tracks on metal2, stubs and spines on metal1
+# wiring pitch: metal2 tracks, metal1 stubs and edge spines
 set track_pitch 96
-set track_width 52
+set track_width 40
 set stub_width 52
 set spine_pitch 92
 set channel_margin 60
+set bias_nets {vdd vss ib vbn vcasn vcasp snb mhs pib pnr k}
 
 proc unique {items} {
     set seen {}
@@ -111,10 +112,14 @@ proc unique {items} {
 # Draws one cell from rows of device groups, bottom row first. A group is
 # {bulk gap ring devices}; a device is {name generator parameters columns
 # gates}. Each row has its source and drain channel below and its gate
-# channel above. Nets that reach more than one channel, and every port, get
-# a metal1 spine on the side given; a port ends on metal2 at that edge.
+# channel above (below too for a device with its gate contacts at the
+# bottom). Nets that reach more than one channel are joined by a spine, of
+# metal3 near their pins in a cell that ports east, of metal1 at the edge in
+# one that ports west; a port ends on metal2 at that edge.
 proc draw_cell {name rows ports side} {
-    global track_pitch track_width stub_width spine_pitch channel_margin editcell
+    global track_pitch track_width stub_width spine_pitch channel_margin editcell track_x
+    array unset track_x
+    array unset ::spine_x
     load $name
     set editcell $name
     snap internal
@@ -131,11 +136,24 @@ proc draw_cell {name rows ports side} {
             foreach dev $devices {
                 lassign $dev dname generator parameters columns gates
                 lappend below {*}$columns
-                lappend above {*}$gates
+                if {[dict get $parameters botc]} {lappend below {*}$gates} else {lappend above {*}$gates}
             }
         }
+        # signal nets on the tracks nearest the devices, for short stubs
         set below [unique $below]
         set above [unique $above]
+        set far_below {}
+        set near_below {}
+        foreach net $below {
+            if {$net in $::bias_nets} {lappend far_below $net} else {lappend near_below $net}
+        }
+        set below [concat $far_below $near_below]
+        set far_above {}
+        set near_above {}
+        foreach net $above {
+            if {$net in $::bias_nets} {lappend far_above $net} else {lappend near_above $net}
+        }
+        set above [concat $near_above $far_above]
 
         # source and drain channel
         set index 0
@@ -169,9 +187,10 @@ proc draw_cell {name rows ports side} {
                     lassign $column cx cy0 cy1
                     lappend stubs [list $net $cx $cy0 down]
                 }
+                set direction [expr {[dict get $parameters botc] ? "down" : "up"}]
                 foreach gate [dict get $got gates] net $gates {
                     lassign $gate gx gy
-                    lappend stubs [list $net $gx $gy up]
+                    lappend stubs [list $net $gx $gy $direction]
                 }
                 if {$ring eq "0" && $bulk ne ""} {
                     lappend stubs [list $bulk [expr {$bx0 + [u 0.3]}] $by1 bulk]
@@ -231,45 +250,103 @@ proc draw_cell {name rows ports side} {
     foreach net [dict keys $tracks] {
         if {[llength [dict get $tracks $net]] > 1 || $net in $ports} {lappend shared $net}
     }
-    set index 0
-    set pins {}
-    foreach net $shared {
-        set levels [lsort -integer [dict get $tracks $net]]
-        if {$side eq "east"} {
-            set sx [expr {$right + [u 0.8] + $index * $spine_pitch}]
-        } else {
-            set sx [expr {- [u 0.8] - $index * $spine_pitch}]
-        }
-        set spine($net) $sx
-        if {[llength $levels] > 1} {
-            vwire m1 $sx [expr {[lindex $levels 0] - $stub_width / 2}] [expr {[lindex $levels end] + $stub_width / 2}] $stub_width
-            foreach ty $levels {via v1 $sx $ty}
-        }
-        incr index
-    }
     if {$side eq "east"} {
-        set edge [expr {$right + [u 1.2] + $index * $spine_pitch}]
+        set edge [expr {$right + [u 1.2]}]
         set left 0
+        local_spines $shared $tracks $ports $edge
     } else {
+        set index 0
+        foreach net $shared {
+            set levels [lsort -integer [dict get $tracks $net]]
+            set sx [expr {- [u 0.8] - $index * $spine_pitch}]
+            set spine($net) $sx
+            if {[llength $levels] > 1} {
+                vwire m1 $sx [expr {[lindex $levels 0] - $stub_width / 2}] [expr {[lindex $levels end] + $stub_width / 2}] $stub_width
+                foreach ty $levels {via v1 $sx $ty}
+            }
+            incr index
+        }
         set edge [expr {- [u 1.2] - $index * $spine_pitch}]
         set left $edge
-        set right $right
     }
+    set pins {}
 
     # tracks, each from its first stub to its spine or the edge
     foreach key [array names track_x] {
         lassign [split $key ,] net ty
         set xs $track_x($key)
         if {[info exists spine($net)]} {lappend xs $spine($net)}
+        if {[info exists ::spine_x($net)]} {lappend xs $::spine_x($net)}
         if {$net in $ports && [lindex [lsort -integer [dict get $tracks $net]] end] == $ty} {
             lappend xs $edge
             lappend pins [list $net $ty]
         }
         set xs [lsort -integer $xs]
         hwire m2 $ty [expr {[lindex $xs 0] - $track_width / 2}] [expr {[lindex $xs end] + $track_width / 2}] $track_width
+
+        # close the notch between near via pads, which are taller than the track
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            if {$xb - $xa < 130} {rect m2 $xa [expr {$ty - 28}] $xb [expr {$ty + 28}]}
+        }
     }
     set xmin [expr {$side eq "east" ? 0 : $edge}]
     set xmax [expr {$side eq "east" ? $edge : $right}]
     property FIXED_BBOX "$xmin 0 $xmax $height"
     return [dict create width [expr {$xmax - $xmin}] height $height xmin $xmin pins $pins]
+}
+
+# Joins the channels of each shared net by a metal3 spine over the devices,
+# as near its pins as a free slot allows, so that every metal2 track stays
+# within the span of its own pins. Only cells that C1 does not cover use it.
+set slot_pitch 130
+proc local_spines {shared tracks ports edge} {
+    global track_x slot_pitch
+    set taken {}
+    foreach net $shared {
+        set levels [lsort -integer [dict get $tracks $net]]
+        if {[llength $levels] < 2} continue
+        set spans {}
+        foreach ty $levels {
+            set xs [lsort -integer $track_x($net,$ty)]
+            set x1 [lindex $xs end]
+            if {$net in $ports && $ty == [lindex $levels end]} {set x1 $edge}
+            lappend spans [list [lindex $xs 0] $x1]
+        }
+
+        # the x that adds the least track, then the nearest free slot
+        set best ""
+        foreach span $spans {
+            foreach candidate $span {
+                set cost 0
+                foreach other $spans {
+                    lassign $other a b
+                    if {$candidate < $a} {incr cost [expr {$a - $candidate}]}
+                    if {$candidate > $b} {incr cost [expr {$candidate - $b}]}
+                }
+                if {$best eq "" || $cost < $best_cost} {set best $candidate; set best_cost $cost}
+            }
+        }
+        set y0 [expr {[lindex $levels 0] - 40}]
+        set y1 [expr {[lindex $levels end] + 40}]
+        set home [expr {int(round(double($best) / $slot_pitch))}]
+        for {set step 0} {1} {incr step} {
+            set found ""
+            foreach slot [list [expr {$home - $step}] [expr {$home + $step}]] {
+                if {$slot * $slot_pitch < [u 0.4] || $slot * $slot_pitch > $edge - [u 0.6]} continue
+                set free 1
+                foreach used $taken {
+                    lassign $used s a b
+                    if {$s == $slot && $a < $y1 + 80 && $b > $y0 - 80} {set free 0}
+                }
+                if {$free} {set found $slot; break}
+            }
+            if {$found ne ""} break
+            if {$step > 400} {error "no free spine slot for $net"}
+        }
+        lappend taken [list $found $y0 $y1]
+        set sx [expr {$found * $slot_pitch}]
+        set ::spine_x($net) $sx
+        vwire m3 $sx $y0 $y1 60
+        foreach ty $levels {via v2 $sx $ty}
+    }
 }

@@ -5,7 +5,7 @@ set editcell allpass
 snap internal
 
 set top_edge [u 150]
-set vpitch [u 0.62]
+set vpitch [u 0.64]
 set vwidth [u 0.3]
 set gap [u 0.5]
 
@@ -16,17 +16,23 @@ set channel1 {vcm in ib1 vcm_a ib2 h2 ga2 gb2 n2 ib3 vbn3 ga3 gb3 vcasn vcasp vd
 set channel2 {out q pa3 pb3 n2 ib2 h2 ga2 gb2 vbn3 ga3 gb3 vcasn vcasp vdd vss}
 set ports {in q out vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd vss}
 
-# the fixed box's lower left corner lands on x y
-proc place {cell instance x y} {
+# the fixed box's lower left corner lands on x y; a flipped cell is
+# mirrored top to bottom first
+proc place {cell instance x y {flip 0}} {
     box values $x $y $x $y
     getcell $cell
     identify $instance
+    if {$flip} {upsidedown}
     lassign [instance list abutment $instance] ax ay
     move [expr {$x - $ax}]i [expr {$y - $ay}]i
 }
 
-set core_w [dict get $core width]
-set core_h [dict get $core height]
+set core_w 0
+set core_h 0
+foreach variant [array names core] {
+    set core_w [expr {max($core_w, [dict get $core($variant) width])}]
+    set core_h [expr {max($core_h, [dict get $core($variant) height])}]
+}
 set x1 [expr {$core_w + [u 0.8]}]
 set index 0
 foreach net $channel1 {
@@ -45,17 +51,19 @@ set right_x [expr {$x2 + ($index - 1) * $vpitch + [u 0.7]}]
 array set reach1 {}
 array set reach2 {}
 
+# CCCII3 at the bottom beside its output cells, CCCII2 at the top beside
+# its Z+ cell
 set maps {
-    xc1 {y vcm x in ib ib1 vcasn vcasn vcasp vcasp vdd vdd vss vss}
-    xc2 {y in x vcm_a ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vcasp vcasp vdd vdd vss vss}
-    xc3 {y in x n2 ib ib3 vbn vbn3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss}
+    xc3 zm2 {y in x n2 ib ib3 vbn vbn3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss}
+    xc1 z0 {y vcm x in ib ib1 vcasn vcasn vcasp vcasp vdd vdd vss vss}
+    xc2 zp {y in x vcm_a ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vcasp vcasp vdd vdd vss vss}
 }
 set y 0
-foreach {instance map} $maps {
-    place cccii_core $instance 0 $y
-    foreach pin [dict get $core pins] {
+foreach {instance variant map} $maps {
+    set core_y($instance) $y
+    place cccii_core_$variant $instance 0 $y
+    foreach pin [dict get $core($variant) pins] {
         lassign $pin net py
-        if {![dict exists $map $net]} continue
         set top [dict get $map $net]
         set py [expr {$py + $y}]
         hwire m2 $py [expr {$core_w - [u 0.2]}] [expr {$vx1($top) + [u 0.2]}] $::track_width
@@ -67,14 +75,17 @@ foreach {instance map} $maps {
 
 set right_maps [list \
     xzm1 cccii_zminus $zminus {z out vbn vbn3 pa pa3 pb pb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
-    xzm2 cccii_zminus $zminus {z q vbn vbn3 pa pa3 pb pb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
     xpm cccii_pmirror $pmirror {pa pa3 pb pb3 ga ga3 gb gb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
+    xzm2 cccii_zminus_flip $zminus {z q vbn vbn3 pa pa3 pb pb3 vcasn vcasn vcasp vcasp vdd vdd vss vss} \
     xzp cccii_zplus $zplus {z n2 ib ib2 h h2 ga ga2 gb gb2 vcasn vcasn vdd vdd vss vss}]
 set y 0
 foreach {instance cell info map} $right_maps {
-    place $cell $instance [expr {$right_x}] $y
+    if {$instance eq "xzp"} {set y [expr {max($y, $core_y(xc2) + [u 8])}]}
+    set flip [string match *_flip $cell]
+    place [string map {_flip {}} $cell] $instance [expr {$right_x}] $y $flip
     foreach pin [dict get $info pins] {
         lassign $pin net py
+        if {$flip} {set py [expr {[dict get $info height] - $py}]}
         set top [dict get $map $net]
         set py [expr {$py + $y}]
         hwire m2 $py [expr {$vx2($top) - [u 0.2]}] [expr {$right_x + [u 0.2]}] $::track_width
@@ -187,20 +198,45 @@ rect m4 [expr {$vx2(n2) - [u 0.3]}] [expr {$comb - [u 0.5]}] [expr {$far + [u 3]
 via v3 $vx2(n2) $comb
 lappend reach2(n2) $comb
 
-# links between the channels, on metal4 above every pin
+# links between the channels on metal4, each where the pins of its net
+# on the two sides come closest, so neither metal3 track runs further
 set shared {}
 foreach net $channel1 {
     if {$net in $channel2} {lappend shared $net}
 }
-set index 0
+set link_pitch [u 0.7]
+set taken {}
 foreach net $shared {
-    set ly [expr {$comb - [u 1.2] - $index * [u 0.7]}]
-    hwire m4 $ly [expr {$vx1($net) - [u 0.2]}] [expr {$vx2($net) + [u 0.2]}] [u 0.3]
-    via v3 $vx1($net) $ly
-    via v3 $vx2($net) $ly
-    lappend reach1($net) $ly
-    lappend reach2($net) $ly
-    incr index
+    set levels1 [lsort -integer $reach1($net)]
+    set levels2 [lsort -integer $reach2($net)]
+    set low [expr {max([lindex $levels1 0], [lindex $levels2 0])}]
+    set high [expr {min([lindex $levels1 end], [lindex $levels2 end])}]
+    if {$low > $high} {lassign [list $high $low] low high}
+    set wanted [expr {($low + $high) / 2}]
+    set best ""
+    foreach candidate [lsort -unique -integer [concat $levels1 $levels2 $wanted]] {
+        if {$candidate < $low || $candidate > $high} continue
+        if {$best eq "" || abs($candidate - $wanted) < abs($best - $wanted)} {set best $candidate}
+    }
+    for {set step 0} {1} {incr step} {
+        set found ""
+        foreach ly [list [expr {$best - $step * [u 0.05]}] [expr {$best + $step * [u 0.05]}]] {
+            if {$ly > $comb - [u 1.2] || $ly < [u 0.5]} continue
+            set free 1
+            foreach other $taken {
+                if {abs($other - $ly) < $link_pitch} {set free 0}
+            }
+            if {$free} {set found $ly; break}
+        }
+        if {$found ne ""} break
+        if {$step > 2000} {error "no room for the link of $net"}
+    }
+    lappend taken $found
+    hwire m4 $found [expr {$vx1($net) - [u 0.2]}] [expr {$vx2($net) + [u 0.2]}] [u 0.3]
+    via v3 $vx1($net) $found
+    via v3 $vx2($net) $found
+    lappend reach1($net) $found
+    lappend reach2($net) $found
 }
 
 # channel tracks, each over the span of its pins
@@ -209,6 +245,11 @@ foreach channel {1 2} {
         set levels [lsort -integer [set reach${channel}($net)]]
         set tx [set vx${channel}($net)]
         vwire m3 $tx [expr {[lindex $levels 0] - [u 0.5]}] [expr {[lindex $levels end] + [u 0.5]}] $vwidth
+
+        # close the notch between near via pads, which are wider than the track
+        foreach ya [lrange $levels 0 end-1] yb [lrange $levels 1 end] {
+            if {$yb - $ya < [u 0.8]} {rect m3 [expr {$tx - 33}] $ya [expr {$tx + 33}] $yb}
+        }
         set track_end($net) [list $tx [lindex $levels end]]
     }
 }
