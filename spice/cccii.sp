@@ -159,15 +159,15 @@ xzm2   zm2 vbn pa pb vcasn vcasp vdd vss cccii_zminus
 * wire load estimate
 cwy    y    vss  6f
 cwx    x    vss  6f
-cwg1   g1   vss  54f
-cwg2   g2   vss  48f
-cwf    f    vss  37f
-cwh    h    vss  40f
-cwga   ga   vss  36f
-cwgb   gb   vss  30f
+cwg1   g1   vss  31f
+cwg2   g2   vss  25f
+cwf    f    vss  23f
+cwh    h    vss  31f
+cwga   ga   vss  23f
+cwgb   gb   vss  22f
 cwib   ib   vss  6f
-cwpa   pa   vss  4f
-cwpb   pb   vss  4f
+cwpa   pa   vss  30f
+cwpb   pb   vss  31f
 cwzp1  zp1  vss  5f
 cwzp2  zp2  vss  5f
 cwzm1  zm1  vss  5f
