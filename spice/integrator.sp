@@ -16,12 +16,19 @@ xlim   lim   fb    ilim  en    vcasn vcasp vdd   vss limiter
 
 * C2 = 10 pF as six units of 28.74 um, the same units as C1; top plate
 * on node 4
-xcap2a in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
-xcap2b in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
-xcap2c in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
-xcap2d in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
-xcap2e in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
-xcap2f in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
+xcap2a in c2b sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
+xcap2b in c2b sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
+xcap2c in c2b sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
+xcap2d in c2b sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
+xcap2e in c2b sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
+xcap2f in c2b sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
+
+* phase lead
+* CCCII4 lags from Y to its Z+ copies, so I would trail Q by 92 to 93
+* degrees. A triode nmos of about 180 ohm under C2 puts a zero at
+* 1/(2 pi R C2), near 90 MHz, whose 1.3 degrees of lead at 2 MHz cancel
+* most of it; its resistance rises hot as the mirror lag does.
+xrz    c2b   vdd   vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * enable kick
 * en rising steps kick by vdd; 50 fF against 10 pF moves node 4 by about 9 mV
