@@ -5,6 +5,12 @@
 * +-ilim). The loop therefore closes with the Z- sense.
 
 .subckt integrator in fb i cmp_p cmp_n vcm_b ib ilim en vcasn vcasp vdd vss
+xnode  in    lim   i     cmp_p cmp_n vcm_b ib en vcasn vcasp vdd vss lossless
+xlim   lim   fb    ilim  vcasn vcasp vdd   vss limiter
+.ends
+
+* CCCII4 on C2 with the enable kick
+.subckt lossless in lim i cmp_p cmp_n vcm_b ib en vcasn vcasp vdd vss
 xc4    in    vcm_b i     cmp_p lim   cmp_n ib vcasn vcasp vdd vss cccii_zp2m2
 
 * C2 = 10 pF as six units of 28.74 um, the same units as C1; top plate
@@ -16,6 +22,20 @@ xcap2d in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
 xcap2e in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
 xcap2f in vss sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
 
+* enable kick
+* en rising steps kick by vdd; 50 fF against 10 pF moves node 4 by about 9 mV
+xki1   kb    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xki2   kb    en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xki3   kick  kb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xki4   kick  kb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xckick kick  in    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* wire load estimate
+cwin   in    vss 20f
+.ends
+
+* current limiter with its dc servo
+.subckt limiter lim fb ilim vcasn vcasp vdd vss
 * limiter bias: wide-swing pmos diode on the sunk ilim
 xpl    pl    ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xplc   ilim  vcasp pl    vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -109,16 +129,7 @@ xcs    ctl   vrep  sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 xct2c  fb    vcasn ct2   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xct2   ct2   ctl   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* enable kick
-* en rising steps kick by vdd; 50 fF against 10 pF moves node 4 by about 9 mV
-xki1   kb    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xki2   kb    en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xki3   kick  kb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xki4   kick  kb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xckick kick  in    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
 * wire load estimate
-cwin   in    vss 20f
 cwlim  lim   vss 5f
 cwp    p     vss 5f
 cwrd   rd    vss 5f
