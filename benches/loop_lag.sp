@@ -29,7 +29,7 @@ xap    lin iout_q n4ap vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd 0 allpass
 vsap   n4ap  n4    0
 xnode  n4    limz  iout_i cmpp cmpn vcm_b ib4 en vcasn vcasp vdd 0 lossless
 vsz    limz  lim   0
-xlim   lim   fb    ilim  vcasn vcasp vdd 0 limiter
+xlim   lim   fb    ilim  en    vcasn vcasp vdd 0 limiter
 cwfb   fb    0     10f
 cwn4   n4    0     10f
 xcmp   cmpp cmpn en comp ibcomp vdd 0 comparator
@@ -58,7 +58,7 @@ xcu6   ctop  0     sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
 .control
 set wr_vecnames
 op
-let gm_servo = @m.xlim.xct2.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_servo = @m.xlim.xso.msky130_fd_pr__pfet_01v8_lvt[gm]
 set gm_servo = $&gm_servo
 ac lin 1 100k 100k
 * Rx1 from the loop input, C1 from the copy, at 100 kHz

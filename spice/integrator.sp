@@ -6,7 +6,7 @@
 
 .subckt integrator in fb i cmp_p cmp_n vcm_b ib ilim en vcasn vcasp vdd vss
 xnode  in    lim   i     cmp_p cmp_n vcm_b ib en vcasn vcasp vdd vss lossless
-xlim   lim   fb    ilim  vcasn vcasp vdd   vss limiter
+xlim   lim   fb    ilim  en    vcasn vcasp vdd   vss limiter
 .ends
 
 * CCCII4 on C2 with the enable kick
@@ -34,106 +34,147 @@ xckick kick  in    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 cwin   in    vss 20f
 .ends
 
-* current limiter with its dc servo
-.subckt limiter lim fb ilim vcasn vcasp vdd vss
-* limiter bias: wide-swing pmos diode on the sunk ilim
-xpl    pl    ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xplc   ilim  vcasp pl    vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* soft current limiter with its dc servo
+.subckt limiter lim fb ilim en vcasn vcasp vdd vss
 
-* limiter
-* Every clamp is a starved node and every diode keeps at least ilim, so the
-* two clamps are alike and none waits on a diode turning back on. A first
-* cut with a diode cutting off for the lower clamp clipped its two sides
-* differently (second harmonic near 6 % at the limiter output).
-* input: 2*ilim plus the CCCII4 Z- copy i, x = 2*ilim + i
-* The mirror units are 4/2: at 2/1 their mismatch alone moved the limiter's
-* gain by up to 10 % between samples, and eps with it.
-xpia   pia   ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpib   pia   ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpiac  lim   vcasp pia   vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xnda   lim   vcasn nda   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnd1   nda   lim   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xndb   lim   vcasn ndb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnd2   ndb   lim   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* upper clamp: p holds 3*ilim against x, so r = 3*ilim - x stops at zero
-* once i passes +ilim
-xno1   noa   lim   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xno1c  p     vcasn noa   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xno2   nob   lim   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xno2c  p     vcasn nob   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xppa   p     ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xppb   p     ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xppc   p     ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmr    rd    vcasp p     vdd  sky130_fd_pr__pfet_01v8_lvt w=10.8 l=0.35 ad=3.132 as=3.132 pd=22.18 ps=22.18
-* r + ilim into a second diode, never below ilim
-xpra   pra   ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xprac  rd    vcasp pra   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrda   rd    vcasn rda   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrd1   rda   rd    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrdb   rd    vcasn rdb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrd2   rdb   rd    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lower clamp: p2 holds 3*ilim against r + ilim, so s = ilim + i stops at
-* zero once i passes -ilim; s is the output
-xso1   soa   rd    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xso1c  p2    vcasn soa   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xso2   sob   rd    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xso2c  p2    vcasn sob   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2a   p2    ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp2b   p2    ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp2c   p2    ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmr2   fb    vcasp p2    vdd  sky130_fd_pr__pfet_01v8_lvt w=10.8 l=0.35 ad=3.132 as=3.132 pd=22.18 ps=22.18
+* ilim references
+xpl    pl    ilim  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the bias block's 16/3 unit
+xplc   ilim  vcasp pl    vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the bias block's cascode unit
+xpn    pn    ilim  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ilim into the nmos reference
+xpnc   nl    vcasp pn    vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnl    nl    nl    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for the 2*ilim sinks at n2
 
-* clamp catches
-* p and p2 are starved while their clamp holds and fell to about 0.2 V, so
-* the output stayed clipped while they recharged (1.7 degrees of extra lag
-* at full swing, hence deeper clipping and more third harmonic). An nmos
-* follower now holds each just under the level where its cascode runs dry.
-* Its gate comes from a replica of that cascode carrying a trickle.
-xqs    qg    ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqd    qg    qg    qs    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqr    vss   vcasp qs    vdd  sky130_fd_pr__pfet_01v8_lvt w=10.8 l=0.35 ad=3.132 as=3.132 pd=22.18 ps=22.18
-xcat1  vdd   qg    p     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcat2  vdd   qg    p2    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate level of the pmos followers
+xvbf   vdd   vcasn vb    vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, so vb sits above the fold levels
+xvbs   vb    nl    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* lower knee: class-AB node on lim
+xb1    b1    ilim  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xb1c   lim   vcasp b1    vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn1   vdd   gn1   lim   vss   sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1a  n2    vb    lim   lim   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1b  n2    vb    lim   lim   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1c  n2    vb    lim   lim   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1d  n2    vb    lim   lim   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms1   sn1   vb    lim   lim   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms2   sn2   vb    sn1   lim   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3   sn3   vb    sn2   lim   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4   sn4   vb    sn3   lim   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms5   sn5   vb    sn4   lim   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms6   sn6   vb    sn5   lim   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms7   sn7   vb    sn6   lim   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms8   ns    vb    sn7   lim   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* upper knee: class-AB node n2, output from its native device
+xb2a   n2    nl    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb2b   n2    nl    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtk1   tk1   ilim  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtk2   tk2   ilim  tk1   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtk3   tk3   ilim  tk2   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtk4   tk4   ilim  tk3   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtk5   tk5   ilim  tk4   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtk6   tk    ilim  tk5   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtkc   n2    vcasp tk    vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2   fb    gn2   n2    vss   sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2a  vss   vb    n2    n2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2b  vss   vb    n2    n2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2c  vss   vb    n2    n2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2d  vss   vb    n2    n2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt1   st1   vb    n2    n2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt2   st2   vb    st1   n2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt3   st3   vb    st2   n2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt4   st4   vb    st3   n2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt5   st5   vb    st4   n2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt6   st6   vb    st5   n2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt7   st7   vb    st6   n2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt8   nst   vb    st7   n2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* knee replicas
+xq1a   q1m   ilim  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xq1b   q1    ilim  q1m   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xq1c   gn1   vcasp q1    vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrn1a  gn1   gn1   r1    vss   sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn1b  gn1   gn1   r1    vss   sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn1c  gn1   gn1   r1    vss   sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn1d  gn1   gn1   r1    vss   sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp11  vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp12  vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp13  vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp14  vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp15  vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp16  vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp17  vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp18  vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp19  vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp110 vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp111 vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp112 vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp113 vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp114 vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp115 vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp116 vss   vb    r1    r1    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq2a   q2m   ilim  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xq2b   q2    ilim  q2m   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xq2c   gn2   vcasp q2    vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrn2a  gn2   gn2   r2    vss   sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn2b  gn2   gn2   r2    vss   sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn2c  gn2   gn2   r2    vss   sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn2d  gn2   gn2   r2    vss   sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp21  vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp22  vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp23  vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp24  vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp25  vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp26  vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp27  vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp28  vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp29  vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp210 vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp211 vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp212 vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp213 vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp214 vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp215 vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp216 vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* servo sense and its reference
+xr     rs    ilim  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrc    rr    vcasp rs    vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrma   rmd   vb    rr    rr    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrmb   rmd   vb    rr    rr    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrmc   rmd   vb    rr    rr    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrmd   rmd   vb    rr    rr    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrmd   rmd   rmd   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs1   sr1   vb    rr    rr    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs2   sr2   vb    sr1   rr    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs3   sr3   vb    sr2   rr    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs4   sr4   vb    sr3   rr    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs5   sr5   vb    sr4   rr    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs6   sr6   vb    sr5   rr    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs7   sr7   vb    sr6   rr    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs8   nsr   vb    sr7   rr    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns    ns    ns    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnsr   nsr   nsr   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsr   pd    nsr   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnst   nst   nst   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmst   pd    nst   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd    pd    pd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * servo
-* The loop's DC current (a few tenths of a uA from CCCII and vcm offsets)
-* must reach fb. Through the clamps it would shift x against them, clip one
-* side only and run CCCII4 off centre (second harmonic near 10 %). Instead
-* ctl integrates about 2*ilim/8 - x/8 on cs (x rises as node 4 falls) and
-* sets a sink ictl at fb until x averages 2*ilim: the DC arrives through ictl and the clamps sit ilim
-* either side of zero. The servo is a slow PI term in the loop.
-xns    ns    lref  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsc   sp    vcasn ns    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xps    sp    sp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsa   ctl   sp    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the reference copy comes from a replica of the input diode carrying
-* 2*ilim, so both copies (about 1/8, from 2/16 devices) have the same ratio
-xplra  plr   ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xplrb  plr   ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xplrc  lref  vcasp plr   vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xlra   lref  vcasn lra   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlr1   lra   lref  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlrb   lref  vcasn lrb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlr2   lrb   lref  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnrc   ctl   vcasn nr    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnr    nr    lim   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cs hangs from a replica of ictl's device carrying ilim, the servo's
-* value with no DC to carry, so ctl rises with it at enable. Hung from vss,
-* ctl started at 0 and the loop sat railed for about 9 us while it charged.
-xpcr   pcr   ilim  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpcrc  vrep  vcasp pcr   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xctr   vrep  vrep  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcs    ctl   vrep  sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-* 1/4 reaches ilim + 2 uA inside the range of ctl; with 4 pF the servo
-* sits near 100 kHz
-xct2c  fb    vcasn ct2   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xct2   ct2   ctl   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp    ctl   pd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn    ctl   ns    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep   rp    vrep  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepc  vrep  vcasp rp    vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnrep  vrep  nl    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw    ctl   en    vrep  vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs    ctl   vrep  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xso    so    ctl   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsoc   fb    vcasp so    vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * wire load estimate
 cwlim  lim   vss 5f
-cwp    p     vss 5f
-cwrd   rd    vss 5f
-cwp2   p2    vss 5f
+cwn2   n2    vss 5f
+cwvb   vb    vss 5f
 cwfb   fb    vss 10f
-cwqg   qg    vss 3f
+cwctl  ctl   vss 5f
 .ends
