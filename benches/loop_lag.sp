@@ -77,7 +77,7 @@ let ph_node4 = d*cph(v(n4)/i(vsap))
 let ph_vcmb = d*cph(vx/v(n4))
 let ph_cccii4 = d*cph(i(vsz)/vx)
 let ph_limiter = d*cph(i(vret)/i(vsz))
-* the servo sinks gm*v(ctl) at fb, so the clamp chain alone gives
+* the servo's source puts -gm*v(ctl) into fb, so the knees alone give
 * i(vret) + gm*v(ctl)
 let iclamp = i(vret) + $gm_servo*v(xlim.ctl)
 let ph_clamps = d*cph(iclamp/i(vsz))
