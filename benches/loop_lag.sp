@@ -90,7 +90,6 @@ let lag_vcmb = -ph_vcmb
 let lag_cccii4 = -ph_cccii4
 let lag_limiter = -ph_limiter
 let lag_clamps = -ph_clamps
-let lag_servo = lag_limiter - lag_clamps
 foreach name lag_total lag_allpass lag_node4 lag_vcmb lag_cccii4 lag_limiter lag_clamps
   let $name = real($name) - 180*floor((real($name) + 90)/180)
 end
