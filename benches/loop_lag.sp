@@ -1,6 +1,6 @@
 excess lag of the oscillator loop, block by block, at ccode 0 and code 12
-* The wiring is loop_open.sp's, with the integrator placed as its two
-* halves and zero-volt sources at the all-pass output (vsap) and at the
+* The wiring is loop_open.sp's, with the integrator's three instances placed
+* here and zero-volt sources at the all-pass output (vsap) and at the
 * limiter input (vsz), so every block drives its own next stage. Each lag is
 * the block's ideal phase less its measured phase at f_tau = 1/(2 pi C1 Rx),
 * where the ideal loop phase is 0; a positive figure is a lag.
@@ -27,7 +27,8 @@ xbias  idac c2 c1 c0 en ib1 ib2 ib3 ib4 ilim ibvcm ibcomp vcasn vcasp vdd 0 bias
 xvcm   ibvcm en vcm vcm_a vcm_b vdd 0 vcm
 xap    lin iout_q n4ap vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd 0 allpass
 vsap   n4ap  n4    0
-xnode  n4    limz  iout_i cmpp cmpn vcm_b ib4 en vcasn vcasp vdd 0 lossless
+xc4    n4    vcm_b iout_i cmpp limz cmpn ib4 vcasn vcasp vdd 0 cccii_zp2m2
+xnode  n4    en    vdd   0     node4
 vsz    limz  lim   0
 xlim   lim   fb    ilim  en    vcasn vcasp vdd 0 limiter
 cwfb   fb    0     10f

@@ -1,17 +1,18 @@
 * lossless integrator: CCCII4 on C2, the loop limiter and the enable kick
 * in is node 4. CCCII4's X sits on vcm_b, so its Z+ copies deliver
 * (v(in) - vcm_b)/Rx4 (i and cmp_p) and its Z- copies the inverse (cmp_n,
-* and the copy into the limiter, which bounds its swing to +-ilim about its
-* mean with soft knees). The loop therefore closes with the Z- sense.
+* and the copy into the limiter, which bounds its swing with soft knees to
+* +-ilim). The loop therefore closes with the Z- sense.
 
 .subckt integrator in fb i cmp_p cmp_n vcm_b ib ilim en vcasn vcasp vdd vss
-xnode  in    lim   i     cmp_p cmp_n vcm_b ib en vcasn vcasp vdd vss lossless
+xc4    in    vcm_b i     cmp_p lim   cmp_n ib vcasn vcasp vdd vss cccii_zp2m2
+
+xnode  in    en    vdd   vss   node4
 xlim   lim   fb    ilim  en    vcasn vcasp vdd   vss limiter
 .ends
 
-* CCCII4 on C2 with the enable kick
-.subckt lossless in lim i cmp_p cmp_n vcm_b ib en vcasn vcasp vdd vss
-xc4    in    vcm_b i     cmp_p lim   cmp_n ib vcasn vcasp vdd vss cccii_zp2m2
+* node 4: C2 and the enable kick
+.subckt node4 in en vdd vss
 
 * C2 = 10 pF as six units of 28.74 um, the same units as C1; top plate
 * on node 4
