@@ -212,8 +212,12 @@ xrme   rmd   vb    rr    rr    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.
 xrmf   rmd   vb    rr    rr    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrmg   rmd   vb    rr    rr    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrmh   rmd   vb    rr    rr    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* holds the replica's pass drain near n2
-xrmd   rmd   rmd   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the replica's pass devices drain into a copy of n2 at rest, so both
+* see the same vsd; 4/4 sinks like those at n2
+xrka   rmd   nl    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrkb   rmd   nl    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrkc   rmd   nl    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrmn   vdd   gn2   rmd   vss   sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrs1   sr1   vb    rr    rr    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrs2   sr2   vb    sr1   rr    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrs3   sr3   vb    sr2   rr    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
