@@ -63,7 +63,7 @@ build/runs/lag_soft). Figures in degrees.
 =======================  =====  =======  ======  =====  =======  ======
 block                    hard                    soft
 -----------------------  ----------------------  ----------------------
-..                       tt     ss_cold  ff_hot  tt     ss_cold  ff_hot
+corner                   tt     ss_cold  ff_hot  tt     ss_cold  ff_hot
 =======================  =====  =======  ======  =====  =======  ======
 f_tau (MHz)              2.859  2.732    3.037   2.859  2.733    3.037
 all-pass                 7.64   7.46     9.61    7.64   7.46     9.60
