@@ -35,7 +35,8 @@ soft limiter on its own wants the lowest code, ccode = 0, where eps is
 0.082 to 0.130. Over 20 mismatch samples at tt and ccode 3
 (``signoff sim signoff/qosc.toml loop_ac --corner tt --samples 20``, run
 build/runs/lac_mm_tt) eps has a sigma of 0.041, against 0.048 with the hard
-limiter, so the spread left is the CCCIIs'.
+limiter, and 0.052 at ss_cold (run build/runs/lac_mm_ss) against 0.060, so
+most of the spread left is the CCCIIs'.
 
 Excess lag of the loop
 ----------------------
