@@ -197,8 +197,8 @@ xrp2_31 vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0
 xrp2_32 vss   vb    r2    r2    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * servo
-* The servo sinks at ctl the sense from lim and sources its replica at
-* ilim plus the sense from n2. lim carries i + ilim plus the lower
+* ctl sinks the sense from lim and is fed the same share of a replica of
+* lim at ilim, plus the sense from n2. lim carries i + ilim plus the lower
 * overflow and n2's pmos the upper one, so ctl stands still once i
 * averages zero with both knees reached alike. The loop's dc then arrives
 * through the source on ctl, not through the knees.
@@ -226,7 +226,7 @@ xrs5   sr5   vb    sr4   rr    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.
 xrs6   sr6   vb    sr5   rr    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrs7   sr7   vb    sr6   rr    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrs8   nsr   vb    sr7   rr    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 4/16 mirrors: about 70 nA each, matched to 2 %
+* 4/16 mirrors, large for matching at about 70 nA
 xns    ns    ns    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnsr   nsr   nsr   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnst   nst   nst   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
