@@ -159,5 +159,5 @@ lag raises the untrimmed frequency (f0 of loop_ac at code 12 moves from
 2.16 MHz to 2.26 MHz at tt). At ccode 0 the comparator frequency at code 12
 is 2.223 MHz at tt (``signoff sim signoff/qosc.toml osc --corner tt --at
 ccode1=0 --at ccode0=0``, run build/runs/osc_c0), above the 2.2 MHz of
-function_typical, so the CCCII redesign must take Rx or IB back by about
-2 %.
+function_typical, so the CCCII redesign must lower the frequency at code 12
+by 1 % to 2 % (a larger Rx at the same code).
