@@ -1,3 +1,3 @@
-* condition code 1, chosen at typical and held everywhere
+* condition code 5, chosen at typical and held everywhere
 * (doc/condition_code.rst)
-.param ccode2=0 ccode1=0 ccode0=1
+.param ccode2=1 ccode1=0 ccode0=1

@@ -1,5 +1,5 @@
 * bias: IB with a positive temperature coefficient from the DAC current,
-* the per-CCCII copies, IB1 = IB*(32 + ccode)/32, the limiter current and
+* the per-CCCII copies, IB1 = IB*(28 + ccode)/32, the limiter current and
 * the cascode biases. Every output is an nmos sink; every consumer takes its
 * current into a pmos diode. No self-biased loop: everything follows idac.
 *
@@ -66,8 +66,6 @@ xoibvcm sibvcm nib   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2
 xcibvcm ibvcm vcasn sibvcm vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xoibcomp sibcomp nib   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcibcomp ibcomp vcasn sibcomp vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoib1  sib1  nib   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcib1  ib1   vcasn sib1  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * IB/16 units for ccode and ilim: IB into sixteen 1/8 devices
 xqp    pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -93,10 +91,27 @@ xq14   nq    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.2
 xq15   nq    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqoff  nq    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ccode adds 1, 2 and 4 thirty-seconds of IB to ib1; each switch is also the
-* cascode of its units. Steps of IB/32 move eps by about 0.025, finer than
-* its spread over the corners needs to be centred in its window. Bit 0 is
-* two units in series, the same device at half the current.
+* ib1: a base of 28/32 of IB from fourteen IB/16 units, and ccode adds 1, 2
+* and 4 thirty-seconds, so IB1 = IB*(28 + ccode)/32 and the chosen code sits
+* inside the range. Steps of IB/32 move eps by about 0.027, finer than its
+* spread over the corners needs to be centred in its window. Each switch is
+* also the cascode of its units; bit 0 is two units in series, the same
+* device at half the current.
+xkb1  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb2  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb3  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb4  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb5  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb6  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb7  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb8  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb9  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb10  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb11  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb12  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb13  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb14  kb    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkbc   ib1   vcasn kb    vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xk0a   k0    nq    k0s   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk0b   k0s   nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk0s   ib1   ccode0 k0    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,7 +121,8 @@ xk2a   k2    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.2
 xk2b   k2    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk2s   ib1   ccode2 k2    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ilim: eleven sixteenths of IB
+* ilim: fourteen sixteenths of IB, so the soft limiter leaves at least
+* 2 uA of I at code 0
 xl0    ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl1    ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl2    ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -118,6 +134,9 @@ xl7    ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.2
 xl8    ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl9    ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl10   ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl11   ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl12   ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl13   ls    nq    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlc    ilim  vcasn ls    vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode biases

@@ -1,7 +1,7 @@
 * qosc: trimmed 2 MHz quadrature sine source
 * The loop (allpass, integrator) gives iout_q and iout_i; the comparator
 * squares a differential copy of I into comp. fcode sets IB through the DAC,
-* ccode sets IB1 = IB*(32 + ccode)/32.
+* ccode sets IB1 = IB*(28 + ccode)/32.
 
 .subckt qosc vdd vss iref en fcode4 fcode3 fcode2 fcode1 fcode0 ccode2 ccode1 ccode0 iout_i iout_q comp
 xdac   iref fcode4 fcode3 fcode2 fcode1 fcode0 en idac vdd vss trim_dac
