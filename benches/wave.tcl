@@ -4,19 +4,19 @@ source [file join [file dirname [info script]] .. scripts trim.tcl]
 
 lassign [trim::pick 27] model found
 set code [dict get $found code]
-set table [trim::simulate wave_$code [trim::deck "enable step at code $code" [list [list 0 $code]] 100u]]
+set table [trim::simulate wave_$code [trim::deck "enable step at code $code" [list [list 0 $code]] 70u]]
 
 set t [measure::column $table time]
 set i [measure::column $table i(vsi)]
 set q [measure::column $table i(vsq)]
-set f [trim::comp_frequency $table 70e-6 99.5e-6]
-if {[catch {measure::t90 $t $i $f 1e-6 99.5e-6} result]} {
+set f [trim::comp_frequency $table 45e-6 69.5e-6]
+if {[catch {measure::t90 $t $i $f 1e-6 69.5e-6} result]} {
     trim::fail "start-up: $result"
 }
 lassign $result t90 amplitude
 
 # twelve whole cycles before the end
-set start [expr {99.5e-6 - 12.0 / $f}]
+set start [expr {69.5e-6 - 12.0 / $f}]
 set fi [measure::fourier $t $i $f $start 12 9]
 set fq [measure::fourier $t $q $f $start 12 9]
 set stop [expr {$start + 12.0 / $f}]

@@ -97,12 +97,11 @@ Second review
        the whole circuit. A slow part at code 29 passes on the schematic,
        but 6 % of wiring delay would leave it 4 % low even at code 31.
      - serious
-     - The analog configuration, once the core is drawn, must place the
-       extracted core in the whole macro and run the trim bench at every
-       process and supply corner at 27 C with the freq_trimmed limits.
-       signoff/qosc.toml gives allpass its layout, so the trim bench runs
-       the extracted core (doc/layout.rst).
-     - freq_trimmed
+     - The core is drawn, and signoff/qosc.toml gives allpass its layout,
+       so the trim bench runs the extracted core inside the whole macro at
+       1.62 V, 1.8 V and 1.98 V of every corner at 27 C, held to the
+       freq_trimmed limits (doc/layout.rst).
+     - freq_trimmed, model_agreement
    * - S2
      - trim_sar's first window could open before the oscillator had started.
        A part whose code is 12, with its first comparator edge at 35 us,
@@ -146,8 +145,11 @@ read against the plan. The cases below came from those runs.
        that a part at the slow corner can fail to start while a part at the
        fast corner misses the THD limit.
      - blocking
-     - See R13.
-     - loop_excess_gain, and the eps rows over 20 samples
+     - See R13. The mismatch part is not met: eps keeps a sigma of about
+       0.06 over 20 samples, set by the mismatch of the four Rx, so mean
+       less three sigma stays below 0.03 (signoff/pending).
+     - loop_excess_gain, loop_excess_gain_slow_hot,
+       loop_excess_gain_mismatch
    * - R11
      - Q carries about 11 % THD and its zero crossings sit about 11 degrees
        from quadrature, because the all-pass passes the limiter's clipped
@@ -168,10 +170,13 @@ read against the plan. The cases below came from those runs.
        spread comes from excess loop lag and from mismatch of the four Rx,
        not from the current ratio.
      - blocking
-     - The lag of each block was measured and the largest cut, the limiter
-       made soft, and ccode chosen again in steps of IB/32.
-     - loop_excess_gain, the eps rows over 20 samples, and a wave run at
-       ff_hot at the eps of mean + 3 sigma
+     - The lag of each block was measured (benches/loop_lag.sp) and the
+       largest cut: the limiter is soft, with follower knees and no mirror
+       in its path, and a triode NMOS under C2 adds a lead against CCCII4's
+       lag. The servo is held after enable so it cannot wind up. ccode is
+       chosen again in steps of IB/32 with IB1 = IB*(28 + ccode)/32.
+     - loop_excess_gain, the eps rows over 20 samples, thd_i, and a wave
+       run at ff_hot at the eps of mean + 3 sigma (doc/condition_code.rst)
    * - R14
      - Widening the translinear devices at the same current raises gm/Id,
        so code 12 would run far above 2 MHz.
@@ -194,7 +199,7 @@ read against the plan. The cases below came from those runs.
      - serious
      - Not built yet: a window under 200 counts drops its bit, and the flag
        rises when the final count lies outside 388 to 412.
-     - pending
+     - pending (logic_bench)
    * - R17
      - The kit's Magic generator refuses a MIM unit above 30 um a side, and
        C1 was four 35.2 um units.

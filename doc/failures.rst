@@ -138,3 +138,77 @@ raised eps at code 12 by about 0.04 at every corner. The signal mirrors
 moved from L = 1.5 to L = 1 (NMOS 3/1, PMOS 8/1), which brought the Z- lag
 to 3.5 degrees and the Z+ lag to 2.2 degrees. It costs about 15 % more
 mismatch sigma in eps, which the shorter mirrors' smaller area explains.
+
+Loop railed for tens of microseconds after enable
+-------------------------------------------------
+
+At enable node 4 starts near 0.1 V to 0.4 V, far from vcm_b, and the loop
+slews it for the first 2 us to 4 us. The servo integrated the limiter's
+overflow all that time, wound ctl about 1 V below its working level, and
+then took 10 us to 25 us to slew back at its own small current while the
+loop sat railed. At code 0 at 1.62 V the loop had not started by 30 us.
+ctl is now held at its replica vrep while en is low and until a timing node
+(a long copy of ilim into 0.25 pF) crosses an inverter threshold, about
+10 us after enable. The hold is a full switch: with only the PMOS of the
+first cut, ctl and vrep fell below its threshold and it stopped
+conducting. Code 0 now starts within 6 us at tt, -40 C and 1.62 V
+(scratch start-up trace; code_ends and wave's t90 cover it).
+
+Servo of the soft limiter
+-------------------------
+
+A servo that sensed only the overflows had no gain near zero, so a 2 % to
+5 % reference error moved the operating point into a knee. A sense stack of
+another unit than the pass device drifted with current and drain voltage
+and put 12 % centring error and 2.3 % second harmonic on I. A sense on the
+lower overflow alone shifted i by its mean. The replica's pass devices ran
+near triode at ff_hot (1.6 uA of offset on I, 4.7 % second harmonic), and
+follower gates at vss let n2 fall below the fold node there. The servo now
+senses linearly by a split of each pass follower's current through the
+same 1/1 units, with an equal stack on n2, its replica drains into a copy
+of n2, the upper knee is centred by ilim/6 fed back, and the follower gates
+sit at vb, one vgs under vcasn (limiter_dc and loop_lag benches).
+
+I/Q phase after the extracted wiring
+------------------------------------
+
+With CCCII4's inner nets loaded as the drawn core's are (20 fF to 30 fF on
+g1, g2, f, h, ga, gb), its lag from Y to the Z+ copies put I 2.7 to 2.9
+degrees behind quadrature, close to the 3 degree limit before mismatch. A
+triode NMOS of about 180 ohm under C2 puts a zero near 90 MHz whose lead
+cancels most of it; the error is now near 1 degree (wave bench).
+
+Excess gain against the current ratio
+-------------------------------------
+
+With ib1 built from fourteen IB/16 units, the open-loop gain showed IB1
+about 5 % under its design ratio of (28 + ccode)/32, more at ss_cold than
+at ff_hot (make ccode). The condition code absorbs it, and the table of
+doc/condition_code.rst is the measured one.
+
+Drawn core
+----------
+
+The first drawing read the native class's series count as a finger count
+(natives drawn 3/0.9, LVS), named the MIM instance like the first core and
+replaced it (LVS), put a port label partly off its metal3 track (LVS), and
+met nwell, via, metal spacing and thick-oxide sliver rules (DRC). Each was
+mended in the Magic scripts. Its channel routing put 30 fF to 80 fF on the
+cores' inner nets and raised eps by 0.07 to 0.10. The redrawn core, at the
+new sizes, joins each shared net with a metal3 spine near its pins and runs
+metal2 tracks only between their own pins, which cut that capacitance by
+40 % to 60 % (doc/layout.rst). Magic also adds a metal4-over-metal3
+capacitance under each MIM top plate that the MIM model already holds,
+about 436 fF on n2, which lowers f0 and raises eps by about 0.04. It is left
+in the extracted netlist, so the figures err on the slow side.
+
+Supply pushing
+--------------
+
+With the code held, the frequency rises 4.4 % at tt and 6.0 % at ss_cold
+from 1.62 V to 1.98 V (first cut, make pushing). Three current sources
+have drains that follow vdd: the DAC units under switches driven to vdd,
+the uncascoded temperature branch of the bias (xto, xtq), and the CCCII's
+g1 sources (mb1, mf, pnr), which sat only 0.12 V past vdsat at 1.62 V. The
+specification sets no limit on it and nothing is changed yet. The datasheet
+gives the figure.
