@@ -1,42 +1,50 @@
 Condition code
 ==============
 
-ccode sets IB1 = IB*(16 + ccode)/16 for CCCII1, so k = Rx1/Rx and the
-excess loop gain eps fall as ccode rises. The code is chosen once at typical
-for eps near 0.12 and held at every corner. benches/ccode.sp holds it, and
-every bench includes that file.
+ccode sets IB1 = IB*(28 + ccode)/32 for CCCII1 in steps of IB/32, so
+k = Rx1/Rx and the excess loop gain eps fall as ccode rises. The code is
+chosen once at typical and held at every corner. benches/ccode.sp holds it,
+and every bench includes that file. ccode = 5 is chosen.
 
 The table comes from ``make ccode``, which runs benches/ccode_sweep.sp (the
-open loop of benches/loop_open.sp at code 12, schematic) through
-``signoff sim tools/ccode.toml ccode_sweep --corner tt,ss_cold,ff_hot``,
-into build/signoff/ccode.sim.ccode_sweep. eps is the open-loop gain minus
-one at the zero-phase frequency, near 2.26 MHz at tt. The figures are from
-that command (run with ``-j 1``) at commit e66dc7a, with the soft limiter.
+open loop of benches/loop_open.sp at code 12) through ``signoff sim
+tools/ccode.toml ccode_sweep --corner tt,ss_cold,ff_hot``, into
+build/signoff/ccode.sim.ccode_sweep, at commit 85721e5 (run C5). The all-pass
+core is the extracted layout and the other blocks are schematic. eps is the
+open-loop gain minus one at the zero-phase frequency, 2.05 MHz at tt.
 
 =====  ======  =======  ======
 ccode  tt      ss_cold  ff_hot
 =====  ======  =======  ======
-0      0.129   0.082    0.130
-1      0.083   0.038    0.083
-2      0.041   -0.002   0.041
-3      0.003   -0.037   0.003
-4      -0.031  -0.069   -0.031
-5      -0.063  -0.098   -0.063
-6      -0.091  -0.125   -0.092
-7      -0.118  -0.150   -0.119
+0      0.353   0.333    0.305
+1      0.313   0.292    0.267
+2      0.272   0.251    0.227
+3      0.237   0.216    0.194
+4      0.201   0.181    0.159
+5      0.171   0.149    0.130
+6      0.139   0.118    0.099
+7      0.113   0.091    0.073
 =====  ======  =======  ======
 
-benches/ccode.sp still holds ccode = 3, the code chosen for the hard
-limiter of the first cut, where eps was 0.139 at tt and 0.071 to 0.197 over
-the corners. With the soft limiter that code leaves eps near zero at every
-corner, so the loop does not start (the wave bench at ff_hot finds no
-comparator edge). The code is chosen again after the CCCII redesign. The
-soft limiter on its own wants the lowest code, ccode = 0, where eps is
-0.082 to 0.130. Over 20 mismatch samples at tt and ccode 3
-(``signoff sim signoff/qosc.toml loop_ac --corner tt --samples 20``, run
-build/runs/lac_mm_tt) eps has a sigma of 0.041, against 0.048 with the hard
-limiter, and 0.052 at ss_cold (run build/runs/lac_mm_ss) against 0.060, so
-most of the spread left is the CCCIIs'.
+ccode = 5 keeps every corner inside 0.04 to 0.20 with the most room at the
+low end, where a slow part starts. At ss, 1.62 V and 105 C eps is 0.129
+(loop_excess_gain_slow_hot, run S4). The spread over the corners is 0.04,
+down from 0.13 in the first cut, because the soft limiter and the lead
+under C2 removed most of the excess lag whose poles moved with process.
+
+Over mismatch the spread is far larger. Over 20 samples in run S4 eps has a
+mean of 0.146, 0.120 and 0.113 with a sigma of 0.077, 0.104 and 0.061 at
+tt, ss_cold and ff_hot, so mean less three sigma lies below zero and the
+loop_excess_gain_mismatch row is not met (signoff/pending). The sigma is
+set by the mismatch of the four Rx, whose X currents in weak inversion move
+by about 3 % per sample, and no condition code removes it. THD of I at the
+eps of mean + 3 sigma at ff_hot was shown with one wave run outside CI at
+ccode 0, where eps at ff_hot is 0.305 (``signoff sim signoff/qosc.toml wave
+loop_ac --corner ff_hot --samples 0`` on a copy of commit 85721e5 whose
+benches/ccode.sp holds ccode 0, run R13W): THD of I is 5.62 %, over the
+5 % limit, with 2.67 us of start-up and 1.41 degrees of I/Q error. Both ends
+of R13 therefore cannot be held by the condition code, and the
+amplitude-regulation loop comes forward as the way to set the amplitude.
 
 Excess lag of the loop
 ----------------------
@@ -112,9 +120,11 @@ upper overflow. ctl integrates the first against a replica of lim at ilim
 plus the second, so it stands still once i averages zero and both knees
 are reached alike. ctl drives a pmos source into fb, so the loop's DC
 arrives there, not through the knees. The servo capacitor hangs from a
-replica of that source at ilim and is tied to it while en is low, so ctl
-starts at its working level at enable, and the enable kick on node 4 starts
-the loop as before.
+replica of that source at ilim and is tied to it while en is low and for
+about 10 us after enable, by a full switch under a timing node charged from
+ilim, so ctl starts at its working level and cannot wind up while the loop
+slews node 4 at enable. The enable kick on node 4 starts the loop as
+before.
 
 The transfer, from benches/limiter_dc.sp (the limiter alone, fb held at
 1.1 V, ``signoff sim tools/lag.toml limiter_dc --corner

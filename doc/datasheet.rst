@@ -4,10 +4,10 @@ qosc datasheet
 qosc is a trimmed 2.00 MHz quadrature sine source for SKY130, supplied from
 1.62 V to 1.98 V and specified from -40 C to 105 C. It gives two output
 currents, I and Q, with Q leading I by 90 degrees, and a digital comp output
-that squares the I phase. Every figure here is from a schematic simulation
-(transistors with estimated junction and wire loads) unless the model is
-named. The all-pass core is now drawn, and its extracted figures are in
-doc/layout.rst; they are not in this datasheet yet.
+that squares the I phase. Every figure here is from the whole macro with
+the all-pass core as its extracted layout (capacitance only) and the other
+blocks as schematics with junction areas and estimated wire loads, unless
+the model or another source is named.
 
 Operation
 ---------
@@ -15,14 +15,17 @@ Operation
 Four translinear class-AB CCCIIs and two 10 pF MIM capacitors form a
 first-order all-pass closed around a lossless integrator. The loop
 oscillates at f0 = 1/(2 pi C Rx), where Rx, the intrinsic resistance of each
-CCCII, falls as its bias current IB rises. CCCII1 runs at IB1 =
-IB*(16 + ccode)/16, so its Rx1 and the loop's excess gain follow a current
-ratio. A limiter on the loop-closing copy of CCCII4 clamps that copy at
-about +-0.7*IB about its own mean, which sets the amplitude while every CCCII
-stays linear; a slow servo carries the loop's DC current past the clamps.
+CCCII, falls as its bias current IB rises. The X stages run near an
+inversion coefficient of 1. CCCII1 runs at IB1 = IB*(28 + ccode)/32, so its
+Rx1 and the loop's excess gain follow a current ratio. A soft limiter on
+the loop-closing copy of CCCII4 bounds that copy at +-ilim (ilim = 14/16 of
+IB) with smooth knees, which sets the amplitude while every CCCII stays
+linear; a slow servo carries the loop's DC current past the knees and is
+held at its working level for about 10 us after enable. A triode NMOS
+under C2 gives the integrator a small lead against CCCII4's lag.
 
 IB comes from the 5-bit DAC current idac = iref*(20 + fcode)/32 as
-IB = idac*(0.4 + 0.3*g(T)), where g(T), the gain of a mirror from an LVT
+IB = idac*(4 + 3*g(T))/13, where g(T), the gain of a mirror from an LVT
 diode into a standard-threshold device, is near 0.95 at 27 C and rises about
 0.5 %/K. IB therefore rises about 0.2 %/K, which roughly halves the
 frequency drift over temperature. en = 0 turns every bias off; on
@@ -50,36 +53,55 @@ corner (scripts/trim.tcl):
 4. The transistors are simulated at that code and their frequency is the
    trimmed one; the model's frequency at the same code is compared with it.
 
-ccode is 3, chosen once at typical (doc/condition_code.rst).
+ccode is 5, chosen once at typical (doc/condition_code.rst).
 
 Characteristics
 ---------------
 
 The specification's figures over the corners are in the README's table of
-results (run S2). The block figures below are from the same run, schematic,
-at the corners named.
+results (run S4). The block figures below are from the same run, at the
+corners named. The block benches of the CCCII and the comparator use their
+schematics; the loop figures use the extracted core.
 
 ======================================  ========  ========  ========
 block figure                            tt        ss_cold   ff_hot
 ======================================  ========  ========  ========
-vcm (V)                                 1.082     1.001     1.168
-CCCII input window, low edge (V)        0.746     0.832     0.718
-CCCII input window, high edge (V)       1.280     1.116     1.448
-CCCII X - Y offset at vcm (mV)          1.3       4.3       -2.7
-Z+ / Z- to X current gain               0.999     0.991     1.001
-                                        0.998     0.988     1.003
-excess loop gain eps at code 12         0.139     0.071     0.197
-loop zero-phase frequency (MHz)         2.15      2.09      2.22
+vcm (V)                                 1.080     0.995     1.168
+CCCII input window, low edge (V)        0.666     0.763     0.637
+CCCII input window, high edge (V)       1.361     1.177     1.521
+CCCII X - Y offset at vcm (mV)          0.1       3.5       -4.9
+Z+ / Z- to X current gain               1.000     0.997     1.001
+                                        1.000     0.995     1.002
+excess loop gain eps at code 12         0.171     0.149     0.130
+loop zero-phase frequency (MHz)         2.05      1.94      2.08
 comparator offset (nA)                  2.4       1.3       5.3
 ======================================  ========  ========  ========
 
-At tt the vcm_a and vcm_b buffers show 32 ohm and 19 ohm at 2 MHz (170 ohm
-and 106 ohm at 10 MHz), and sit within 4 uV of vcm; the vcm block draws
-58 uA. The comparator's delay from I's crossing to comp is 22.8 ns, its
-hysteresis 168 nA and its supply current 21.6 uA (comp_start and
-comp_offset at tt). IB is 6.85 uA at code 12 and tt in a plain ngspice run
-of the DAC and bias blocks alone.
+Q has more distortion than I, because the all-pass passes the limiter's
+knees to Q at full gain while the integrator divides each harmonic by its
+order on its way to I. Its THD and the error of its zero crossings against
+quadrature (from the mean crossings, which harmonics move although the
+fundamental stays in quadrature) are:
 
+======================================  ========  ========  ========
+Q figure (run S4)                       tt        ss_cold   ff_hot
+======================================  ========  ========  ========
+THD of Q (%)                            8.90      9.05      4.62
+zero-crossing error of Q (deg)          7.71      7.60      4.63
+======================================  ========  ========  ========
+
+With the trim code held, the frequency follows the supply. On the first
+cut, trimmed at 1.8 V, it rose 4.4 % at tt, 6.0 % at ss_cold and 5.0 % at
+ff_hot from 1.62 V to 1.98 V (run P1, ``make pushing``). Three current
+sources cause it, each with a drain that follows vdd: the DAC units under
+switches driven to vdd, the uncascoded temperature branch of the bias, and
+the CCCII's g1 sources. The pushing bench was not run again on this design.
+A part trimmed at one supply keeps its 3 % only if its supply stays within
+about 0.1 V of the trim supply.
+
+The vcm buffers, the comparator's delay (22.8 ns), hysteresis (168 nA) and
+supply current (21.6 uA) are unchanged from the first cut (comp_start and
+comp_offset at tt).
 
 Plots
 -----

@@ -8,7 +8,7 @@ cd $root
 fconfigure stdout -buffering line
 set config tools/crossings.toml
 set out [file join build crossings]
-set parallel 4
+set parallel 6
 set benches {cccii_dc cccii_gain vcm_loop comp_start comp_offset loop_ac osc code_ends}
 
 # name, corner, temperature, supply

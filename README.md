@@ -14,7 +14,7 @@ model fitted from the transistors at the same corner.
             iref                       fcode[4:0]           ccode[2:0]
              |                            |                    |
         +----v----+   idac   +------------v--------------------v---+
-        | trim_dac|--------->| bias: IB (+0.2 %/K), IB1 = IB*(16+c)/16,
+        | trim_dac|--------->| bias: IB (+0.2 %/K), IB1 = IB*(28+c)/32,
         +---------+          | ilim, cascode biases                 |
                              +--+-----+------+------+------+--------+
                                 |ib1  |ib2   |ib3   |ib4   |ibvcm, ibcomp
@@ -22,7 +22,7 @@ model fitted from the transistors at the same corner.
    |  all-pass: CCCII1 (X = loop in) -> v1 -> CCCII2, CCCII3 + C1    |--> iout_q
    |            k*(1 - sC1Rx)/(1 + sC1Rx), Z- copies into node 4    |
    |  integrator: node 4 on C2, CCCII4 -> I copies                   |--> iout_i
-   |  limiter with DC servo closes the loop back into CCCII1's X     |
+   |  soft limiter with DC servo closes the loop into CCCII1's X   |
    +----------------------------------------+-----------------------+
       vcm, vcm_a, vcm_b (window replica,    | Z+/Z- pair of I
       class-AB buffers)                     v
@@ -35,40 +35,55 @@ a file. The design, its budgets and the review of the plan are in doc/.
 ## Results
 
 Only a last line of SIGNOFF PASS from `signoff run signoff/qosc.toml` is a
-sign-off. The figures below come from the runs named beside them and are
-schematic figures (transistors with estimated junction and wire loads), not
-extracted ones; the model figure is the real-number model's. The rows that
-are not met, and the parts not built yet, are listed in signoff/pending.
+sign-off. The rows that are not met, and the parts not built yet, are listed
+in signoff/pending.
 
-All figures are from run S2: `signoff run signoff/qosc.toml` at commit
-def95b0 on 2026-12-24 (folder build/signoff/qosc), schematic, with ccode = 3.
+The figures come from the runs below. In the whole macro the all-pass core
+(CCCII1 to CCCII3 and C1) is its extracted layout (capacitance only) and
+every other block is a schematic with junction areas and estimated wire
+loads; signoff labels the rows "on the schematic" in both cases.
+
+| run | command | commit | folder |
+|---|---|---|---|
+| S4 | `signoff run signoff/qosc.toml` (27.7 min wall, 203 CPU min) | 77b8f37 | build/signoff/qosc |
+| L3 | `signoff run signoff/allpass.toml`, the core alone, extracted | e7bade1 | build/signoff/allpass |
+| C5 | `make ccode` | 85721e5 | build/signoff/ccode.sim.ccode_sweep |
+| R13W | wave and loop_ac at ff_hot on a copy at ccode 0 (doc/condition_code.rst) | 85721e5 | build/signoff/qosc.sim.wave+loop_ac |
+| P1 | `make pushing` on the first cut | 0ce1c3b | build/pushing |
+
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and
 ff_hot (ff, 1.98 V, 105 C, R and C low); trimmed figures are after a trim at
-27 C at each corner's process and supply.
+27 C at each corner's process and supply. ccode = 5. All figures of this
+table are from run S4 (extracted core in the macro).
 
-| figure | limit | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|---|
-| frequency at code 12, untrimmed, from comp (MHz) | 1.8 to 2.2 at tt, 1.55 to 2.9 | 2.090 | 2.049 | 2.076 | schematic |
-| trimmed frequency error at 1.62 / 1.8 / 1.98 V (%) | +-3 | 1.80 / 0.95 / 0.38 | 0.26 / 0.96 / 1.01 | 1.54 / 1.19 / -0.04 | schematic |
-| code chosen by the search (1.8 V) | | 11 | 11 | 11 | schematic |
-| model against transistors at that code (%) | +-3 | 0.14 | -0.06 | 0.18 | model |
-| drift at -40 / 105 C, code held (%) | +-25 | 7.6 / -6.2 | 6.9 / -5.5 | 8.7 / -6.9 | schematic |
-| I/Q phase error (deg) | +-3 | 2.12 | 1.88 | 2.34 | schematic |
-| I/Q phase error, 20 mismatch samples, mean +- 3 sigma (deg) | +-3 | 1.93 to 2.34 | | | schematic |
-| THD of I (%) | 5 | 3.60 | 2.63 | 4.71 | schematic |
-| start-up to 90 % of the final amplitude (us) | 50 | 12.9 | 18.1 | 19.7 | schematic |
-| supply current (uA) | 700 at tt | 516 | 504 | 526 | schematic |
-| I and Q amplitudes (uA) | | 5.80, 4.46 | 5.15, 4.13 | 6.31, 4.65 | schematic |
-| excess loop gain eps, code 12 | 0.04 to 0.20 (own) | 0.139 | 0.071 | 0.197 | schematic |
-| vcm buffer phase margin, worst of three loops (deg) | 45 | 54.8 | 54.2 | 53.3 | schematic |
-| comparator valid after enable (us) | 5 | 0.44 | 0.46 | 0.45 | schematic |
-| comparator offset, nominal / 20 samples 3 sigma (nA) | +-300 (own) | 2.4 / -197 to 229 | 1.3 | 5.3 | schematic |
-| tuning ratio by iref, 5 uA to 18 uA (stretch) | 2 | 2.77 | | | schematic |
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| frequency at code 12, untrimmed, from comp (MHz) | 1.8 to 2.2 at tt, 1.55 to 2.9 | 2.017 | 1.909 | 2.038 |
+| trimmed frequency error at 1.62 / 1.8 / 1.98 V (%) | +-3 | 0.79 / 0.86 / -0.45 | 0.23 / 0.54 / 0.36 | 0.30 / 0.15 / -0.26 |
+| code chosen by the search (1.8 V) | | 12 | 14 | 11 |
+| model against transistors at that code (%) | +-3 | -0.31 | 0.07 | 0.70 |
+| drift at -40 / 105 C, code held (%) | +-25 | 4.8 / -3.3 | 3.0 / -1.6 | 6.5 / -6.5 |
+| I/Q phase error (deg) | +-3 | 1.10 | 0.77 | 1.29 |
+| I/Q phase error, 20 mismatch samples, mean +- 3 sigma (deg) | +-3 | 0.64 to 1.66 | | |
+| THD of I (%) | 5 | 2.95 | 2.73 | 2.80 |
+| THD of I, 20 samples, mean + 3 sigma (%) | 5 (own) | 8.40, not met | | |
+| THD of Q (%), zero-crossing error of Q (deg) | | 8.90, 7.71 | 9.05, 7.60 | 4.62, 4.63 |
+| start-up to 90 % of the final amplitude (us) | 50 | 2.98 | 10.2 | 11.8 |
+| supply current (uA) | 700 at tt | 394 | 377 | 403 |
+| I and Q amplitudes (uA) | | 4.97, 3.96 | 4.80, 3.93 | 3.91, 3.00 |
+| excess loop gain eps, code 12 | 0.04 to 0.20 (own) | 0.171 | 0.149 | 0.130 |
+| eps, 20 samples, mean - 3 sigma | 0.03 (own) | -0.086, not met | -0.192, not met | -0.070, not met |
+| I amplitude at code 0 / code 31, 1.62 V, -40 and 105 C (uA) | 2 (own) | 2.53, 2.66 / 7.72, 9.12 | 2.53, 3.10 / 7.64, 8.65 | 2.53, 0.86 (not met) / 7.72, 9.04 |
+| vcm buffer phase margin, worst of three loops (deg) | 45 | | | 50.6 (worst) |
+| comparator valid after enable (us) | 5 | 0.44 | 0.46 | 0.45 |
+| comparator offset, 20 samples, 3 sigma (nA) | +-300 (own) | -197 to 229 | -222 to 254 | -171 to 204 |
+| tuning ratio by iref (stretch) | 2 | 3.16 | | |
 
-The tuning figure is from run S3: `signoff sim signoff/qosc.toml tuning
---corner tt` at the same commit (build/tun). The logic and flow rows of the
-specification are not built yet and stand in signoff/pending, so S2 ended
-in SIGNOFF FAIL on those rows alone; every measured row was met.
+The drawn core measures 198.1 um by 148.2 um (29,372 um2) with 2,583 fF of
+wiring capacitance (run L3, doc/layout.rst). With the code held, the first
+cut moved 4.4 % at tt and 6.0 % at ss_cold between 1.62 V and 1.98 V (run
+P1); doc/failures.rst gives the cause. That run was not repeated on this
+design.
 
 ## Use
 
@@ -100,14 +115,14 @@ $PDK_ROOT, and gnuplot for the plots in doc/plots (`make plots`).
 
 ## Run times
 
-Measured on this machine (8 cores) at commit def95b0:
+Measured on this machine (8 cores):
 
 | what | time | budget |
 |---|---|---|
-| one whole-macro transient (benches/osc.sp at tt, 36 us, one thread) | 24 CPU s after 8.5 s of netlist set-up, 0.67 CPU s per simulated us | 1 s per us |
-| longest bench run (wave at ss_cold: characterisation, Icarus search, 100 us enable step) | 174 s wall while sharing the machine with the whole sign-off | 5 min |
-| whole sign-off run (S2) | 15.5 min wall, 102 CPU min | 30 min on 8 cores |
-
+| trim bench run (characterisation of 55 us, Icarus search, 32 us check at the code), run S4 | 130 s to 176 s wall while sharing the machine with the whole sign-off | 5 min |
+| wave bench run with the 100 us enable step of run S4 | 270 s to 340 s wall, shared likewise; the step is now 70 us | 5 min |
+| whole sign-off run S4 | 27.7 min wall, 203 CPU min | 30 min on 8 cores |
+| .ci/run in a fresh clone with an empty HOME at commit 85721e5 (70 us step) | about 25 min wall, of which 23.4 min in the spec check of signoff/qosc.toml | 30 min on 8 cores |
 
 ## Ports
 
@@ -127,8 +142,10 @@ Measured on this machine (8 cores) at commit def95b0:
 |---|---|
 | doc/datasheet.rst | characteristics, trim procedure and plots |
 | doc/design_review.rst | the review's failing cases, fixes and covering rows |
-| doc/failures.rst | design failures met in the first cut, with cause and fix |
+| doc/failures.rst | design failures met, with cause and fix |
 | doc/condition_code.rst | the choice of ccode |
 | doc/trim.rst | trim_sar, its timing and the model |
+| doc/layout.rst | the drawn all-pass core |
+| doc/crossings.rst | block benches at the crossings of the corners |
 | doc/vcm.rst, doc/comparator.rst | block notes |
 | doc/layout.rst | the drawn all-pass core: floorplan, matching, extracted figures |
