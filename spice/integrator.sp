@@ -258,7 +258,8 @@ xswn   ctl   hold  vrep  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * The loop slews node 4 for the first microseconds, and a servo that ran
 * then wound ctl half a volt off and kept the loop railed for tens of us.
 * ctl stays tied to vrep until tm, a 0.25 pF timing node charged by a long
-* copy of ilim, reaches the inverter threshold, about 5 us at code 12.
+* copy of ilim, reaches the inverter threshold, about 10 us after enable at
+* code 0 and sooner at higher codes, since the charge follows ilim.
 xtms   tm    ilim  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtmr   tm    enb   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xctm   tm    vss   sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
