@@ -11,6 +11,8 @@ module qosc_model (
   input  real        amp,
   input  real        a0,
   input  real        tstart_us,
+  input  int         top_code,    // highest code at which the loop runs: 31 for a
+                                  // sound part, lower for dead upper codes, -1 for none
   output logic       comp,
   output real        i_out,
   output real        q_out
@@ -26,6 +28,9 @@ module qosc_model (
   longint  half_cycles;
   real     log_gain;
   realtime last_ns;
+
+  // the loop runs while enabled at a code that it can hold
+  wire alive = (en === 1'b1) && ($signed({27'd0, fcode}) <= top_code);
 
   function automatic real code_freq_hz(input logic [4:0] code);
     return f12_hz * ((b + code) / (b + 12.0)) ** alpha;
@@ -54,16 +59,16 @@ module qosc_model (
     running = 1'b0;
     comp = 1'b0;
     forever begin
-      wait (en === 1'b1);
+      wait (alive);
 
-      // start-up delay, abandoned if en falls
+      // start-up delay, abandoned if en falls or the code moves to a dead one
       fork : startup
         #(tstart_us * 1000.0);
-        @(negedge en);
+        wait (!alive);
       join_any
       disable startup;
 
-      if (en === 1'b1) begin
+      if (alive) begin
         freq_hz = code_freq_hz(fcode);
         turns = 0.0;
         half_cycles = 0;
@@ -73,7 +78,7 @@ module qosc_model (
         comp <= #(tdelay_ns) 1'b1;
 
         // I = A sin(2 pi turns), so comp toggles at every half cycle
-        while (en === 1'b1) begin
+        while (alive) begin
           wait_ns = ((half_cycles + 1) * 0.5 - turns) / freq_hz * 1.0e9;
           if (wait_ns < 0.0)
             wait_ns = 0.0;
@@ -83,7 +88,7 @@ module qosc_model (
               #(wait_ns);
               crossed = 1'b1;
             end
-            @(fcode or en);
+            @(fcode or alive);
           join_any
           disable next_event;
 
@@ -91,7 +96,7 @@ module qosc_model (
           if (crossed) begin
             half_cycles = half_cycles + 1;
             turns = half_cycles * 0.5;
-            if (en === 1'b1)
+            if (alive)
               comp <= #(tdelay_ns) (half_cycles % 2 == 0);
           end
         end

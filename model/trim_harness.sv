@@ -11,7 +11,8 @@ module trim_harness;
   logic [10:0] count;
   logic        busy, done, range_err;
   real         i_out, q_out;
-  real         f12_hz, b, alpha, tdelay_ns, eps, amp, a0, tstart_us;
+  real         f12_hz, b, alpha, tdelay_ns, eps, amp, a0, tstart_us, top_code_value;
+  int          top_code;
   realtime     enable_ns;
 
   trim_sar sar (
@@ -19,7 +20,7 @@ module trim_harness;
   );
 
   qosc_model oscillator (
-    .en(osc_en), .fcode, .f12_hz, .b, .alpha, .tdelay_ns, .eps, .amp, .a0, .tstart_us,
+    .en(osc_en), .fcode, .f12_hz, .b, .alpha, .tdelay_ns, .eps, .amp, .a0, .tstart_us, .top_code,
     .comp, .i_out, .q_out
   );
 
@@ -53,6 +54,7 @@ module trim_harness;
     read_real("amp", amp);
     read_real("a0", a0);
     read_real("tstart_us", tstart_us);
+    read_real("top_code", top_code_value);
     require(f12_hz > 0.0, "f12_hz", "f12_hz > 0");
     require(b > 0.0, "b", "b > 0");
     require(alpha > 0.0, "alpha", "alpha > 0");
@@ -61,6 +63,9 @@ module trim_harness;
     require(amp > 0.0, "amp", "amp > 0");
     require(a0 > 0.0 && a0 <= amp, "a0", "0 < a0 <= amp");
     require(tstart_us >= 0.0, "tstart_us", "tstart_us >= 0");
+    require(top_code_value == $rtoi(top_code_value) && top_code_value >= -1.0 && top_code_value <= 31.0,
+            "top_code", "an integer from -1 to 31");
+    top_code = $rtoi(top_code_value);
 
     // reset, then one start request
     #10 rst_n = 1'b0;

@@ -223,6 +223,9 @@ proc trim::search {model} {
     foreach name {f12_hz b alpha tdelay_ns eps amp a0 tstart_us} {
         lappend args +$name=[format %.6g [dict get $model $name]]
     }
+    # the characterisation ran the loop at both codes; the model's dead-code
+    # limit is for the logic's own cases
+    lappend args +top_code=31
     if {[catch {exec vvp -n $image {*}$args 2>@1} output]} {
         fail "the search did not finish: $output"
     }

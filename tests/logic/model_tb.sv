@@ -20,7 +20,7 @@ module model_tb;
 
   qosc_model oscillator (
     .en, .fcode, .f12_hz(F12_HZ), .b(B), .alpha(ALPHA), .tdelay_ns(TDELAY_NS),
-    .eps(EPS), .amp(AMP), .a0(A0), .tstart_us(TSTART_US), .comp, .i_out, .q_out
+    .eps(EPS), .amp(AMP), .a0(A0), .tstart_us(TSTART_US), .top_code(31), .comp, .i_out, .q_out
   );
 
   function automatic real code_freq_hz(input int code);

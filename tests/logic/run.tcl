@@ -3,7 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set build [file join $root build logic]
 set cases [lsort [glob -nocomplain [file join $root tests cases trim_*.txt]]]
-set parameters {f12_hz b alpha tdelay_ns eps amp a0 tstart_us}
+set parameters {f12_hz b alpha tdelay_ns eps amp a0 tstart_us top_code}
 
 # trim length from enable to done: 32,207 clock cycles with the upper window,
 # 27,806 when the search ends at code 31
