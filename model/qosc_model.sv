@@ -13,6 +13,7 @@ module qosc_model (
   input  real        tstart_us,
   input  int         top_code,    // highest code at which the loop runs: 31 for a
                                   // sound part, lower for dead upper codes, -1 for none
+  input  int         chatter_every,  // a glitch after every Nth rise of comp, 0 for none
   output logic       comp,
   output real        i_out,
   output real        q_out
@@ -20,8 +21,11 @@ module qosc_model (
 
   localparam realtime SAMPLE_NS = 10.0;
   localparam real TWO_PI = 6.283185307179586;
+  localparam realtime CHATTER_NS = 60.0;
 
   // oscillator state, valid from last_ns while running
+  logic    comp_clean = 1'b0;
+  logic    glitch = 1'b0;
   logic    running;
   real     freq_hz;
   real     turns;
@@ -57,7 +61,6 @@ module qosc_model (
     logic crossed;
 
     running = 1'b0;
-    comp = 1'b0;
     forever begin
       wait (alive);
 
@@ -75,7 +78,7 @@ module qosc_model (
         log_gain = 0.0;
         last_ns = $realtime;
         running = 1'b1;
-        comp <= #(tdelay_ns) 1'b1;
+        comp_clean <= #(tdelay_ns) 1'b1;
 
         // I = A sin(2 pi turns), so comp toggles at every half cycle
         while (alive) begin
@@ -97,12 +100,31 @@ module qosc_model (
             half_cycles = half_cycles + 1;
             turns = half_cycles * 0.5;
             if (alive)
-              comp <= #(tdelay_ns) (half_cycles % 2 == 0);
+              comp_clean <= #(tdelay_ns) (half_cycles % 2 == 0);
           end
         end
 
         running = 1'b0;
-        comp <= #(tdelay_ns) 1'b0;
+        comp_clean <= #(tdelay_ns) 1'b0;
+      end
+    end
+  end
+
+  // Chatter: comp falls CHATTER_NS after every Nth rise and rises again
+  // CHATTER_NS later. Each glitch is longer than a 50 ns clock period, so
+  // the synchroniser sees exactly one extra rise.
+  assign comp = comp_clean & ~glitch;
+
+  initial begin
+    int rises;
+
+    rises = 0;
+    forever begin
+      @(posedge comp_clean);
+      rises++;
+      if (chatter_every > 0 && rises % chatter_every == 0) begin
+        #(CHATTER_NS) glitch = 1'b1;
+        #(CHATTER_NS) glitch = 1'b0;
       end
     end
   end

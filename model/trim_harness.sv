@@ -11,8 +11,9 @@ module trim_harness;
   logic [10:0] count;
   logic        busy, done, range_err;
   real         i_out, q_out;
-  real         f12_hz, b, alpha, tdelay_ns, eps, amp, a0, tstart_us, top_code_value;
+  real         f12_hz, b, alpha, tdelay_ns, eps, amp, a0, tstart_us, top_code_value, chatter_value;
   int          top_code;
+  int          chatter_every = 0;
   realtime     enable_ns;
 
   trim_sar sar (
@@ -21,7 +22,7 @@ module trim_harness;
 
   qosc_model oscillator (
     .en(osc_en), .fcode, .f12_hz, .b, .alpha, .tdelay_ns, .eps, .amp, .a0, .tstart_us, .top_code,
-    .comp, .i_out, .q_out
+    .chatter_every, .comp, .i_out, .q_out
   );
 
   // 20.000 MHz reference
@@ -66,6 +67,14 @@ module trim_harness;
     require(top_code_value == $rtoi(top_code_value) && top_code_value >= -1.0 && top_code_value <= 31.0,
             "top_code", "an integer from -1 to 31");
     top_code = $rtoi(top_code_value);
+
+    // chatter is optional, and off unless asked for
+    if ($test$plusargs("chatter_every=")) begin
+      read_real("chatter_every", chatter_value);
+      require(chatter_value == $rtoi(chatter_value) && chatter_value >= 0.0 && chatter_value <= 1000.0,
+              "chatter_every", "an integer from 0 to 1000");
+      chatter_every = $rtoi(chatter_value);
+    end
 
     // reset, then one start request
     #10 rst_n = 1'b0;

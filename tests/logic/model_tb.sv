@@ -14,14 +14,41 @@ module model_tb;
 
   logic       en = 1'b0;
   logic [4:0] fcode = 5'd12;
-  logic       comp;
-  real        i_out, q_out;
+  logic       comp, chattering_comp;
+  real        i_out, q_out, chattering_i, chattering_q;
   int         failures = 0;
 
   qosc_model oscillator (
     .en, .fcode, .f12_hz(F12_HZ), .b(B), .alpha(ALPHA), .tdelay_ns(TDELAY_NS),
-    .eps(EPS), .amp(AMP), .a0(A0), .tstart_us(TSTART_US), .top_code(31), .comp, .i_out, .q_out
+    .eps(EPS), .amp(AMP), .a0(A0), .tstart_us(TSTART_US), .top_code(31), .chatter_every(0), .comp, .i_out, .q_out
   );
+
+  // the same part at code 12 with a glitch after every third rise
+  qosc_model chattering (
+    .en, .fcode(5'd12), .f12_hz(F12_HZ), .b(B), .alpha(ALPHA), .tdelay_ns(TDELAY_NS),
+    .eps(EPS), .amp(AMP), .a0(A0), .tstart_us(TSTART_US), .top_code(31), .chatter_every(3),
+    .comp(chattering_comp), .i_out(chattering_i), .q_out(chattering_q)
+  );
+
+  realtime chatter_rises[$];
+  realtime chatter_falls[$];
+  always @(posedge chattering_comp) chatter_rises.push_back($realtime);
+  always @(negedge chattering_comp) chatter_falls.push_back($realtime);
+
+  function automatic int rises_between(input realtime from_ns, input realtime to_ns);
+    int total = 0;
+    foreach (chatter_rises[k])
+      if (chatter_rises[k] >= from_ns && chatter_rises[k] <= to_ns)
+        total++;
+    return total;
+  endfunction
+
+  function automatic realtime first_fall_after(input realtime from_ns);
+    foreach (chatter_falls[k])
+      if (chatter_falls[k] > from_ns)
+        return chatter_falls[k] - from_ns;
+    return -1.0;
+  endfunction
 
   function automatic real code_freq_hz(input int code);
     return F12_HZ * ((B + code) / (B + 12.0)) ** ALPHA;
@@ -82,6 +109,10 @@ module model_tb;
     period_ns = 1.0e9 / F12_HZ;
     check("100 periods at code 12 (ns)", rises[100] - rises[0], 100.0 * period_ns, 0.01);
     check("high time at code 12 (ns)", falls[50] - rises[50], period_ns / 2.0, 0.002);
+    // chatter: 101 rises hold 33 glitches, each 60 ns after its rise
+    check("rises with chatter over 100 periods", rises_between(rises[0] - 1.0, rises[100] + 1.0), 134, 0);
+    check("glitch after the third rise (ns)", first_fall_after(rises[2]), 60.0, 0.002);
+    check("no glitch after the second rise (ns)", first_fall_after(rises[1]), period_ns / 2.0, 0.002);
     check("upward zero crossings of i_out seen", q_at_i_rise.size() > 100, 1, 0);
     foreach (q_at_i_rise[k])
       if (q_at_i_rise[k] < 0.99 * AMP) begin

@@ -21,7 +21,7 @@ module reset_tb;
 
   qosc_model oscillator (
     .en(osc_en), .fcode, .f12_hz(2.0e6), .b(20.0), .alpha(0.7), .tdelay_ns(20.0),
-    .eps(0.12), .amp(4.0), .a0(0.2), .tstart_us(5.0), .top_code(31), .comp, .i_out, .q_out
+    .eps(0.12), .amp(4.0), .a0(0.2), .tstart_us(5.0), .top_code(31), .chatter_every(0), .comp, .i_out, .q_out
   );
 
   wire [20:0] outputs = {osc_en, fcode, count, busy, done, range_err};

@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set build [file join $root build logic]
 set cases [lsort [glob -nocomplain [file join $root tests cases trim_*.txt]]]
 set parameters {f12_hz b alpha tdelay_ns eps amp a0 tstart_us top_code}
+set optional {chatter_every}
 
 # trim length from enable to done: 32,207 clock cycles with the upper window,
 # 27,806 when the search ends at code 31
@@ -67,10 +68,10 @@ proc read_case {path} {
 }
 
 proc plusargs {values {skip ""}} {
-  global parameters
+  global parameters optional
   set args {}
-  foreach name $parameters {
-    if {$name ne $skip} {
+  foreach name [concat $parameters $optional] {
+    if {$name ne $skip && [dict exists $values $name]} {
       lappend args +$name=[dict get $values $name]
     }
   }
@@ -94,10 +95,18 @@ proc parse_trim {output} {
   return $result
 }
 
-# count in one 200 us window from the model equation
-proc ideal_count {values code} {
+# count in one 200 us window from the model equation, 0 above top_code;
+# with chatter, the glitches counted as well
+proc ideal_count {values code {with_chatter 1}} {
+  if {$code > [dict get $values top_code]} {
+    return 0.0
+  }
   set f [expr {[dict get $values f12_hz] * pow(([dict get $values b] + $code) / ([dict get $values b] + 12.0), [dict get $values alpha])}]
-  return [expr {$f * 200e-6}]
+  set count [expr {$f * 200e-6}]
+  if {$with_chatter && [dict exists $values chatter_every] && [dict get $values chatter_every] > 0} {
+    set count [expr {$count * (1.0 + 1.0 / [dict get $values chatter_every])}]
+  }
+  return $count
 }
 
 proc check_case {path} {
@@ -124,35 +133,49 @@ proc check_case {path} {
   }
 
   # kept count against the model, to within the one count of quantisation
+  # and one more for a glitch at the window's edge
   set expected_count [ideal_count $values $code]
-  if {abs($count - $expected_count) > 1.0} {
+  set slack [expr {[dict exists $values chatter_every] && [dict get $values chatter_every] > 0 ? 2.0 : 1.0}]
+  if {abs($count - $expected_count) > $slack} {
     lappend problems [format "count %d, the model gives %.2f at code %d" $count $expected_count $code]
   }
 
-  # nearest code by the model equation, ties to the lower code; a code
-  # within one count of the nearest is accepted
-  set best 0
+  # From the part's own frequency (no chatter): the nearest running code,
+  # ties to the lower, and whether any running code lies within 388 to 412.
+  set best -1
   set best_distance 1e9
-  for {set candidate 0} {$candidate < 32} {incr candidate} {
-    set distance [expr {abs([ideal_count $values $candidate] - 400.0)}]
+  set trimmable 0
+  for {set candidate 0} {$candidate <= [dict get $values top_code]} {incr candidate} {
+    set distance [expr {abs([ideal_count $values $candidate 0] - 400.0)}]
     if {$distance < $best_distance} {
       set best $candidate
       set best_distance $distance
     }
   }
-  set kept_distance [expr {abs($expected_count - 400.0)}]
-  if {$code != $best && $kept_distance - $best_distance > 1.0} {
-    lappend problems [format "kept code %d (%.2f counts), the nearest is code %d (%.2f counts)" \
-        $code [ideal_count $values $code] $best [ideal_count $values $best]]
+  if {$best >= 0} {
+    set best_count [ideal_count $values $best 0]
+    set trimmable [expr {$best_count >= 388.0 && $best_count <= 412.0}]
+  }
+  set low_end [ideal_count $values 0 0]
+  set high_end [ideal_count $values 31 0]
+  if {$low_end > 400.0 || ([dict get $values top_code] == 31 && $high_end < 400.0)} {
+    set trimmable 0
+  }
+  set near_edge [expr {abs($low_end - 400.0) <= 1.0 || abs($high_end - 400.0) <= 1.0
+      || ($best >= 0 && (abs($best_count - 388.0) <= 1.0 || abs($best_count - 412.0) <= 1.0))}]
+
+  # an unflagged code must be the nearest running code (within one count)
+  if {!$range_err && $best >= 0} {
+    set kept_distance [expr {abs([ideal_count $values $code 0] - 400.0)}]
+    if {$code != $best && $kept_distance - $best_distance > 1.0} {
+      lappend problems [format "kept code %d (%.2f counts) without range_err, the nearest running code is %d (%.2f counts)" \
+          $code [ideal_count $values $code 0] $best $best_count]
+    }
   }
 
-  # range error from the counts at the two ends of the code range
-  set low_end [ideal_count $values 0]
-  set high_end [ideal_count $values 31]
-  set expected_range_err [expr {$low_end > 400.0 || $high_end < 400.0}]
-  set near_edge [expr {abs($low_end - 400.0) <= 1.0 || abs($high_end - 400.0) <= 1.0}]
-  if {$range_err != $expected_range_err && !$near_edge} {
-    lappend problems [format "range_err %d, the model gives %.2f counts at code 0 and %.2f at code 31" $range_err $low_end $high_end]
+  # a part with no running code near 2 MHz must raise the flag
+  if {!$trimmable && !$range_err && !$near_edge} {
+    lappend problems [format "no range_err, but no running code lies within 388 to 412 counts (nearest %d) or an end of the range is out" $best]
   }
 
   if {!($trim_us == $trim_us_full || ($code == 31 && $trim_us == $trim_us_short))} {
@@ -217,10 +240,11 @@ if {$unfixed_built} {
   } else {
     lassign [run vvp -n [file join $build harness_no_startup.vvp] {*}[plusargs $values]] status output
     set result [parse_trim $output]
-    if {$status == 0 && [dict size $result] > 0 && [dict get $result code] >= 16 && [dict get $result range_err] == 0} {
-      pass "late start without start-up wait keeps the wrong MSB (code [dict get $result code]), so the case catches it"
+    if {$status == 0 && [dict size $result] > 0 && ([dict get $result code] != [dict get $values expect_code]
+        || [dict get $result range_err] != [dict get $values expect_range_err])} {
+      pass "late start without start-up wait gives code [dict get $result code], range_err [dict get $result range_err], so the case catches it"
     } else {
-      fail "late start without start-up wait" "expected a code of 16 or more with no range error, exit $status, output:\n$output"
+      fail "late start without start-up wait" "expected a result other than the case's, exit $status, output:\n$output"
     }
   }
 }
@@ -251,7 +275,8 @@ if {$harness_built && $typical ne ""} {
       fail "missing +$name" "exit $status, output:\n$output"
     }
   }
-  set garbled {f12_hz abc alpha 0.7x b {} tdelay_ns 1e400 eps -0.1 amp 0 a0 5 tstart_us -1 f12_hz 2.0e6,}
+  set garbled {f12_hz abc alpha 0.7x b {} tdelay_ns 1e400 eps -0.1 amp 0 a0 5 tstart_us -1 f12_hz 2.0e6,
+      top_code 32 top_code 1.5 chatter_every x chatter_every -1 chatter_every 2.5}
   foreach {name value} $garbled {
     set args [plusargs $typical $name]
     lappend args +$name=$value
