@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-set build [file join $root build logic]
+set build [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [file join $root build logic]}]
 set cases [lsort [glob -nocomplain [file join $root tests cases trim_*.txt]]]
 set parameters {f12_hz b alpha tdelay_ns eps amp a0 tstart_us top_code}
 set optional {chatter_every}
@@ -23,10 +23,10 @@ proc pass {name} {
   puts "ok   $name"
 }
 
-# exit status and merged output of a command
+# exit status and merged output of a command, stopped after two minutes
 proc run {args} {
   set status 0
-  if {[catch {exec {*}$args 2>@1} output options]} {
+  if {[catch {exec timeout 120 {*}$args 2>@1} output options]} {
     set code [dict get $options -errorcode]
     set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
   }
