@@ -15,37 +15,60 @@ comp is asynchronous to the clock and passes through two flip-flops before
 its rising edges are counted. After every code change the search waits 400
 cycles (20 us) before a window opens. The five bits are decided from the MSB.
 Each bit is set, the code settles and is counted, and the bit is kept when
-the count is at most 400. The result of the five windows is the largest code
+the count lies from 200 to 400.
+
+A count under 200, half the target, means that the loop does not run at that
+code (a dead window). It is read as too fast and the bit is dropped, because
+a loop that stops does so at the upper codes. A part whose codes 21 to 31 are
+dead therefore still reaches a good code 16 to 20, and one that never starts
+ends at code 0. The result of the five windows is the largest running code
 whose count is at most 400.
 
 Two more windows then measure the result and the code above it. The code
-whose count is nearer to 400 is kept, and a tie keeps the lower code. When
-the search ends at code 31 there is no code above it, so the last window is
-skipped.
+whose count is nearer to 400 is kept, and a tie keeps the lower code. The
+upper code is never kept when its own window is dead. When the search ends
+at code 31 there is no code above it, so the last window is skipped.
 
 ========  ===================================  ======================================
 window    code applied                         decision at the end of the window
 ========  ===================================  ======================================
-1 to 5    result so far with the bit under     bit kept when the count is at most 400
-          test set, from bit 4 down to bit 0
+1 to 5    result so far with the bit under     bit kept when the count lies from 200
+          test set, from bit 4 down to bit 0   to 400
 6         search result                        count stored
 7         search result + 1 (not at code 31)   nearer count kept, ties to the lower
-                                               code
+                                               code, a dead window never kept
 ========  ===================================  ======================================
 
 Range error
 -----------
 
-range_err is asserted when code 0 is already fast (its count above 400) or
-code 31 is still slow (its count below 400). Windows 6 and 7 decide it. The
-flag is set at the end of either window when that window measured code 0
-with a count above 400 or code 31 with a count below 400. The search ends at
-code 0 only when codes 16, 8, 4, 2 and 1 all counted above 400, and at code
-31 only when all five bits were kept, so window 6 measures the end code in
-both cases. The check needs no window of its own. A part whose search ends at
-code 30 has code 31 measured in window 7, which also sets the flag when that
-count is below 400. The code kept on a range error is still the nearer of the
-two candidates.
+range_err is decided once, at the end of the last window, from the kept code
+and its count. It is asserted when any of these holds:
+
+- the count lies outside 388 to 412 (3 % of the target)
+- the code is 0 and its count is above 400, or the code is 31 and its count
+  is below 400
+- in window 6 or 7, comp held a level for fewer than 4 clock samples
+
+The bound covers a dead final code, a loop that never starts, and a part
+whose codes near 2 MHz are dead. It also covers a start later than the wait
+when the first window sees only part of the oscillation. A typical part that
+starts 130 us after osc_en counts 347 at code 16 in the first window, keeps
+the MSB and ends at code 16 with 435 counts, which raises the flag. A start
+before about 106 us still counts more than 400 there, and one after about
+198 us gives a dead first window, so both end at the right code.
+
+A part that can be trimmed ends within half a code step of 2 MHz. Near the
+target a step is about 2 % to 3 % (1.6 % at code 24 and 2.8 % at code 5 with
+b = 20 and alpha = 0.7), so the kept count lies within six counts of 400,
+one more for quantisation, and the bound cannot touch it.
+
+Comparator chatter that adds a fixed share of edges reads as a faster part.
+The search then ends at a lower code whose count can lie inside the bound,
+so the count alone cannot catch it. The pulse test does. At a code within
+3 % of 2 MHz every half period of comp lasts at least 242 ns, which is 4
+samples at 20 MHz, while a glitch shorter than 150 ns holds its level for at
+most 3. A glitch that falls between two samples is not counted either.
 
 Start-up handshake
 ------------------
