@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/qosc.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout test typical signoff ccode pushing crossings plots clean
+.PHONY: all rtl layout flow test typical signoff ccode pushing crossings plots clean
 
 all: rtl layout test
 
@@ -28,6 +28,10 @@ build/layout/allpass.gds: layout/allpass.tcl layout/place.tcl layout/top.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/allpass.tcl > magic.log 2>&1
 	grep -q "^allpass:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+# trim_sar through the kit's stock OpenROAD flow into build/flow
+flow:
+	sh flow/run.sh
 
 test:
 	tclsh tests/run.tcl
