@@ -111,8 +111,70 @@ Run from the project root::
 gives 378 generic cells, 54 of them flip-flops. Mapped to the PDK's
 sky130_fd_sc_hd cells at tt, 25 C and 1.80 V (dfflibmap and abc with that
 liberty file, then stat) it gives 344 cells, 54 of them
-sky130_fd_sc_hd__dfrtp_1. The budget is 400 cells. The OpenROAD flow has not
-been run on this block.
+sky130_fd_sc_hd__dfrtp_1. The budget is 400 cells.
+
+Implementation
+--------------
+
+trim_sar is placed and routed by the PDK's stock OpenROAD flow for
+sky130hd. ``make flow`` runs flow/run.sh, which takes rtl/trim_sar.sv as it
+stands through flow/config.mk and flow/trim_sar.sdc into build/flow. The
+flow bench of signoff/qosc.toml runs the same script. Setup and hold are
+timed and repaired at two corners at once, slow (ss, 1.60 V, 100 C) and fast
+(ff, 1.95 V, -40 C), with a derate of 0.95 early and 1.05 late on every delay.
+Timing repair runs after the clock tree, once the input and output delays
+have been set again against the tree's mean clock arrival, with a hold margin
+of 0.1 ns.
+
+The constraints follow the block's place beside the analog macro.
+
+=================  ==========================================================
+port               constraint
+=================  ==========================================================
+clk                20.000 MHz (50 ns), uncertainty 0.2 ns setup, 0.05 ns hold
+start, rst_n       input delay 0 to 20 ns (40 % of the period)
+comp               at most 5 ns to the synchroniser's first flip-flop, no
+                   hold check
+every output       output delay 0 to 20 ns, load 0.02 pF
+=================  ==========================================================
+
+comp is asynchronous to the clock, so only the length of its path to the
+first synchroniser stage is bounded. That bound is also the block's tightest
+setup path.
+
+The die is 100 um by 100 um with a core of 90 um by 90 um. The figures below
+come from ``signoff sim signoff/qosc.toml flow`` at commit 6cd64fd (folder
+build/flow, its reports/sky130hd/trim_sar/base and logs). They are taken
+from the routed layout with the flow's own extraction (OpenRCX with the
+platform's rules), which gives one set of parasitics to both corners.
+
+=========================================  ===================================
+figure                                     value
+=========================================  ===================================
+cells after synthesis (synth_stat.txt)     359, 3,528 um2, 54 flip-flops
+cells after routing, tap cells aside       386 (plan: 400)
+clock tree cells among them                5 buffers, 3 inverters
+port and hold buffers among them           23 port buffers, 2 hold buffers
+tap cells                                  102
+cell area, tap cells included              4,001 um2
+utilisation of the core                    51 %
+violations after detailed routing          0
+=========================================  ===================================
+
+=======  ================  ===============  ===================
+corner   check             slack (ns)       slack without the
+                                            derate (ns)
+=======  ================  ===============  ===================
+slow     setup             4.375            4.393
+slow     hold              0.612            0.671
+fast     setup             4.805            4.811
+fast     hold              0.151            0.172
+=======  ================  ===============  ===================
+
+The worst hold path is the synchroniser's own stage from comp_meta to
+comp_sync at the fast corner. The run took 2.1 min wall with NUM_CORES = 2,
+which the bench sets. flow/final_report.tcl writes the slack of each corner,
+with and without the derate, to 6_corner_slack.rpt.
 
 Oscillator model
 ----------------
