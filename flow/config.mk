@@ -17,7 +17,7 @@ export FAST_LIB_FILES = $(cells)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # floorplan
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 5 5 95 95
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY_LB_ADDON = 0.2
 
 # timing repair after the tree is built, with port budgets from the tree
 export SKIP_CTS_REPAIR_TIMING = 1
