@@ -126,7 +126,8 @@ Timing repair runs after the clock tree, once the input and output delays
 have been set again against the tree's mean clock arrival, with a hold margin
 of 0.1 ns.
 
-The constraints follow the block's place beside the analog macro.
+The constraints treat the block as a neighbour of the analog macro on the
+reference clock.
 
 =================  ==========================================================
 port               constraint
@@ -138,12 +139,12 @@ comp               at most 5 ns to the synchroniser's first flip-flop, no
 every output       output delay 0 to 20 ns, load 0.02 pF
 =================  ==========================================================
 
-comp is asynchronous to the clock, so only the length of its path to the
+comp is asynchronous to the clock, so only the delay of its path to the
 first synchroniser stage is bounded. That bound is also the block's tightest
 setup path.
 
 The die is 100 um by 100 um with a core of 90 um by 90 um. The figures below
-come from ``signoff sim signoff/qosc.toml flow`` at commit 6cd64fd (folder
+come from ``signoff sim signoff/qosc.toml flow`` at commit ce4be6c (folder
 build/flow, its reports/sky130hd/trim_sar/base and logs). They are taken
 from the routed layout with the flow's own extraction (OpenRCX with the
 platform's rules), which gives one set of parasitics to both corners.
@@ -152,12 +153,12 @@ platform's rules), which gives one set of parasitics to both corners.
 figure                                     value
 =========================================  ===================================
 cells after synthesis (synth_stat.txt)     359, 3,528 um2, 54 flip-flops
-cells after routing, tap cells aside       386 (plan: 400)
+cells after routing, tap cells aside       385 (plan: 400)
 clock tree cells among them                5 buffers, 3 inverters
 port and hold buffers among them           23 port buffers, 2 hold buffers
 tap cells                                  102
-cell area, tap cells included              4,001 um2
-utilisation of the core                    51 %
+cell area, tap cells included              4,044 um2
+utilisation of the core                    52 %
 violations after detailed routing          0
 =========================================  ===================================
 
@@ -165,14 +166,14 @@ violations after detailed routing          0
 corner   check             slack (ns)       slack without the
                                             derate (ns)
 =======  ================  ===============  ===================
-slow     setup             4.375            4.393
-slow     hold              0.612            0.671
-fast     setup             4.805            4.811
-fast     hold              0.151            0.172
+slow     setup             4.392            4.409
+slow     hold              0.621            0.681
+fast     setup             4.811            4.817
+fast     hold              0.155            0.176
 =======  ================  ===============  ===================
 
 The worst hold path is the synchroniser's own stage from comp_meta to
-comp_sync at the fast corner. The run took 2.1 min wall with NUM_CORES = 2,
+comp_sync at the fast corner. The run took 1.9 min wall with NUM_CORES = 2,
 which the bench sets. flow/final_report.tcl writes the slack of each corner,
 with and without the derate, to 6_corner_slack.rpt.
 

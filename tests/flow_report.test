@@ -9,7 +9,7 @@ proc input {folder name} {
 
 test slack-run {the slack report of the flow run reads the slow setup and fast hold} -body {
     flow_report::worst_slack [input fixtures flow_corner_slack.rpt] {slow fast}
-} -result {setup 4.3751 hold 0.1510}
+} -result {setup 4.3919 hold 0.1546}
 
 test slack-swapped {setup worst at fast and hold worst at slow, fast listed first, underated lines ignored} -body {
     flow_report::worst_slack [input cases flow_slack_swapped.rpt] {slow fast}
