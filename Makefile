@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/qosc.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout test typical signoff ccode pushing crossings plots clean
+.PHONY: all rtl layout test typical signoff ccode pushing crossings linearity yield plots clean
 
 all: rtl layout test
 
@@ -54,6 +54,20 @@ pushing:
 # crossings (outside CI); CROSSINGS="ss_1v62_hot ..." runs some of them
 crossings:
 	tclsh tools/crossings.tcl $(CROSSINGS)
+
+# frequency at every code at tt beside the model from the trim at tt
+# (outside CI); the trim runs beside two of the code runs
+CODES := $(shell seq -s, 0 31)
+linearity: layout
+	rm -rf build/linearity
+	mkdir -p build/linearity
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at temp=27 --at vdd=1.8 --samples 0 --out build/linearity/trim > build/linearity/trim.txt 2>&1 & \
+	trim=$$!; \
+	$(SIGNOFF) sim tools/records.toml code_freq --corner tt --at code=$(CODES) --samples 0 -j 2 --out build/linearity/codes > build/linearity/codes.txt 2>&1; \
+	codes=$$?; wait $$trim; trim=$$?; \
+	[ $$codes -eq 0 ] || echo "linearity: code runs exited $$codes (build/linearity/codes.txt)"; \
+	[ $$trim -eq 0 ] || echo "linearity: trim run exited $$trim (build/linearity/trim.txt)"; \
+	tclsh tools/linearity.tcl build/linearity
 
 plots: layout
 	tclsh tools/plots.tcl
