@@ -69,6 +69,15 @@ linearity: layout
 	[ $$trim -eq 0 ] || echo "linearity: trim run exited $$trim (build/linearity/trim.txt)"; \
 	tclsh tools/linearity.tcl build/linearity
 
+# the search on 1,000 model parts spread as the characterisation runs at the
+# corners and over 20 mismatch samples at tt (outside CI)
+yield: layout
+	rm -rf build/yield
+	mkdir -p build/yield
+	$(SIGNOFF) sim tools/records.toml characterise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/yield/corners > build/yield/corners.txt 2>&1
+	$(SIGNOFF) sim tools/records.toml characterise --corner tt --samples 20 -j 3 --out build/yield/mismatch > build/yield/mismatch.txt 2>&1
+	tclsh tools/yield.tcl 1000 1
+
 plots: layout
 	tclsh tools/plots.tcl
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/allpass.gds doc/plots/allpass_layout.png

@@ -101,6 +101,12 @@ test corners-ends {three sigma reaches each corner on its own side} -body {
         [format %.3f [records::between_corners -1.5 1.9 2.0 2.3]]
 } -result {1.9 2.3 2.0 2.150 1.950}
 
+test nearest-code-cases {the trim cases' codes, fast and slow} -body {
+    list [records::nearest_code 2.0e6 20 0.7 2e6] [records::nearest_code 2.4e6 20 0.7 2e6] \
+        [records::nearest_code 1.6e6 20 0.7 2e6] [records::nearest_code 3.0e6 20 0.7 2e6] \
+        [records::nearest_code 1.3e6 20 0.7 2e6]
+} -result {12 5 24 0 31}
+
 removeFile good.log
 removeFile garbled.log
 cleanupTests

@@ -147,3 +147,17 @@ proc records::between_corners {z low typical high} {
     }
     return [expr {$typical + ($z / 3.0) * ($high - $typical)}]
 }
+
+# the code whose power-law frequency is nearest to target, the lower on a tie
+proc records::nearest_code {f12 b alpha target} {
+    set best 0
+    set distance Inf
+    for {set code 0} {$code <= 31} {incr code} {
+        set gap [expr {abs([power_law $f12 $b $alpha $code] - $target)}]
+        if {$gap < $distance} {
+            set best $code
+            set distance $gap
+        }
+    }
+    return $best
+}
