@@ -68,6 +68,7 @@ linearity: layout
 	[ $$codes -eq 0 ] || echo "linearity: code runs exited $$codes (build/linearity/codes.txt)"; \
 	[ $$trim -eq 0 ] || echo "linearity: trim run exited $$trim (build/linearity/trim.txt)"; \
 	tclsh tools/linearity.tcl build/linearity
+	tclsh tools/plots.tcl freq_code
 
 # the search on 1,000 model parts spread as the characterisation runs at the
 # corners and over 20 mismatch samples at tt (outside CI)
@@ -78,8 +79,9 @@ yield: layout
 	$(SIGNOFF) sim tools/records.toml characterise --corner tt --samples 20 -j 3 --out build/yield/mismatch > build/yield/mismatch.txt 2>&1
 	tclsh tools/yield.tcl 1000 1
 
+# every plot from the run folders; PLOT_ARGS="-wave DIR ..." names other ones
 plots: layout
-	tclsh tools/plots.tcl
+	tclsh tools/plots.tcl $(PLOT_ARGS)
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/allpass.gds doc/plots/allpass_layout.png
 
 clean:
