@@ -240,7 +240,7 @@ what                                                   wall time (shared machine
 =====================================================  ==================================
 ``make linearity``, two code runs at a time (LIN1)     23.1 min
 ``make yield``: corner runs, -j 2 (Y1)                 2.7 min
-``make yield``: 20 mismatch samples, -j 1 (Y1)         36.6 min, about 12 min at -j 3
+``make yield``: 20 mismatch samples, -j 1 (Y1)         36.6 min (-j 3 not timed)      
 ``make yield``: 1,000 parts, three vvp at a time (Y1)  4.7 min
 temperature sweep, 7 runs, -j 1 (D1)                   9.0 min
 ``tclsh tools/plots.tcl``                              a few seconds
