@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/qosc.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout flow test typical signoff ccode pushing crossings plots clean
+.PHONY: all rtl layout flow test typical signoff ccode pushing crossings linearity yield plots clean
 
 all: rtl layout test
 
@@ -59,8 +59,33 @@ pushing:
 crossings:
 	tclsh tools/crossings.tcl $(CROSSINGS)
 
+# frequency at every code at tt beside the model from the trim at tt
+# (outside CI); the trim runs beside two of the code runs
+CODES := $(shell seq -s, 0 31)
+linearity: layout
+	rm -rf build/linearity
+	mkdir -p build/linearity
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at temp=27 --at vdd=1.8 --samples 0 --out build/linearity/trim > build/linearity/trim.txt 2>&1 & \
+	trim=$$!; \
+	$(SIGNOFF) sim tools/records.toml code_freq --corner tt --at code=$(CODES) --samples 0 -j 2 --out build/linearity/codes > build/linearity/codes.txt 2>&1; \
+	codes=$$?; wait $$trim; trim=$$?; \
+	[ $$codes -eq 0 ] || echo "linearity: code runs exited $$codes (build/linearity/codes.txt)"; \
+	[ $$trim -eq 0 ] || echo "linearity: trim run exited $$trim (build/linearity/trim.txt)"; \
+	tclsh tools/linearity.tcl build/linearity
+	tclsh tools/plots.tcl freq_code
+
+# the search on 1,000 model parts spread as the characterisation runs at the
+# corners and over 20 mismatch samples at tt (outside CI)
+yield: layout
+	rm -rf build/yield
+	mkdir -p build/yield
+	$(SIGNOFF) sim tools/records.toml characterise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/yield/corners > build/yield/corners.txt 2>&1
+	$(SIGNOFF) sim tools/records.toml characterise --corner tt --samples 20 -j 3 --out build/yield/mismatch > build/yield/mismatch.txt 2>&1
+	tclsh tools/yield.tcl 1000 1
+
+# every plot from the run folders; PLOT_ARGS="-wave DIR ..." names other ones
 plots: layout
-	tclsh tools/plots.tcl
+	tclsh tools/plots.tcl $(PLOT_ARGS)
 	$(PYTHON_EXE) tools/layout_plot.py build/layout/allpass.gds doc/plots/allpass_layout.png
 
 clean:
