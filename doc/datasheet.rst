@@ -90,14 +90,14 @@ THD of Q (%)                            8.90      9.05      4.62
 zero-crossing error of Q (deg)          7.71      7.60      4.63
 ======================================  ========  ========  ========
 
-With the trim code held, the frequency follows the supply. On the first
-cut, trimmed at 1.8 V, it rose 4.4 % at tt, 6.0 % at ss_cold and 5.0 % at
-ff_hot from 1.62 V to 1.98 V (run P1, ``make pushing``). Three current
-sources cause it, each with a drain that follows vdd: the DAC units under
-switches driven to vdd, the uncascoded temperature branch of the bias, and
-the CCCII's g1 sources. The pushing bench was not run again on this design.
-A part trimmed at one supply keeps its 3 % only if its supply stays within
-about 0.1 V of the trim supply.
+With the trim code held, the frequency follows the supply. Trimmed at
+1.8 V, it rises 5.0 % at tt, 7.3 % at ss_cold and 5.0 % at ff_hot from
+1.62 V to 1.98 V (run P2, ``make pushing`` at commit 02d442e). On the first
+cut it was 4.4 %, 6.0 % and 5.0 % (run P1). Three current sources cause it,
+each with a drain that follows vdd: the DAC units under switches driven to
+vdd, the uncascoded temperature branch of the bias, and the CCCII's g1
+sources. A part trimmed at one supply keeps its 3 % only if its supply
+stays within about 0.1 V of the trim supply.
 
 The vcm buffers, the comparator's delay (22.8 ns), hysteresis (168 nA) and
 supply current (21.6 uA) are unchanged from the first cut (comp_start and

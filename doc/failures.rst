@@ -212,3 +212,49 @@ the uncascoded temperature branch of the bias (xto, xtq), and the CCCII's
 g1 sources (mb1, mf, pnr), which sat only 0.12 V past vdsat at 1.62 V. The
 specification sets no limit on it and nothing is changed yet. The datasheet
 gives the figure.
+
+Dead windows read as slow
+-------------------------
+
+The first search kept a bit on any count of 400 or less, so a window at a
+code where the loop does not run (no edges) kept it. A part whose upper
+codes are dead climbed to code 31 and raised range_err although a good code
+existed. A window under 200 counts now drops its bit, and a dead upper
+neighbour is never kept (cases trim_dead_*, trim_never_starts).
+
+Steady comparator chatter
+-------------------------
+
+Extra comp edges in a fixed share read as a faster part, so the search
+ended at a lower code whose count lay inside 388 to 412 and no flag rose
+(code 3 at a glitch after every fourth rise). range_err now also rises when
+comp holds a level for fewer than four clock samples in the last two
+windows; a half period within 3 % of 2 MHz lasts at least 242 ns, so a good
+part cannot trip it. A glitch of 200 ns or more is counted but not flagged.
+
+Late start not flagged
+----------------------
+
+An oscillator starting 106 us to 198 us after enable counted under 400 in
+the first window, kept a wrong MSB and ended at code 16 with the flag low.
+The bound of 388 to 412 on the final count now raises it (case
+trim_start_130us).
+
+DAC step at each carry into bit 2
+---------------------------------
+
+The transistor frequencies at every code at tt (``make linearity``,
+doc/records.rst) show the step into each multiple of 4 about 0.45 of a step
+too large (5.2 % at 3 to 4 against a mean of 2.8 %). Bits 0 and 1 are stacks
+of four and two units with their bodies on vss, so the upper devices run at
+a higher threshold and the two bits give less than their weight. The power
+law of the model does not see it, so a trimmed part near code 12 can sit
+about 1.9 % off where the model gives 1.5 %. The fix, not made yet, is bits
+0 and 1 from units of their own current rather than stacks.
+
+Placement density of the flow
+-----------------------------
+
+The flow's first configuration fixed the placement density at 0.55 while the
+search needed about 0.51, so a few more states would have stopped global
+placement. The density now follows the design's own lower bound plus 0.2.

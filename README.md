@@ -50,6 +50,7 @@ loads; signoff labels the rows "on the schematic" in both cases.
 | C5 | `make ccode` | 85721e5 | build/signoff/ccode.sim.ccode_sweep |
 | R13W | wave and loop_ac at ff_hot on a copy at ccode 0 (doc/condition_code.rst) | 85721e5 | build/signoff/qosc.sim.wave+loop_ac |
 | P1 | `make pushing` on the first cut | 0ce1c3b | build/pushing |
+| P2 | `make pushing` on this design | 02d442e | build/pushing |
 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and
 ff_hot (ff, 1.98 V, 105 C, R and C low); trimmed figures are after a trim at
@@ -80,10 +81,10 @@ table are from run S4 (extracted core in the macro).
 | tuning ratio by iref (stretch) | 2 | 3.16 | | |
 
 The drawn core measures 198.1 um by 148.2 um (29,372 um2) with 2,583 fF of
-wiring capacitance (run L3, doc/layout.rst). With the code held, the first
-cut moved 4.4 % at tt and 6.0 % at ss_cold between 1.62 V and 1.98 V (run
-P1); doc/failures.rst gives the cause. That run was not repeated on this
-design.
+wiring capacitance (run L3, doc/layout.rst). With the code held after a trim at 1.8 V, the
+frequency moves 5.0 % at tt, 7.3 % at ss_cold and 5.0 % at ff_hot between
+1.62 V and 1.98 V (run P2, `make pushing` at 02d442e, build/pushing);
+doc/failures.rst gives the cause.
 
 ## Use
 
