@@ -197,9 +197,15 @@ read against the plan. The cases below came from those runs.
    * - R16
      - A search that reads a dead window as slow ends at a dead code.
      - serious
-     - Not built yet: a window under 200 counts drops its bit, and the flag
-       rises when the final count lies outside 388 to 412.
-     - pending (logic_bench)
+     - A window under 200 counts drops its bit, a dead upper neighbour is
+       never kept, and the flag rises when the final count lies outside 388
+       to 412. Added here: steady comparator chatter reads as a fast part
+       and can end at a wrong code whose count lies inside that bound, so
+       the flag also rises when comp holds a level for fewer than 4 clock
+       samples in the last two windows (doc/trim.rst, Range error).
+     - logic_bench (cases trim_dead_*, trim_never_starts,
+       trim_start_100us, trim_start_130us, trim_chatter,
+       trim_chatter_sparse)
    * - R17
      - The kit's Magic generator refuses a MIM unit above 30 um a side, and
        C1 was four 35.2 um units.

@@ -258,3 +258,23 @@ Placement density of the flow
 The flow's first configuration fixed the placement density at 0.55 while the
 search needed about 0.51, so a few more states would have stopped global
 placement. The density now follows the design's own lower bound plus 0.2.
+
+trim_sar over its cell budget
+-----------------------------
+
+The tests of R16 (a window under 200 counts, the bound of 388 to 412 on the
+final count, the short-pulse test) took trim_sar from 359 to 442 cells in
+the flow's synthesis and from 385 to 467 after routing, against the plan's
+400 (run S5). The flow's area-oriented ABC script gave more cells, not
+fewer. Not fixed: the row trim_sar_cells is in signoff/pending.
+
+A planted fault that doubled the fault time
+-------------------------------------------
+
+The DAC fault first failed model_agreement, which runs the whole trim at
+three corners. In run S5 the fault phase took 4.9 minutes and the whole
+sign-off 30.4 minutes, against the 30 minutes that CI aims at. The same patch moves the
+model's f12 at typical from 2.017 MHz to 2.243 MHz, past the
+specification's 2.2 MHz, so it now fails function_typical, one osc run at tt.
+In S5 it failed model_agreement at two of the three corners (13.1 % at
+ss_cold).

@@ -18,6 +18,8 @@ run    command                                                         commit   
 LIN1   ``make linearity``                                              54e33be     build/linearity
 Y1     the three steps of ``make yield``, see below                    54e33be,    build/yield
                                                                        9e7262a
+Y2     step 3 of ``make yield`` again, on the corner and mismatch     30ab783     build/yield
+       folders of Y1, with the search of R16
 D1     ``signoff sim tools/records.toml code_freq --corner tt          9e7262a     build/signoff/drift
        --at code=12 --at temp=-40,-20,0,27,50,80,105 --samples 0
        -j 1 --out build/signoff/drift``
@@ -111,9 +113,15 @@ tools/yield.tcl draws model parts, runs the harness of doc/trim.rst
 (trim_sar against qosc_model in Icarus) once a part with three vvp runs at
 a time, and writes every part to build/yield/parts.txt and the summary to
 build/yield/table.txt. The trimmed error is the model's frequency at the
-chosen code against 2 MHz. trim_sar is the search of this branch, in which
-every window decides its bit and range_err comes only from code 0 or code
-31.
+chosen code against 2 MHz. Run Y1 used the first search, in which every
+window decided its bit and range_err came only from code 0 or code 31.
+Run Y2 repeated step 3 on the same corner and mismatch runs with the search
+of doc/trim.rst (dead windows drop their bit, the flag on the final count
+and on short comp pulses; R16 of doc/design_review.rst) and every model
+part at top_code 31. It took 5.8 min wall. Its build/yield/parts.txt is
+byte for byte that of Y1 (compared with cmp), so the summary below holds
+for both: no part of this spread has a dead code or a final count outside
+388 to 412, so the new search keeps the same codes and raises no flag.
 
 The spread comes from the characterisation transient of the trim (codes 6
 and 20, tools/characterise.tcl), run on its own:
@@ -151,7 +159,7 @@ fewer simulations at a time while the linearity run shared the machine:
 3. ``tclsh tools/yield.tcl 1000 1`` (4.7 min wall)
 
 =======================================  ===============================
-figure (run Y1, model, 1,000 parts)      value
+figure (Y1 and Y2, model, 1,000 parts)  value
 =======================================  ===============================
 trimmed error, mean (%)                  -0.070
 trimmed error, sigma (%)                 0.842
@@ -213,24 +221,26 @@ By default it reads the wave and loop_ac runs of a whole sign-off
 (build/signoff/qosc), the linearity table (build/linearity) and the drift
 sweep (build/signoff/drift); ``-wave``, ``-loop``, ``-linearity`` and
 ``-drift`` name other folders, and plot names choose some of the plots.
-``make plots PLOT_ARGS="..."`` passes them on. The committed plots were
-made by ``tclsh tools/plots.tcl -wave build/signoff/qosc.sim.wave -loop
-build/signoff/qosc.sim.loop_ac`` with the plot names, from these runs:
+``make plots PLOT_ARGS="..."`` passes them on. The committed waveform,
+start-up and loop-gain plots were made by ``tclsh tools/plots.tcl
+waveforms startup loop_gain`` from the whole sign-off run S5 of the
+README, the others from the record runs above:
 
 =========================  ======================================  ====
 plot                       input                                   run
 =========================  ======================================  ====
-waveforms_tt.png           spec/wave/tt/wave_12.txt, last 5 us     W1
-startup_tt.png             spec/wave/tt/wave_12.txt, 0 to 30 us    W1
-loop_gain_tt.png           spec/loop_ac/tt/loop_ac.txt             A1
+waveforms_tt.png           spec/wave/tt/wave_12.txt, last 5 us     S5
+startup_tt.png             spec/wave/tt/wave_12.txt, 0 to 30 us    S5
+loop_gain_tt.png           spec/loop_ac/tt/loop_ac.txt             S5
 freq_code_tt.png           build/linearity/table.txt               LIN1
 drift_tt.png               spec/code_freq/tt_code_12.0_temp_*      D1
 allpass_layout.png         build/layout/allpass.gds                ``make plots``
 =========================  ======================================  ====
 
-Run W1 gave the figures of run S4 at tt again: code 12, 2.0169 MHz, I/Q
-phase error 1.10 degrees, THD of I 2.95 %, t90 2.97 us and 394 uA, in
-3.4 min wall. Run A1 gave eps 0.171 at 2.052 MHz and took 19 s.
+Before S5, the first three were drawn from runs W1 and A1. Run W1 gave
+the figures of run S4 at tt again: code 12, 2.0169 MHz, I/Q phase error
+1.10 degrees, THD of I 2.95 %, t90 2.97 us and 394 uA, in 3.4 min wall.
+Run A1 gave eps 0.171 at 2.052 MHz and took 19 s.
 
 Run times
 ---------

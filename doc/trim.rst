@@ -131,10 +131,11 @@ Run from the project root::
 
     yosys -p "read_slang rtl/trim_sar.sv; synth -top trim_sar; stat"
 
-gives 378 generic cells, 54 of them flip-flops. Mapped to the PDK's
+gives 424 generic cells, 57 of them flip-flops. Mapped to the PDK's
 sky130_fd_sc_hd cells at tt, 25 C and 1.80 V (dfflibmap and abc with that
-liberty file, then stat) it gives 344 cells, 54 of them
-sky130_fd_sc_hd__dfrtp_1. The budget is 400 cells.
+liberty file, then stat) it gives 378 cells and 3,279 um2, 57 of them
+sky130_fd_sc_hd__dfrtp_1. The budget is 400 cells. Both counts were run at
+commit 30ab783; the routed count is under Implementation.
 
 Implementation
 --------------
@@ -167,21 +168,23 @@ first synchroniser stage is bounded. That bound is also the block's tightest
 setup path.
 
 The die is 100 um by 100 um with a core of 90 um by 90 um. The figures below
-come from ``signoff sim signoff/qosc.toml flow`` at commit ce4be6c (folder
-build/flow, its reports/sky130hd/trim_sar/base and logs). They are taken
-from the routed layout with the flow's own extraction (OpenRCX with the
-platform's rules), which gives one set of parasitics to both corners.
+come from the flow bench of the whole sign-off run S5 (README) at commit
+30ab783, with the search of R16 (folder build/flow, its
+reports/sky130hd/trim_sar/base and logs). They are taken from the routed
+layout with the flow's own extraction (OpenRCX with the platform's rules),
+which gives one set of parasitics to both corners.
 
 =========================================  ===================================
-figure                                     value
+figure (run S5)                            value
 =========================================  ===================================
-cells after synthesis (synth_stat.txt)     359, 3,528 um2, 54 flip-flops
-cells after routing, tap cells aside       385 (plan: 400)
-clock tree cells among them                5 buffers, 3 inverters
-port and hold buffers among them           23 port buffers, 2 hold buffers
+cells after synthesis (synth_stat.txt)     442, 3,930 um2, 57 flip-flops
+cells after routing, tap cells aside       467 (plan: 400, not met)
+clock tree cells among them                9 buffers, 7 inverters
+timing repair buffers among them           31: 23 port buffers, 1 hold
+                                           buffer, 7 others
 tap cells                                  102
-cell area, tap cells included              4,044 um2
-utilisation of the core                    52 %
+cell area, tap cells included              4,539 um2
+utilisation of the core                    58 %
 violations after detailed routing          0
 =========================================  ===================================
 
@@ -189,16 +192,27 @@ violations after detailed routing          0
 corner   check             slack (ns)       slack without the
                                             derate (ns)
 =======  ================  ===============  ===================
-slow     setup             4.392            4.409
-slow     hold              0.621            0.681
-fast     setup             4.811            4.817
-fast     hold              0.155            0.176
+slow     setup             4.380            4.397
+slow     hold              0.404            0.500
+fast     setup             4.808            4.814
+fast     hold              0.105            0.142
 =======  ================  ===============  ===================
 
 The worst hold path is the synchroniser's own stage from comp_meta to
-comp_sync at the fast corner. The run took 1.9 min wall with NUM_CORES = 2,
-which the bench sets. flow/final_report.tcl writes the slack of each corner,
-with and without the derate, to 6_corner_slack.rpt.
+comp_sync at the fast corner. flow/final_report.tcl writes the slack of each
+corner, with and without the derate, to 6_corner_slack.rpt. The flow took
+4.7 min wall with NUM_CORES = 2, which the bench sets, while the rest of
+the sign-off shared the machine (1.9 min alone at ce4be6c).
+
+The routed block is over the plan's 400 cells. Before R16 the same flow
+gave 359 cells after synthesis and 385 after routing (run at ce4be6c); the
+dead-window test, the final-count bound and the short-pulse test of R16 add
+83 cells to the synthesis. The mapped count of Synthesis above, 378, is
+under the budget; the flow's speed-oriented ABC script, its clock tree and
+its port buffers add the rest. The flow's area-oriented script
+(ABC_AREA = 1, tried on a copy at 30ab783) gave 490 cells after synthesis
+and 530 after routing, more rather than fewer. The row stands in
+signoff/pending as trim_sar_cells.
 
 Oscillator model
 ----------------
@@ -217,12 +231,19 @@ phase              phi = 2 pi integral of f dt from the kick
 outputs            i_out = A sin(phi), q_out = A cos(phi), so Q leads I by 90
                    degrees
 comparator         comp = (i_out > 0), delayed by tdelay_ns
+running            only while en is high and fcode <= top_code
+chatter            comp falls 60 ns after every chatter_every-th rise and
+                   rises 60 ns later (none when chatter_every is 0)
 =================  ===========================================================
 
 The kick comes tstart_us after en rises. Before it i_out and q_out are 0 and
 comp is low. A change of fcode changes f at once and keeps the phase
 continuous. When en falls, i_out and q_out return to 0 and comp goes low
-tdelay_ns later. comp edges are exact to the 1 ps time precision, while
+tdelay_ns later. A code above top_code stops the loop in the same way, and a
+return to a running code starts it again after tstart_us from a new kick, so
+top_code = 31 is a sound part, a lower value a part whose upper codes are
+dead, and -1 a part that never starts. Each chatter glitch is longer than one
+50 ns clock period, so the synchroniser sees one extra rise for it. comp edges are exact to the 1 ps time precision, while
 i_out and q_out are updated on a 10 ns grid.
 
 =========  ========  =================================================
@@ -238,6 +259,9 @@ eps        in real   excess loop gain
 amp        in real   final amplitude, in the unit of i_out and q_out
 a0         in real   start kick, in the same unit
 tstart_us  in real   start-up delay from en to the kick (us)
+top_code   in int    highest code at which the loop runs, -1 for none
+chatter_   in int    a comp glitch after every Nth rise, 0 for none
+every
 comp       out       squared I phase
 i_out      out real  I phase
 q_out      out real  Q phase
@@ -252,7 +276,7 @@ model's en, fcode drives its fcode, and comp returns. From the project root::
 
     mkdir -p build/logic
     iverilog -g2012 -o build/logic/harness.vvp rtl/trim_sar.sv model/qosc_model.sv model/trim_harness.sv
-    vvp -n build/logic/harness.vvp +f12_hz=2.0e6 +b=20 +alpha=0.7 +tdelay_ns=20 +eps=0.12 +amp=4 +a0=0.2 +tstart_us=5
+    vvp -n build/logic/harness.vvp +f12_hz=2.0e6 +b=20 +alpha=0.7 +tdelay_ns=20 +eps=0.12 +amp=4 +a0=0.2 +tstart_us=5 +top_code=31
 
 When done rises it prints these four lines and ends with exit status 0::
 
@@ -261,7 +285,8 @@ When done rises it prints these four lines and ends with exit status 0::
     count = 400
     trim_us = 1610.35
 
-Every model parameter must be given. A missing plusarg, a value that is not a
+Every model parameter but chatter_every must be given; chatter_every is 0
+when left out. A missing plusarg, a value that is not a
 plain number, or one outside the range below stops the run with $fatal and a
 non-zero exit status. If done has not risen 3 ms after time 0 the harness
 prints ``error: trim did not finish`` and stops the same way.
@@ -277,6 +302,9 @@ plusarg      allowed values
 +amp         above 0
 +a0          above 0, at most amp
 +tstart_us   0 or above
++top_code    an integer from -1 to 31
++chatter_    optional, an integer
+every        from 0 to 1000
 ===========  ===============
 
 Tests
@@ -301,20 +329,26 @@ nearer of two counts           tests/logic/nearer_tb.sv: the choice between
                                window 6 and window 7 matches the distance rule
                                for count pairs in both orders
 trim cases                     every tests/cases/trim_*.txt gives its written
-                               code and range_err, the kept count is within
+                               code and range_err; the kept count is within
                                one count of f(code) 200 us from the model
-                               equation, the code is the nearest one by that
-                               equation (within one count), and trim_us
-                               matches the timing table
+                               equation (two with chatter, whose glitches are
+                               counted too); a code kept without range_err is
+                               the nearest running code by that equation
+                               (within one count); range_err is set when no
+                               running code lies within 388 to 412 counts or
+                               an end of the range is out (unless within one
+                               count of a bound); and trim_us matches the
+                               timing table
 late start, no start-up wait   trim_late_start.txt with STARTUP_CYCLES = 0
                                keeps code 16 or more without a range error,
                                which shows that the case catches the fault
 done never rises               done held low (tests/logic/done_stuck.sv):
                                the harness prints the error line and exits
                                non-zero
-missing or garbled plusargs    each of the eight left out, and nine malformed
-                               or out-of-range values, each exits non-zero
-                               without a result
+missing or garbled plusargs    each of the nine required ones left out, and
+                               14 malformed or out-of-range values (five of
+                               them of top_code and chatter_every), each
+                               exits non-zero without a result
 reset                          tests/logic/reset_tb.sv: every trim_sar output
                                is 0 right after rst_n falls with no clock, in
                                reset with a clock, when idle after release,
@@ -324,26 +358,50 @@ reset                          tests/logic/reset_tb.sv: every trim_sar output
 =============================  ===============================================
 
 The cases in tests/cases use the model equation with the values in each file.
+Every case has tdelay_ns 20, eps 0.12, amp 4 and a0 0.2 except trim_curve_high
+(tdelay_ns 5, eps 0.2) and trim_too_fast (tdelay_ns 60, eps 0.04, amp 10,
+a0 0.5). tstart_us is 5 unless the table gives it, top_code is 31 unless the
+table gives it, and chatter_every is left out unless the table gives it.
 
-====================  ========  =====  ===========  =========  ================
-case                  f12_hz    b      alpha        code       range_err
-====================  ========  =====  ===========  =========  ================
-trim_typical          2.000e6   20     0.7          12         0
-trim_slow (-20 %)     1.600e6   20     0.7          24         0
-trim_fast (+20 %)     2.400e6   20     0.7          5          0
-trim_too_slow         1.300e6   20     0.7          31         1
-trim_too_fast         3.000e6   20     0.7          0          1
-trim_curve_low        2.150e6   18     0.6          9          0
-trim_curve_high       1.750e6   22     0.8          18         0
-trim_tie              1.980e6   22.50  0.7          12         0
-trim_late_start       2.000e6   20     0.7          12         0
-====================  ========  =====  ===========  =========  ================
+=====================  ========  ======  =====  =============  ====  =========
+case                   f12_hz    b       alpha  other          code  range_err
+=====================  ========  ======  =====  =============  ====  =========
+trim_typical           2.000e6   20      0.7                   12    0
+trim_slow (-20 %)      1.600e6   20      0.7                   24    0
+trim_fast (+20 %)      2.400e6   20      0.7                   5     0
+trim_too_slow          1.300e6   20      0.7                   31    1
+trim_too_fast          3.000e6   20      0.7                   0     1
+trim_curve_low         2.150e6   18      0.6                   9     0
+trim_curve_high        1.750e6   22      0.8                   18    0
+trim_tie               1.980e6   22.50   0.7                   12    0
+trim_late_start        2.000e6   20      0.7    tstart 45      12    0
+trim_start_100us       2.000e6   20      0.7    tstart 100     12    0
+trim_start_130us       2.000e6   20      0.7    tstart 130     16    1
+trim_dead_above_20     2.000e6   20      0.7    top_code 20    12    0
+trim_dead_msb          2.000e6   20      0.7    top_code 15    12    0
+trim_dead_above_8      2.000e6   20      0.7    top_code 8     8     1
+trim_dead_24           1.800e6   20      0.7    top_code 20    17    0
+trim_dead_neighbour    1.800e6   20      0.7    top_code 17    17    0
+trim_never_starts      2.000e6   20      0.7    top_code -1    0     1
+trim_chatter           2.000e6   20      0.7    chatter 1      0     1
+trim_chatter_sparse    2.000e6   20      0.7    chatter 4      3     1
+=====================  ========  ======  =====  =============  ====  =========
 
 In trim_fast and trim_curve_low the code above the search result is nearer,
 and in trim_slow and trim_curve_high the search result itself is nearer.
 trim_tie gives exactly 396 counts at code 12 and 404 at code 13. In
-trim_late_start the oscillator starts 45 us after osc_en.
+trim_late_start the oscillator starts 45 us after osc_en, inside the
+start-up wait. In trim_start_100us it starts 10 us into the first window,
+which still counts more than 400 at code 16, and in trim_start_130us 40 us
+into it, which keeps the MSB on a short count and ends at code 16 with 435
+counts, so the flag rises (see Range error). In trim_dead_msb the first
+window (code 16) is dead and drops its bit; in trim_dead_24 and
+trim_dead_neighbour the slow part's upper codes are dead, and in the second
+the upper neighbour of the search result is dead, so it is not kept. In the
+two chatter cases the glitches make the part read fast; the code found has a
+count inside 388 to 412 in trim_chatter_sparse, and only the pulse test
+raises the flag.
 
-The model parameters are typed into the case files. No transistor
-characterisation has been connected to the model yet, so the model has not
-been compared with the circuit.
+The model parameters of these cases are typed into the case files. The
+model fitted to the transistors at each corner is in doc/records.rst and the
+datasheet.

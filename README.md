@@ -95,6 +95,7 @@ Two commands cover normal work:
 | `make typical` | trims the macro at typical (characterisation, search in Icarus, transistors at the chosen code) and prints its figures, then runs the enable-step transient and prints phase, THD, start-up and supply current |
 | `make test` | the project's tests: the measurement code and the trim search |
 | `make layout` | draws the all-pass core in Magic into build/layout (part of `make`, needed before any signoff run) |
+| `make flow` | trim_sar through the PDK's stock OpenROAD flow for sky130hd at the slow and fast corners into build/flow (doc/trim.rst) |
 
 `make signoff` runs the whole sign-off of the macro, `signoff run
 signoff/allpass.toml` that of the drawn core, `.ci/run` runs what CI runs, and
@@ -107,6 +108,11 @@ two runs at a time, and writes one table to build/crossings/table.txt;
 `make crossings CROSSINGS="ss_1v62_hot sf_1v62_cold"` runs some of them.
 The bias currents and Rx behind the pushing figures come from
 `signoff sim tools/pushing.toml supply_op --corner ss_cold --at vdd=1.62,1.98`.
+Three record runs on the model stay outside CI too (doc/records.rst):
+`make linearity` runs the transistors at every code at tt beside the
+model's f(code) (build/linearity), `make yield` runs the search on 1,000
+model parts spread as the corner and mismatch runs of the characterisation
+(build/yield), and `make plots` redraws doc/plots from the run folders.
 
 The project needs `signoff`, the sign-off tool that judges every figure
 against the locked limits in signoff/qosc.limits.toml; only its last line
@@ -145,8 +151,8 @@ Measured on this machine (8 cores):
 | doc/design_review.rst | the review's failing cases, fixes and covering rows |
 | doc/failures.rst | design failures met, with cause and fix |
 | doc/condition_code.rst | the choice of ccode |
-| doc/trim.rst | trim_sar, its timing and the model |
-| doc/layout.rst | the drawn all-pass core |
+| doc/trim.rst | trim_sar, its timing, its synthesis and routing, the model and the tests |
+| doc/records.rst | the linearity, yield and drift records on the model, with their runs |
 | doc/crossings.rst | block benches at the crossings of the corners |
 | doc/vcm.rst, doc/comparator.rst | block notes |
 | doc/layout.rst | the drawn all-pass core: floorplan, matching, extracted figures |
