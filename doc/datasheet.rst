@@ -1,16 +1,48 @@
 qosc datasheet
 ==============
 
-qosc is a trimmed 2.00 MHz quadrature sine source for SKY130, supplied from
-1.62 V to 1.98 V and specified from -40 C to 105 C. It gives two output
-currents, I and Q, with Q leading I by 90 degrees, and a digital comp output
-that squares the I phase. Every figure here is from the whole macro with
-the all-pass core as its extracted layout (capacitance only) and the other
-blocks as schematics with junction areas and estimated wire loads, unless
-the model or another source is named.
+qosc is a trimmed 2.00 MHz quadrature sine source for SKY130, a hard macro
+supplied from 1.62 V to 1.98 V and specified from -40 C to 105 C. It gives
+two output currents, I and Q, with Q leading I by 90 degrees, and a digital
+comp output that squares the I phase. A 5-bit current DAC sets the
+frequency, and trim_sar, a successive-approximation search in logic, picks
+the code by counting comp edges against a 20.000 MHz reference.
 
-Operation
----------
+Every figure names its run and its source. The runs are listed in the
+README: S5 is the whole sign-off ``signoff run signoff/qosc.toml`` at commit
+30ab783; N1 and O1 are ``signoff sim signoff/qosc.toml noise`` and
+``... off_current`` at the three corners at the same commit; P2 is
+``make pushing`` at 02d442e; LIN1, D1 and Y2 are the record runs of
+doc/records.rst. In the macro runs the all-pass core (CCCII1 to CCCII3 and
+C1) is its extracted layout (capacitance only) and every other block is a
+schematic with junction areas and estimated wire loads; signoff labels
+these rows "on the schematic". Figures marked "model" come from the
+real-number model, and those marked "block schematic" from a block bench
+on its own.
+
+Block diagram
+-------------
+
+::
+
+            iref                       fcode[4:0]           ccode[2:0]
+             |                            |                    |
+        +----v----+   idac   +------------v--------------------v---+
+        | trim_dac|--------->| bias: IB (+0.2 %/K), IB1 = IB*(28+c)/32,
+        +---------+          | ilim, cascode biases                 |
+                             +--+-----+------+------+------+--------+
+                                |ib1  |ib2   |ib3   |ib4   |ibvcm, ibcomp
+   +---------------------------------------------------------------+
+   |  all-pass: CCCII1 (X = loop in) -> v1 -> CCCII2, CCCII3 + C1    |--> iout_q
+   |            k*(1 - sC1Rx)/(1 + sC1Rx), Z- copies into node 4    |
+   |  integrator: node 4 on C2, CCCII4 -> I copies                   |--> iout_i
+   |  soft limiter with DC servo closes the loop into CCCII1's X   |
+   +----------------------------------------+-----------------------+
+      vcm, vcm_a, vcm_b (window replica,    | Z+/Z- pair of I
+      class-AB buffers)                     v
+                                       comparator ----------------> comp
+
+   trim_sar (logic on the 20 MHz reference): comp -> count -> fcode, osc_en -> en
 
 Four translinear class-AB CCCIIs and two 10 pF MIM capacitors form a
 first-order all-pass closed around a lossless integrator. The loop
@@ -28,43 +60,145 @@ IB comes from the 5-bit DAC current idac = iref*(20 + fcode)/32 as
 IB = idac*(4 + 3*g(T))/13, where g(T), the gain of a mirror from an LVT
 diode into a standard-threshold device, is near 0.95 at 27 C and rises about
 0.5 %/K. IB therefore rises about 0.2 %/K, which roughly halves the
-frequency drift over temperature. en = 0 turns every bias off; on
-en = 1 the oscillation settles within the start-up time below.
+frequency drift over temperature. en = 0 turns every bias off.
+
+Pins
+----
+
+==============  ============  ====================================================
+pin             direction     description
+==============  ============  ====================================================
+vdd, vss        supply        1.62 V to 1.98 V
+iref            current in    10 uA reference, sunk by the DAC
+en              digital in    1 runs the oscillator, 0 turns every bias off
+fcode[4:0]      digital in    frequency code, from trim_sar
+ccode[2:0]      digital in    condition code, static; 5 in every figure here
+                              (doc/condition_code.rst)
+iout_i, iout_q  current out   I and Q currents into a load near 0.9 V
+comp            digital out   squared I phase, to trim_sar
+==============  ============  ====================================================
+
+trim_sar (rtl/trim_sar.sv, doc/trim.rst) takes clk (20.000 MHz), rst_n,
+start and comp, and gives osc_en (to en), fcode, count[10:0], busy, done and
+range_err.
+
+Operating conditions
+--------------------
+
+========================  ===================================================
+condition                 value
+========================  ===================================================
+supply vdd                1.62 V to 1.98 V
+temperature               -40 C to 105 C
+iref                      10 uA
+output load (each)        5 kohm in parallel with 1 pF to 0.9 V, as in every
+                          macro bench
+trim reference clock      20.000 MHz; start synchronous to it
+trim temperature          27 C, at the supply of use (see Supply pushing)
+ccode                     5
+========================  ===================================================
+
+The three corners of every table are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C,
+resistors and capacitors low). Trimmed figures are after a trim at 27 C at
+each corner's process and supply.
+
+Specification
+-------------
+
+The table holds every row of the sign-off, the specification's (locked in
+signoff/qosc.limits.toml) and the project's own from the design review,
+with its limit, the figure at each corner from run S5 and its source. Where
+a row runs at more points than the corner, "at" names them and the cells
+list the figures in that order. A row not met stands in signoff/pending with
+three recorded attempts; its verdict says so. The trimmed figures, the
+drift, the quadrature, the THD, the start-up and the supply current are
+from the whole macro at the code that the search picked.
+
+.. include:: tables/spec_rows.rst
+
+S5 took 30.4 min wall (spec 25.5 min, faults 4.9 min, on a machine shared
+for part of it with run Y2 and runs N1 and O1) and ended SIGNOFF OPEN, with
+only the five pending rows failing. In S5 the three planted faults of
+signoff/qosc.toml each failed their row; the DAC fault then ran against
+model_agreement and now fails function_typical (doc/failures.rst). The
+layout fault of the core is in signoff/allpass.toml (doc/layout.rst).
 
 Trim procedure
 --------------
 
-The frequency is trimmed by trim_sar (rtl/trim_sar.sv), which raises en,
-waits 70 us, and then searches the five bits of fcode by counting comp
-edges against a 20.000 MHz clock in 200 us windows (doc/trim.rst). The
-search is run against qosc_model (model/qosc_model.sv), whose parameters
-come from one characterisation transient of the transistors at the same
-corner (scripts/trim.tcl):
+In use, trim_sar trims the macro on its own comp output. A rising edge on
+start raises osc_en with code 16 and waits 1,800 clock cycles for start-up
+and settling. It then decides the five bits of fcode from the MSB, one
+200 us window of 4,000 cycles a bit, keeping a bit when its window counts
+200 to 400 comp rises (400 is 2.000 MHz; one count is 0.25 %). Two more
+windows count the result and the code above it, and the nearer count to 400
+is kept. A window under 200 counts (a loop that is not running) drops its
+bit. range_err rises when the kept count lies outside 388 to 412, when code
+0 is still fast or code 31 still slow, or when comp held a level for fewer
+than four clock samples in the last two windows (chatter). osc_en stays
+high after done, and fcode holds the kept code.
 
-1. The macro is enabled at code 6 and switched to code 20 after 30 us
-   (codes 8 and 18 if the search then lands on 6 or 20).
+====================================  ===========  ==========
+step                                  cycles       time
+====================================  ===========  ==========
+start-up wait and first settle        1,800        90 us
+settle after each later code change   400          20 us
+counting window                       4,000        200 us
+trim with seven windows               32,207       1,610.35 us
+trim ending at code 31 (six windows)  27,806       1,390.30 us
+====================================  ===========  ==========
+
+In simulation the same search is verified against the model at each
+corner (scripts/trim.tcl, the trim bench):
+
+1. The macro, on transistors, is enabled at code 6 and switched to code 20
+   after 30 us (codes 8 and 18 if the search then lands on 6 or 20).
 2. The two frequencies from comp edges give f(code) = f12*((20 +
    code)/32)^alpha; the comparator delay is read from I's rising mean
-   crossings to comp's rising edges; the amplitude, the start-up delay
-   (the swing staying above 20 % of its final value) and a start-up growth
-   rate (20 % to 80 %, read as eps) come from the same run.
-3. trim_sar runs against the model in Icarus and returns the code; a range
-   error, a silent comparator or a failed simulation stops the trim.
-4. The transistors are simulated at that code and their frequency is the
-   trimmed one; the model's frequency at the same code is compared with it.
+   crossings to comp's rising edges; the amplitude, the start-up delay and
+   a start-up growth rate come from the same run.
+3. trim_sar runs against qosc_model (model/qosc_model.sv) in Icarus and
+   returns the code; a range error, a silent comparator or a failed
+   simulation stops the trim.
+4. The transistors are simulated at that code; their frequency is the
+   trimmed one, and the model's frequency at the same code is compared with
+   it (model_agreement).
 
-ccode is 5, chosen once at typical (doc/condition_code.rst).
+On 1,000 model parts spread as the corner and mismatch runs of this
+characterisation give (run Y2, model), the trimmed error has a mean of
+-0.07 % and a sigma of 0.84 %, lies from -1.65 % to 1.47 %, and no part
+raises range_err or lies outside 3 %. The power law does not follow the
+DAC's larger step into each multiple of 4 (run LIN1, -1.08 % to +1.05 %
+between model and transistors over the 32 codes), so a real part near such
+a step can sit up to about 1.9 % off (doc/records.rst).
 
-Characteristics
----------------
+Model
+-----
 
-The specification's figures over the corners are in the README's table of
-results (run S4). The block figures below are from the same run, at the
-corners named. The block benches of the CCCII and the comparator use their
-schematics; the loop figures use the extracted core.
+qosc_model gives f(code) = f12 ((b + code)/(b + 12))^alpha with b = 20, a
+comparator delay, an exponential start-up from a kick at a0 = 0.2 amp with
+growth rate eps 2 pi f / 2 up to the amplitude amp, and I = A sin(phi),
+Q = A cos(phi) as real outputs (doc/trim.rst). Its parameters at each
+corner, from the characterisation of the trim at 27 C and 1.8 V (run S5,
+the trim runs of freq_trimmed at 1.8 V):
+
+.. include:: tables/model.rst
+
+The start-up growth rate is read from the swing's rise from 20 % to 80 %
+and is not a loop-gain figure: I rails for a few microseconds after enable
+(see the start-up plot), so it reads far above the excess loop gain of the
+loop_ac rows. The search counts only whole periods in windows that open
+90 us after enable, so neither it nor the start-up delay moves a code.
+
+Other characteristics
+---------------------
+
+Block figures from run S5 (block schematics for the CCCII, vcm and the
+comparator; the extracted core in the macro for the loop):
 
 ======================================  ========  ========  ========
-block figure                            tt        ss_cold   ff_hot
+block figure (run S5)                   tt        ss_cold   ff_hot
 ======================================  ========  ========  ========
 vcm (V)                                 1.080     0.995     1.168
 CCCII input window, low edge (V)        0.666     0.763     0.637
@@ -79,37 +213,77 @@ comparator offset (nA)                  2.4       1.3       5.3
 
 Q has more distortion than I, because the all-pass passes the limiter's
 knees to Q at full gain while the integrator divides each harmonic by its
-order on its way to I. Its THD and the error of its zero crossings against
-quadrature (from the mean crossings, which harmonics move although the
-fundamental stays in quadrature) are:
+order on its way to I. The zero-crossing error of Q is that of its mean
+crossings against quadrature, which the harmonics move although the
+fundamental stays in quadrature (the iq_phase row). The current with en low
+is the mean supply current and I output current over a transient with en
+held low:
 
-======================================  ========  ========  ========
-Q figure (run S4)                       tt        ss_cold   ff_hot
-======================================  ========  ========  ========
-THD of Q (%)                            8.90      9.05      4.62
-zero-crossing error of Q (deg)          7.71      7.60      4.63
-======================================  ========  ========  ========
+.. include:: tables/extras.rst
+
+With en low, the supply current is leakage: 19 nA at tt and 3.3 uA at
+ff_hot, at 105 C (run O1).
+
+Supply pushing
+--------------
 
 With the trim code held, the frequency follows the supply. Trimmed at
 1.8 V, it rises 5.0 % at tt, 7.3 % at ss_cold and 5.0 % at ff_hot from
-1.62 V to 1.98 V (run P2, ``make pushing`` at commit 02d442e). On the first
-cut it was 4.4 %, 6.0 % and 5.0 % (run P1). Three current sources cause it,
-each with a drain that follows vdd: the DAC units under switches driven to
-vdd, the uncascoded temperature branch of the bias, and the CCCII's g1
-sources. A part trimmed at one supply keeps its 3 % only if its supply
-stays within about 0.1 V of the trim supply.
+1.62 V to 1.98 V (run P2, ``make pushing`` at commit 02d442e; on the first
+cut, run P1, it was 4.4 %, 6.0 % and 5.0 %). Three current sources cause
+it, each with a drain that follows vdd: the DAC units under switches driven
+to vdd, the uncascoded temperature branch of the bias, and the CCCII's g1
+sources. A part trimmed at one supply keeps its 3 % only if its supply stays
+within about 0.1 V of the trim supply. The freq_trimmed row trims and
+measures at the same supply.
 
-The vcm buffers, the comparator's delay (22.8 ns), hysteresis (168 nA) and
-supply current (21.6 uA) are unchanged from the first cut (comp_start and
-comp_offset at tt).
+Noise (estimate)
+----------------
+
+ngspice has no periodic noise analysis, so the phase noise below is an
+estimate from a linear .noise of the opened loop, not a measurement of the
+running oscillator. The noise bench (benches/noise.sp, run N1) opens the
+loop as loop_ac does and gives the current noise in into the I load at f0,
+the loop's zero-phase frequency, and the slope of the loop phase there.
+Near the carrier the closed loop turns a phase disturbance into a frequency
+offset through that slope, which gives, for an I amplitude A,
+
+    L(df) = in^2 / (A^2 (dphi/df)^2 df^2)
+
+At tt, in = 49.3 pA/rtHz, dphi/df = 0.58 rad/MHz and A = 4.97 uA (run S5),
+so L is about -55 dBc/Hz at 10 kHz and -75 dBc/Hz at 100 kHz. With the same
+reading it is -76 dBc/Hz at ss_cold and -73 dBc/Hz at ff_hot at 100 kHz.
+The estimate counts all of the I noise as circulating, so it errs high; it
+holds no flicker upconversion through the limiter and no noise of the
+switching comparator, so below a few kHz it is not a bound either.
 
 Plots
 -----
 
+I, Q and comp at tt, code 12, the last 5 us of the enable step (run S5):
+
 .. image:: plots/waveforms_tt.png
+
+I after the enable step at 1 us, tt, code 12 (run S5):
 
 .. image:: plots/startup_tt.png
 
+Open-loop gain and phase of the oscillator loop at tt, code 12 (run S5):
+
 .. image:: plots/loop_gain_tt.png
 
-The plots are made by tools/plots.tcl from the signoff run folders.
+Frequency against code at tt, transistors and the model fitted by the trim
+(run LIN1):
+
+.. image:: plots/freq_code_tt.png
+
+Drift against temperature at tt, code 12 held (run D1):
+
+.. image:: plots/drift_tt.png
+
+The drawn all-pass core, 198.1 um by 148.2 um (doc/layout.rst):
+
+.. image:: plots/allpass_layout.png
+
+The plots are drawn by tools/plots.tcl from the run folders and by
+tools/layout_plot.py from the core's GDS (doc/records.rst).

@@ -277,4 +277,5 @@ sign-off 30.4 minutes, against the 30 minutes that CI aims at. The same patch mo
 model's f12 at typical from 2.017 MHz to 2.243 MHz, past the
 specification's 2.2 MHz, so it now fails function_typical, one osc run at tt.
 In S5 it failed model_agreement at two of the three corners (13.1 % at
-ss_cold).
+ss_cold). In the fresh-clone CI at 19d5cb2 the fault phase took 56 s, and the
+whole CI 27.8 minutes.

@@ -18,8 +18,8 @@ run    command                                                         commit   
 LIN1   ``make linearity``                                              54e33be     build/linearity
 Y1     the three steps of ``make yield``, see below                    54e33be,    build/yield
                                                                        9e7262a
-Y2     step 3 of ``make yield`` again, on the corner and mismatch     30ab783     build/yield
-       folders of Y1, with the search of R16
+Y2     step 3 of ``make yield`` again, on the corner and               30ab783     build/yield
+       mismatch folders of Y1, with the search of R16
 D1     ``signoff sim tools/records.toml code_freq --corner tt          9e7262a     build/signoff/drift
        --at code=12 --at temp=-40,-20,0,27,50,80,105 --samples 0
        -j 1 --out build/signoff/drift``
@@ -159,7 +159,7 @@ fewer simulations at a time while the linearity run shared the machine:
 3. ``tclsh tools/yield.tcl 1000 1`` (4.7 min wall)
 
 =======================================  ===============================
-figure (Y1 and Y2, model, 1,000 parts)  value
+figure (Y1 and Y2, model, 1,000 parts)   value
 =======================================  ===============================
 trimmed error, mean (%)                  -0.070
 trimmed error, sigma (%)                 0.842

@@ -246,26 +246,25 @@ dead, and -1 a part that never starts. Each chatter glitch is longer than one
 50 ns clock period, so the synchroniser sees one extra rise for it. comp edges are exact to the 1 ps time precision, while
 i_out and q_out are updated on a 10 ns grid.
 
-=========  ========  =================================================
-port       dir       description
-=========  ========  =================================================
-en         in        oscillator enable
-fcode      in        frequency code [4:0]
-f12_hz     in real   frequency at code 12 (Hz)
-b          in real   DAC offset in units of one code step
-alpha      in real   exponent of frequency against DAC current
-tdelay_ns  in real   comparator delay (ns)
-eps        in real   excess loop gain
-amp        in real   final amplitude, in the unit of i_out and q_out
-a0         in real   start kick, in the same unit
-tstart_us  in real   start-up delay from en to the kick (us)
-top_code   in int    highest code at which the loop runs, -1 for none
-chatter_   in int    a comp glitch after every Nth rise, 0 for none
-every
-comp       out       squared I phase
-i_out      out real  I phase
-q_out      out real  Q phase
-=========  ========  =================================================
+=============  ========  =================================================
+port           dir       description
+=============  ========  =================================================
+en             in        oscillator enable
+fcode          in        frequency code [4:0]
+f12_hz         in real   frequency at code 12 (Hz)
+b              in real   DAC offset in units of one code step
+alpha          in real   exponent of frequency against DAC current
+tdelay_ns      in real   comparator delay (ns)
+eps            in real   excess loop gain
+amp            in real   final amplitude, in the unit of i_out and q_out
+a0             in real   start kick, in the same unit
+tstart_us      in real   start-up delay from en to the kick (us)
+top_code       in int    highest code at which the loop runs, -1 for none
+chatter_every  in int    a comp glitch after every Nth rise, 0 for none
+comp           out       squared I phase
+i_out          out real  I phase
+q_out          out real  Q phase
+=============  ========  =================================================
 
 Testbench
 ---------
@@ -291,21 +290,21 @@ plain number, or one outside the range below stops the run with $fatal and a
 non-zero exit status. If done has not risen 3 ms after time 0 the harness
 prints ``error: trim did not finish`` and stops the same way.
 
-===========  ===============
-plusarg      allowed values
-===========  ===============
-+f12_hz      above 0
-+b           above 0
-+alpha       above 0
-+tdelay_ns   0 or above
-+eps         above 0
-+amp         above 0
-+a0          above 0, at most amp
-+tstart_us   0 or above
-+top_code    an integer from -1 to 31
-+chatter_    optional, an integer
-every        from 0 to 1000
-===========  ===============
+===============  ============================
+plusarg          allowed values
+===============  ============================
++f12_hz          above 0
++b               above 0
++alpha           above 0
++tdelay_ns       0 or above
++eps             above 0
++amp             above 0
++a0              above 0, at most amp
++tstart_us       0 or above
++top_code        an integer from -1 to 31
++chatter_every   optional, an integer from 0
+                 to 1000
+===============  ============================
 
 Tests
 -----

@@ -35,8 +35,10 @@ a file. The design, its budgets and the review of the plan are in doc/.
 ## Results
 
 Only a last line of SIGNOFF PASS from `signoff run signoff/qosc.toml` is a
-sign-off. The rows that are not met, and the parts not built yet, are listed
-in signoff/pending.
+sign-off. The rows that are not met are listed in signoff/pending, each with
+three recorded attempts and its best figure, together with trim_sar's cell
+count against the plan's budget. doc/datasheet.rst holds every row with its
+limit, figures, run and source.
 
 The figures come from the runs below. In the whole macro the all-pass core
 (CCCII1 to CCCII3 and C1) is its extracted layout (capacitance only) and
@@ -45,46 +47,65 @@ loads; signoff labels the rows "on the schematic" in both cases.
 
 | run | command | commit | folder |
 |---|---|---|---|
-| S4 | `signoff run signoff/qosc.toml` (27.7 min wall, 203 CPU min) | 77b8f37 | build/signoff/qosc |
+| S5 | `signoff run signoff/qosc.toml` (30.4 min wall on a partly shared machine; SIGNOFF OPEN, only the pending rows failing) | 30ab783 | build/signoff/qosc |
+| N1, O1 | `signoff sim signoff/qosc.toml noise` and `... off_current`, `--corner tt,ss_cold,ff_hot --samples 0` (benches with no row, which signoff run leaves out) | 30ab783 | build/signoff/n1, build/signoff/o1 |
+| S4 | `signoff run signoff/qosc.toml`, the run before S5 (27.7 min wall, 203 CPU min) | 77b8f37 | build/signoff/qosc |
 | L3 | `signoff run signoff/allpass.toml`, the core alone, extracted | e7bade1 | build/signoff/allpass |
 | C5 | `make ccode` | 85721e5 | build/signoff/ccode.sim.ccode_sweep |
 | R13W | wave and loop_ac at ff_hot on a copy at ccode 0 (doc/condition_code.rst) | 85721e5 | build/signoff/qosc.sim.wave+loop_ac |
 | P1 | `make pushing` on the first cut | 0ce1c3b | build/pushing |
 | P2 | `make pushing` on this design | 02d442e | build/pushing |
+| LIN1, Y1, Y2, D1 | the linearity, yield and drift records on the model (doc/records.rst) | 54e33be to 30ab783 | build/linearity, build/yield, build/signoff/drift |
 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and
 ff_hot (ff, 1.98 V, 105 C, R and C low); trimmed figures are after a trim at
 27 C at each corner's process and supply. ccode = 5. All figures of this
-table are from run S4 (extracted core in the macro).
+table are from run S5 (extracted core in the macro); "own" marks a limit of
+the design review rather than of the specification.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | frequency at code 12, untrimmed, from comp (MHz) | 1.8 to 2.2 at tt, 1.55 to 2.9 | 2.017 | 1.909 | 2.038 |
 | trimmed frequency error at 1.62 / 1.8 / 1.98 V (%) | +-3 | 0.79 / 0.86 / -0.45 | 0.23 / 0.54 / 0.36 | 0.30 / 0.15 / -0.26 |
-| code chosen by the search (1.8 V) | | 12 | 14 | 11 |
-| model against transistors at that code (%) | +-3 | -0.31 | 0.07 | 0.70 |
+| code chosen by the search at 1.62 / 1.8 / 1.98 V | | 13 / 12 / 11 | 15 / 14 / 13 | 11 / 10 / 9 |
+| model against transistors at the corner's own supply and temperature (%) | +-3 | -0.31 | 0.07 | 0.70 |
 | drift at -40 / 105 C, code held (%) | +-25 | 4.8 / -3.3 | 3.0 / -1.6 | 6.5 / -6.5 |
-| I/Q phase error (deg) | +-3 | 1.10 | 0.77 | 1.29 |
-| I/Q phase error, 20 mismatch samples, mean +- 3 sigma (deg) | +-3 | 0.64 to 1.66 | | |
-| THD of I (%) | 5 | 2.95 | 2.73 | 2.80 |
-| THD of I, 20 samples, mean + 3 sigma (%) | 5 (own) | 8.40, not met | | |
-| THD of Q (%), zero-crossing error of Q (deg) | | 8.90, 7.71 | 9.05, 7.60 | 4.62, 4.63 |
-| start-up to 90 % of the final amplitude (us) | 50 | 2.98 | 10.2 | 11.8 |
-| supply current (uA) | 700 at tt | 394 | 377 | 403 |
+| I/Q phase error (deg) | +-3 | 1.10 | 0.77 | 1.30 |
+| I/Q phase error, 20 mismatch samples, mean +- 3 sigma (deg) | +-3 | 0.65 to 1.65 | | |
+| THD of I (%) | 5 | 2.95 | 2.73 | 2.81 |
+| THD of I, 20 samples, mean + 3 sigma (%) | 5 (own) | 8.41, not met | | |
+| THD of Q (%), zero-crossing error of Q (deg) | | 8.89, 7.71 | 9.05, 7.59 | 4.63, 4.62 |
+| start-up to 90 % of the final amplitude (us) | 50 | 2.97 | 10.2 | 11.8 |
+| supply current (uA) | 700 at tt | 394 | | |
+| supply current with en low (nA), run O1 | | 19 | 0.8 | 3,288 |
 | I and Q amplitudes (uA) | | 4.97, 3.96 | 4.80, 3.93 | 3.91, 3.00 |
 | excess loop gain eps, code 12 | 0.04 to 0.20 (own) | 0.171 | 0.149 | 0.130 |
 | eps, 20 samples, mean - 3 sigma | 0.03 (own) | -0.086, not met | -0.192, not met | -0.070, not met |
 | I amplitude at code 0 / code 31, 1.62 V, -40 and 105 C (uA) | 2 (own) | 2.53, 2.66 / 7.72, 9.12 | 2.53, 3.10 / 7.64, 8.65 | 2.53, 0.86 (not met) / 7.72, 9.04 |
-| vcm buffer phase margin, worst of three loops (deg) | 45 | | | 50.6 (worst) |
+| vcm buffer phase margin, worst of three loops (deg) | 45 | 52.8 | 53.6 | 50.6 |
 | comparator valid after enable (us) | 5 | 0.44 | 0.46 | 0.45 |
 | comparator offset, 20 samples, 3 sigma (nA) | +-300 (own) | -197 to 229 | -222 to 254 | -171 to 204 |
 | tuning ratio by iref (stretch) | 2 | 3.16 | | |
+| trim_sar after routing: violations, setup / hold slack (ns) | 0, 0 | 0, 4.38 / 0.105 (slow and fast corners, 5 % derate) | | |
+| trim_sar cells after routing, tap cells aside | 400 (plan) | 467, not met | | |
 
-The drawn core measures 198.1 um by 148.2 um (29,372 um2) with 2,583 fF of
-wiring capacitance (run L3, doc/layout.rst). With the code held after a trim at 1.8 V, the
-frequency moves 5.0 % at tt, 7.3 % at ss_cold and 5.0 % at ff_hot between
-1.62 V and 1.98 V (run P2, `make pushing` at 02d442e, build/pushing);
-doc/failures.rst gives the cause.
+The supply current of the table is at tt alone, as the specification sets
+it; ss_cold and ff_hot draw 377 uA and 403 uA (run S5, wave bench). The drawn core
+measures 198.1 um by 148.2 um (29,372 um2) with 2,583 fF of wiring
+capacitance (run L3, doc/layout.rst). With the code held after a trim at
+1.8 V, the frequency moves 5.0 % at tt, 7.3 % at ss_cold and 5.0 % at
+ff_hot between 1.62 V and 1.98 V (run P2, `make pushing` at 02d442e,
+build/pushing); doc/failures.rst gives the cause.
+
+The four planted faults are [[fault]] entries, each a patch in tests/faults
+that signoff applies to a copy:
+
+| fault | slip | row that must fail | result |
+|---|---|---|---|
+| limiter_zplus | the limiter fed from the wrong Z sense (signoff/qosc.toml) | loop_sense | -136.7 deg at tt against 60 to 120 (run S5) |
+| dac_bit2_double | DAC bit 2 drawn with twice its weight (signoff/qosc.toml) | function_typical | 2.243 MHz at tt against 1.8 to 2.2 (`signoff sim signoff/qosc.toml osc` on a patched clone of 30ab783); in S5 it ran against model_agreement and gave 13.1 % at ss_cold |
+| logic_dead_window | the dead-window test left out of trim_sar (signoff/qosc.toml) | logic_bench | 6 failures (run S5) |
+| core_mirror_drain | a mirror cascode drain drawn to the wrong net in the core (signoff/allpass.toml) | lvs | caught (run L3, doc/layout.rst) |
 
 ## Use
 
@@ -93,12 +114,12 @@ Two commands cover normal work:
 | command | what it does |
 |---|---|
 | `make typical` | trims the macro at typical (characterisation, search in Icarus, transistors at the chosen code) and prints its figures, then runs the enable-step transient and prints phase, THD, start-up and supply current |
-| `make test` | the project's tests: the measurement code and the trim search |
+| `make test` | the project's tests: the measurement code, the flow-report parser, the record tools, and the trim search with its cases |
 | `make layout` | draws the all-pass core in Magic into build/layout (part of `make`, needed before any signoff run) |
 | `make flow` | trim_sar through the PDK's stock OpenROAD flow for sky130hd at the slow and fast corners into build/flow (doc/trim.rst) |
 
 `make signoff` runs the whole sign-off of the macro, `signoff run
-signoff/allpass.toml` that of the drawn core, `.ci/run` runs what CI runs, and
+signoff/allpass.toml` that of the drawn core, `.ci/run` runs what CI runs (and prints signoff/pending), and
 `make ccode` repeats the condition-code sweep of doc/condition_code.rst.
 Two more runs stay outside CI. `make pushing` trims at 1.8 V at each
 corner's process and temperature and prints the frequency at 1.62 V and
@@ -129,7 +150,8 @@ Measured on this machine (8 cores):
 | trim bench run (characterisation of 55 us, Icarus search, 32 us check at the code), run S4 | 130 s to 176 s wall while sharing the machine with the whole sign-off | 5 min |
 | wave bench run with the 100 us enable step of run S4 | 270 s to 340 s wall, shared likewise; the step is now 70 us | 5 min |
 | whole sign-off run S4 | 27.7 min wall, 203 CPU min | 30 min on 8 cores |
-| .ci/run in a fresh clone with an empty HOME at commit 85721e5 (70 us step) | about 25 min wall, of which 23.4 min in the spec check of signoff/qosc.toml | 30 min on 8 cores |
+| whole sign-off run S5 | 30.4 min wall (spec 25.5 min, faults 4.9 min with the DAC fault on model_agreement), sharing the machine with runs Y2, N1 and O1 | 30 min on 8 cores |
+| .ci/run in a fresh clone with an empty HOME at commit 19d5cb2 | 27.8 min wall (1,670 s), of which 26.1 min in the spec check of signoff/qosc.toml and 56 s in its faults; 5 passed, 0 failed | 30 min on 8 cores |
 
 ## Ports
 
@@ -147,7 +169,7 @@ Measured on this machine (8 cores):
 
 | file | contents |
 |---|---|
-| doc/datasheet.rst | characteristics, trim procedure and plots |
+| doc/datasheet.rst | the macro's reference: block diagram, pins, operating conditions, every row of the sign-off with its run and source, trim procedure and timing, the model per corner, Q, en-low current, supply pushing, the noise estimate, plots |
 | doc/design_review.rst | the review's failing cases, fixes and covering rows |
 | doc/failures.rst | design failures met, with cause and fix |
 | doc/condition_code.rst | the choice of ccode |
