@@ -149,6 +149,9 @@ trim with seven windows               32,207       1,610.35 us
 trim ending at code 31 (six windows)  27,806       1,390.30 us
 ====================================  ===========  ==========
 
+The times follow from the cycle counts of rtl/trim_sar.sv; the logic bench
+of run S5 checks the trim time of every case against them.
+
 In simulation the same search is verified against the model at each
 corner (scripts/trim.tcl, the trim bench):
 

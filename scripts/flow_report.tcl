@@ -2,16 +2,11 @@
 # Every procedure raises an error rather than return a guess.
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] measure.tcl]
 namespace eval flow_report {}
 
 proc flow_report::read_file {path} {
-    if {![file exists $path]} {
-        error "flow_report: no report at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [measure::read_text $path flow_report report]
 }
 
 # the per-corner slack report that flow/final_report.tcl writes, one line

@@ -5,15 +5,22 @@
 package require Tcl 8.6
 namespace eval measure {}
 
-# table written by ngspice's wrdata with wr_singlescale and wr_vecnames:
-# one header line of names, then one row of numbers per time point
-proc measure::read_table {path} {
+# whole text of a file; a missing one is an error that names the caller and
+# what it looked for
+proc measure::read_text {path who what} {
     if {![file exists $path]} {
-        error "measure: no table at $path"
+        error "$who: no $what at $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# table written by ngspice's wrdata with wr_singlescale and wr_vecnames:
+# one header line of names, then one row of numbers per time point
+proc measure::read_table {path} {
+    set text [read_text $path measure table]
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 3} {
         error "measure: $path has no data rows"

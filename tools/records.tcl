@@ -1,15 +1,11 @@
 # figures from signoff run folders and the statistics of the record runs
 package require Tcl 8.6
+source [file join [file dirname [info script]] .. scripts measure.tcl]
 namespace eval records {}
 
 # "name = number" lines that a command bench printed into its command.log
 proc records::read_figures {path} {
-    if {![file exists $path]} {
-        error "records: no run log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path records "run log"]
     set figures [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
