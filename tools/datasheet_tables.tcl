@@ -9,6 +9,7 @@ package require Tcl 8.6
 package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
 if {$argc != 6} {
     puts stderr "usage: tclsh tools/datasheet_tables.tcl RUN_LABEL RUN_DIR NOISE_LABEL NOISE_DIR OFF_LABEL OFF_DIR"
     exit 1
@@ -31,10 +32,7 @@ proc slurp {path} {
     if {![file exists $path]} {
         fail "$path is missing; run signoff first"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [measure::read_text $path datasheet_tables file]
 }
 
 # rows of a configuration: name, figure, about and stretch, in file order
