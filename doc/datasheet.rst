@@ -220,7 +220,7 @@ order on its way to I. The zero-crossing error of Q is that of its mean
 crossings against quadrature, which the harmonics move although the
 fundamental stays in quadrature (the iq_phase row). The current with en low
 is the mean supply current and I output current over a transient with en
-held low:
+held low. All of these are from the whole macro with the extracted core:
 
 .. include:: tables/extras.rst
 
@@ -232,7 +232,7 @@ Supply pushing
 
 With the trim code held, the frequency follows the supply. Trimmed at
 1.8 V, it rises 5.0 % at tt, 7.3 % at ss_cold and 5.0 % at ff_hot from
-1.62 V to 1.98 V (run P2, ``make pushing`` at commit 02d442e; on the first
+1.62 V to 1.98 V (run P2, whole macro with the extracted core, ``make pushing`` at commit 02d442e; on the first
 cut, run P1, it was 4.4 %, 6.0 % and 5.0 %). Three current sources cause
 it, each with a drain that follows vdd: the DAC units under switches driven
 to vdd, the uncascoded temperature branch of the bias, and the CCCII's g1

@@ -60,41 +60,43 @@ loads; signoff labels the rows "on the schematic" in both cases.
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and
 ff_hot (ff, 1.98 V, 105 C, R and C low); trimmed figures are after a trim at
 27 C at each corner's process and supply. ccode = 5. All figures of this
-table are from run S5 (extracted core in the macro); "own" marks a limit of
-the design review rather than of the specification.
+table are from run S5 but the en-low current (run O1); the last column
+gives the source, where "macro, extracted core" is the whole macro with the
+all-pass core extracted; "own" marks a limit of the design review rather
+than of the specification.
 
-| figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| frequency at code 12, untrimmed, from comp (MHz) | 1.8 to 2.2 at tt, 1.55 to 2.9 | 2.017 | 1.909 | 2.038 |
-| trimmed frequency error at 1.62 / 1.8 / 1.98 V (%) | +-3 | 0.79 / 0.86 / -0.45 | 0.23 / 0.54 / 0.36 | 0.30 / 0.15 / -0.26 |
-| code chosen by the search at 1.62 / 1.8 / 1.98 V | | 13 / 12 / 11 | 15 / 14 / 13 | 11 / 10 / 9 |
-| model against transistors at the corner's own supply and temperature (%) | +-3 | -0.31 | 0.07 | 0.70 |
-| drift at -40 / 105 C, code held (%) | +-25 | 4.8 / -3.3 | 3.0 / -1.6 | 6.5 / -6.5 |
-| I/Q phase error (deg) | +-3 | 1.10 | 0.77 | 1.30 |
-| I/Q phase error, 20 mismatch samples, mean +- 3 sigma (deg) | +-3 | 0.65 to 1.65 | | |
-| THD of I (%) | 5 | 2.95 | 2.73 | 2.81 |
-| THD of I, 20 samples, mean + 3 sigma (%) | 5 (own) | 8.41, not met | | |
-| THD of Q (%), zero-crossing error of Q (deg) | | 8.89, 7.71 | 9.05, 7.59 | 4.63, 4.62 |
-| start-up to 90 % of the final amplitude (us) | 50 | 2.97 | 10.2 | 11.8 |
-| supply current (uA) | 700 at tt | 394 | | |
-| supply current with en low (nA), run O1 | | 19 | 0.8 | 3,288 |
-| I and Q amplitudes (uA) | | 4.97, 3.96 | 4.80, 3.93 | 3.91, 3.00 |
-| excess loop gain eps, code 12 | 0.04 to 0.20 (own) | 0.171 | 0.149 | 0.130 |
-| eps, 20 samples, mean - 3 sigma | 0.03 (own) | -0.086, not met | -0.192, not met | -0.070, not met |
-| I amplitude at code 0 / code 31, 1.62 V, -40 and 105 C (uA) | 2 (own) | 2.53, 2.66 / 7.72, 9.12 | 2.53, 3.10 / 7.64, 8.65 | 2.53, 0.86 (not met) / 7.72, 9.04 |
-| vcm buffer phase margin, worst of three loops (deg) | 45 | 52.8 | 53.6 | 50.6 |
-| comparator valid after enable (us) | 5 | 0.44 | 0.46 | 0.45 |
-| comparator offset, 20 samples, 3 sigma (nA) | +-300 (own) | -197 to 229 | -222 to 254 | -171 to 204 |
-| tuning ratio by iref (stretch) | 2 | 3.16 | | |
-| trim_sar after routing: violations, setup / hold slack (ns) | 0, 0 | 0, 4.38 / 0.105 (slow and fast corners, 5 % derate) | | |
-| trim_sar cells after routing, tap cells aside | 400 (plan) | 467, not met | | |
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| frequency at code 12, untrimmed, from comp (MHz) | 1.8 to 2.2 at tt, 1.55 to 2.9 | 2.017 | 1.909 | 2.038 | macro, extracted core |
+| trimmed frequency error at 1.62 / 1.8 / 1.98 V (%) | +-3 | 0.79 / 0.86 / -0.45 | 0.23 / 0.54 / 0.36 | 0.30 / 0.15 / -0.26 | macro, extracted core |
+| code chosen by the search at 1.62 / 1.8 / 1.98 V | | 13 / 12 / 11 | 15 / 14 / 13 | 11 / 10 / 9 | search on the model fitted to the macro |
+| model against transistors at the corner's own supply and temperature (%) | +-3 | -0.31 | 0.07 | 0.70 | model against macro |
+| drift at -40 / 105 C, code held (%) | +-25 | 4.8 / -3.3 | 3.0 / -1.6 | 6.5 / -6.5 | macro, extracted core |
+| I/Q phase error (deg) | +-3 | 1.10 | 0.77 | 1.30 | macro, extracted core |
+| I/Q phase error, 20 mismatch samples, mean +- 3 sigma (deg) | +-3 | 0.65 to 1.65 | | | macro, extracted core |
+| THD of I (%) | 5 | 2.95 | 2.73 | 2.81 | macro, extracted core |
+| THD of I, 20 samples, mean + 3 sigma (%) | 5 (own) | 8.41, not met | | | macro, extracted core |
+| THD of Q (%), zero-crossing error of Q (deg) | | 8.89, 7.71 | 9.05, 7.59 | 4.63, 4.62 | macro, extracted core |
+| start-up to 90 % of the final amplitude (us) | 50 | 2.97 | 10.2 | 11.8 | macro, extracted core |
+| supply current (uA) | 700 at tt | 394 | | | macro, extracted core |
+| supply current with en low (nA), run O1 | | 19 | 0.8 | 3,288 | macro, extracted core |
+| I and Q amplitudes (uA) | | 4.97, 3.96 | 4.80, 3.93 | 3.91, 3.00 | macro, extracted core |
+| excess loop gain eps, code 12 | 0.04 to 0.20 (own) | 0.171 | 0.149 | 0.130 | macro, extracted core |
+| eps, 20 samples, mean - 3 sigma | 0.03 (own) | -0.086, not met | -0.192, not met | -0.070, not met | macro, extracted core |
+| I amplitude at code 0 / code 31, 1.62 V, -40 and 105 C (uA) | 2 (own) | 2.53, 2.66 / 7.72, 9.12 | 2.53, 3.10 / 7.64, 8.65 | 2.53, 0.86 (not met) / 7.72, 9.04 | macro, extracted core |
+| vcm buffer phase margin, worst of three loops (deg) | 45 | 52.8 | 53.6 | 50.6 | block schematic |
+| comparator valid after enable (us) | 5 | 0.44 | 0.46 | 0.45 | block schematic |
+| comparator offset, 20 samples, 3 sigma (nA) | +-300 (own) | -197 to 229 | -222 to 254 | -171 to 204 | block schematic |
+| tuning ratio by iref (stretch) | 2 | 3.16 | | | macro, extracted core |
+| trim_sar after routing: violations, setup / hold slack (ns) | 0, 0 | 0, 4.38 / 0.105 (slow and fast corners, 5 % derate) | | | routed logic (OpenROAD) |
+| trim_sar cells after routing, tap cells aside | 400 (plan) | 467, not met | | | routed logic (OpenROAD) |
 
 The supply current of the table is at tt alone, as the specification sets
 it; ss_cold and ff_hot draw 377 uA and 403 uA (run S5, wave bench). The drawn core
 measures 198.1 um by 148.2 um (29,372 um2) with 2,583 fF of wiring
 capacitance (run L3, doc/layout.rst). With the code held after a trim at
 1.8 V, the frequency moves 5.0 % at tt, 7.3 % at ss_cold and 5.0 % at
-ff_hot between 1.62 V and 1.98 V (run P2, `make pushing` at 02d442e,
+ff_hot between 1.62 V and 1.98 V (run P2, whole macro with the extracted core, `make pushing` at 02d442e,
 build/pushing); doc/failures.rst gives the cause.
 
 The four planted faults are [[fault]] entries, each a patch in tests/faults
