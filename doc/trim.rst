@@ -339,8 +339,11 @@ trim cases                     every tests/cases/trim_*.txt gives its written
                                count of a bound); and trim_us matches the
                                timing table
 late start, no start-up wait   trim_late_start.txt with STARTUP_CYCLES = 0
-                               keeps code 16 or more without a range error,
-                               which shows that the case catches the fault
+                               gives a code or a range_err other than the
+                               case's, which shows that the case catches the
+                               fault (at 9b86802: code 16, range_err 1,
+                               count 434, since the final-count bound of R16
+                               now flags the wrong MSB)
 done never rises               done held low (tests/logic/done_stuck.sv):
                                the harness prints the error line and exits
                                non-zero
