@@ -154,6 +154,7 @@ Measured on this machine (8 cores):
 | whole sign-off run S4 | 27.7 min wall, 203 CPU min | 30 min on 8 cores |
 | whole sign-off run S5 | 30.4 min wall (spec 25.5 min, faults 4.9 min with the DAC fault on model_agreement), sharing the machine with runs Y2, N1 and O1 | 30 min on 8 cores |
 | .ci/run in a fresh clone with an empty HOME at commit 19d5cb2 | 27.8 min wall (1,670 s), of which 26.1 min in the spec check of signoff/qosc.toml and 56 s in its faults; 5 passed, 0 failed | 30 min on 8 cores |
+| .ci/run in a fresh clone with an empty HOME at ed26c6c and 9b86802 | 28.0 min (1,682 s) and 30.2 min (1,812 s), spec check 25.9 and 28.0 min; 6 passed, 0 failed in both. The budget is met or missed by seconds from run to run | 30 min on 8 cores |
 
 ## Ports
 
