@@ -12,7 +12,9 @@ ezp    zp    0     vcm 0 1
 ezm    zm    0     vcm 0 1
 ezp2   zp2   0     vcm 0 1
 ezm2   zm2   0     vcm 0 1
-xdut   y x zp zp2 zm zm2 ib4 vcasn vcasp vdd 0 cccii_zp2m2
+ezp3   zp3   0     vcm 0 1
+ezm3   zm3   0     vcm 0 1
+xdut   y x zp zp2 zm zm2 zp3 zm3 ib4 vcasn vcasp vdd 0 cccii_zp3m3
 
 .control
 dc ix -2u 2u 0.05u

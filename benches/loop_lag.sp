@@ -22,12 +22,14 @@ vc2    c2    0     {vdd*ccode2}
 vc1    c1    0     {vdd*ccode1}
 vc0    c0    0     {vdd*ccode0}
 
-xdac   iref f4 f3 f2 f1 f0 en idac vdd 0 trim_dac
-xbias  idac c2 c1 c0 en ib1 ib2 ib3 ib4 ilim ibvcm ibcomp vcasn vcasp vdd 0 bias
+vagc   agc   0     0
+xdac   iref f4 f3 f2 f1 f0 en idac iset vdd 0 trim_dac
+xbias  idac c2 c1 c0 en ib1c ib2 ib3 ib4 ilim ibvcm ibcomp vcasn vcasp vdd 0 bias
 xvcm   ibvcm en vcm vcm_a vcm_b vdd 0 vcm
+xagc   agc en detp detm iset ib1c ib1 vcm vdd 0 agc
 xap    lin iout_q n4ap vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd 0 allpass
 vsap   n4ap  n4    0
-xc4    n4    vcm_b iout_i cmpp limz cmpn ib4 vcasn vcasp vdd 0 cccii_zp2m2
+xc4    n4    vcm_b iout_i cmpp limz cmpn detp detm ib4 vcasn vcasp vdd 0 cccii_zp3m3
 xnode  n4    en    vdd   0     node4
 vsz    limz  lim   0
 xlim   lim   fb    ilim  en    vcasn vcasp vdd 0 limiter

@@ -17,7 +17,8 @@ vf0    f0    0     0
 vc2    c2    0     {vdd*ccode2}
 vc1    c1    0     {vdd*ccode1}
 vc0    c0    0     {vdd*ccode0}
-xfix   vdd 0 en f4 f3 f2 f1 f0 c2 c1 c0 iout_i iout_q comp qosc_fixture
+vagc   agc   0     0
+xfix   vdd 0 en agc f4 f3 f2 f1 f0 c2 c1 c0 iout_i iout_q comp qosc_fixture
 
 vmid   mid   0     0.9
 vsi    iout_i li   0

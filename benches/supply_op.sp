@@ -12,7 +12,8 @@ bias currents and Rx against the supply
 .include biasing.sp
 
 vdd    vdd   0     {vdd}
-xfix   vdd 0 en f4 f3 f2 f1 f0 c2 c1 c0 iout_i iout_q comp qosc_fixture
+vagc   agc   0     0
+xfix   vdd 0 en agc f4 f3 f2 f1 f0 c2 c1 c0 iout_i iout_q comp qosc_fixture
 vmid   mid   0     0.9
 ril    iout_i mid  5k
 rql    iout_q mid  5k
@@ -37,7 +38,9 @@ ez4a   z4a   0     vcm 0 1
 ez4b   z4b   0     vcm 0 1
 ez4c   z4c   0     vcm 0 1
 ez4d   z4d   0     vcm 0 1
-xr4    y x4 z4a z4b z4c z4d ibs4 vcasn vcasp vdd 0 cccii_zp2m2
+ez4e   z4e   0     vcm 0 1
+ez4f   z4f   0     vcm 0 1
+xr4    y x4 z4a z4b z4c z4d z4e z4f ibs4 vcasn vcasp vdd 0 cccii_zp3m3
 
 * the CCCII2 variant on a fixed 6 uA, so only the core sees the supply
 ib5    ibs5  0     6u

@@ -367,3 +367,71 @@ proc measure::circular_mean_deg {angles} {
     }
     return [quadrature_error_deg 0.0 [expr {atan2($y, $x) * 180 / $pi + 90.0}]]
 }
+
+# time from `from` after which every cycle's swing stays within band
+# (a fraction) of final; the swing must enter the band at least once
+proc measure::settle_band {t y f from stop band final} {
+    if {$final <= 0 || $band <= 0} {
+        error "measure: settling needs a positive final swing and band"
+    }
+    set swings [cycle_swings $t $y $f $from $stop]
+    if {[llength $swings] < 2} {
+        error "measure: too few periods after [expr {$from * 1e6}] us to settle"
+    }
+    set last_out $from
+    set inside 0
+    foreach swing $swings {
+        lassign $swing end value
+        if {abs($value - $final) > $band * $final} {
+            set last_out $end
+            set inside 0
+        } else {
+            set inside 1
+        }
+    }
+    if {!$inside} {
+        error "measure: the swing ends outside [expr {100.0 * $band}] % of its final value"
+    }
+    return [expr {$last_out - $from}]
+}
+
+# response of the swing to a step at `at`: the swings before it and at
+# the end (each the mean of `cycles` periods), the overshoot past the
+# final swing in percent of the change, and the settling to within band
+# of the change
+proc measure::step_response {t y f at stop cycles band} {
+    set before [final_swing $t $y $f $at $cycles]
+    set after [final_swing $t $y $f $stop $cycles]
+    set change [expr {$after - $before}]
+    if {abs($change) < 1e-3 * abs($after) || $after <= 0} {
+        error "measure: the swing did not move with the step"
+    }
+    set peak 0.0
+    set last_out $at
+    foreach swing [cycle_swings $t $y $f $at $stop] {
+        lassign $swing end value
+        set past [expr {($value - $after) / $change}]
+        if {$past > $peak} {
+            set peak $past
+        }
+        if {abs($value - $after) > $band * abs($change)} {
+            set last_out $end
+        }
+    }
+    return [list $before $after [expr {100.0 * $peak}] [expr {$last_out - $at}]]
+}
+
+# smallest swing over the periods from `from` to `stop`, over final
+proc measure::min_ratio {t y f from stop final} {
+    if {$final <= 0} {
+        error "measure: the ratio needs a positive final swing"
+    }
+    set least Inf
+    foreach swing [cycle_swings $t $y $f $from $stop] {
+        set least [expr {min($least, [lindex $swing 1])}]
+    }
+    if {$least == Inf} {
+        error "measure: no periods between [expr {$from * 1e6}] us and [expr {$stop * 1e6}] us"
+    }
+    return [expr {$least / $final}]
+}

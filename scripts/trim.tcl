@@ -19,6 +19,13 @@ namespace eval trim {
     variable target_hz 2.0e6
     # supply of the decks when set, in place of the run's
     variable supply {}
+    # agc pin: a level from the start (0 runs the condition code, 1 the
+    # amplitude loop), or a list of {time level} steps
+    variable agc 0
+    # more deck lines, such as .param overrides of the fixture, and more
+    # vectors to save
+    variable extra {}
+    variable save {}
 }
 
 proc trim::fail {message} {
@@ -58,11 +65,41 @@ proc trim::bit_source {name node bit steps} {
     return "$name $node 0 pwl([join $points { }])"
 }
 
+# agc pin source: a level, or {time level} steps with 1 ns edges
+proc trim::agc_source {agc} {
+    if {[llength $agc] == 1} {
+        if {$agc ni {0 1}} {
+            fail "agc level '$agc' is not 0 or 1"
+        }
+        return "vagc agc 0 {$agc*vdd}"
+    }
+    lassign [lindex $agc 0] time level
+    if {$time != 0} {
+        set level 0
+    } else {
+        set agc [lrange $agc 1 end]
+    }
+    set points [list "0 {$level*vdd}"]
+    foreach step $agc {
+        lassign $step time next
+        if {$next ni {0 1}} {
+            fail "agc level '$next' is not 0 or 1"
+        }
+        lappend points [format "%.4e {%d*vdd} %.4e {%d*vdd}" $time $level [expr {$time + 1e-9}] $next]
+        set level $next
+    }
+    lappend points "1 {$level*vdd}"
+    return "vagc agc 0 pwl([join $points { }])"
+}
+
 # the whole macro in its bench fixture, fcode stepping as steps gives; the
 # kit's standard cells come with the header from the configuration
 proc trim::deck {title steps stop {temp {}}} {
     variable root
     variable supply
+    variable agc
+    variable extra
+    variable save
     set lines [list "* $title" \
         ".include [env SIGNOFF_HEADER]" \
         ".include [env SIGNOFF_NETLIST]"]
@@ -75,9 +112,11 @@ proc trim::deck {title steps stop {temp {}}} {
     foreach level {spice/qosc.sp spice/integrator.sp benches/fixture.sp benches/ccode.sp} {
         lappend lines ".include [file join $root $level]"
     }
+    lappend lines {*}$extra
     lappend lines \
         "vdd vdd 0 {vdd}" \
         "ven en 0 pwl(0 0 1u 0 1.001u {vdd})" \
+        [agc_source $agc] \
         [bit_source vf4 f4 4 $steps] \
         [bit_source vf3 f3 3 $steps] \
         [bit_source vf2 f2 2 $steps] \
@@ -86,7 +125,7 @@ proc trim::deck {title steps stop {temp {}}} {
         "vc2 c2 0 {vdd*ccode2}" \
         "vc1 c1 0 {vdd*ccode1}" \
         "vc0 c0 0 {vdd*ccode0}" \
-        "xfix vdd 0 en f4 f3 f2 f1 f0 c2 c1 c0 iout_i iout_q comp qosc_fixture" \
+        "xfix vdd 0 en agc f4 f3 f2 f1 f0 c2 c1 c0 iout_i iout_q comp qosc_fixture" \
         "vmid mid 0 0.9" \
         "vsi iout_i li 0" \
         "ril li mid 5k" \
@@ -94,14 +133,14 @@ proc trim::deck {title steps stop {temp {}}} {
         "vsq iout_q lq 0" \
         "rql lq mid 5k" \
         "cql lq mid 1p" \
-        ".save v(comp) i(vsi) i(vsq) i(vdd)" \
+        ".save v(comp) i(vsi) i(vsq) i(vdd) $save" \
         ".tran 10n $stop" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "option numdgt=8" \
         "run" \
-        "wrdata [file join [env SIGNOFF_DIR] wave.txt] v(comp) i(vsi) i(vsq) i(vdd)" \
+        "wrdata [file join [env SIGNOFF_DIR] wave.txt] v(comp) i(vsi) i(vsq) i(vdd) $save" \
         ".endc" \
         ".end"
     return [join $lines \n]

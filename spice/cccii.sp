@@ -144,17 +144,20 @@ xzm1   zm1 vbn pa pb vcasn vcasp vdd vss cccii_zminus
 xzm2   zm2 vbn pa pb vcasn vcasp vdd vss cccii_zminus
 .ends
 
-* CCCII4: Z+ for I, Z- into the limiter, Z+ and Z- for the comparator
+* CCCII4: Z+ for I, Z- into the limiter, Z+ and Z- for the comparator, Z+
+* and Z- for the amplitude detector
 * It stays a schematic, so it carries the wire load estimate that the drawn
 * cells get from extraction; its X-to-Z pole depends on ga and gb. The inner
 * nets take the capacitance extracted on the same nets of the drawn core.
-.subckt cccii_zp2m2 y x zp1 zp2 zm1 zm2 ib vcasn vcasp vdd vss
+.subckt cccii_zp3m3 y x zp1 zp2 zm1 zm2 zp3 zm3 ib vcasn vcasp vdd vss
 xcore  y x ib vcasn vcasp vbn ga gb h g1 g2 f vdd vss cccii_core
 xzp1 zp1 ib h ga gb vcasn vdd vss cccii_zplus
 xzp2 zp2 ib h ga gb vcasn vdd vss cccii_zplus
 xpm    pa pb ga gb vcasn vcasp vdd vss cccii_pmirror
 xzm1   zm1 vbn pa pb vcasn vcasp vdd vss cccii_zminus
 xzm2   zm2 vbn pa pb vcasn vcasp vdd vss cccii_zminus
+xzp3 zp3 ib h ga gb vcasn vdd vss cccii_zplus
+xzm3   zm3 vbn pa pb vcasn vcasp vdd vss cccii_zminus
 
 * wire load estimate
 cwy    y    vss  6f
@@ -172,4 +175,6 @@ cwzp1  zp1  vss  5f
 cwzp2  zp2  vss  5f
 cwzm1  zm1  vss  5f
 cwzm2  zm2  vss  5f
+cwzp3  zp3  vss  5f
+cwzm3  zm3  vss  5f
 .ends

@@ -2,10 +2,11 @@
 * in is node 4. CCCII4's X sits on vcm_b, so its Z+ copies deliver
 * (v(in) - vcm_b)/Rx4 (i and cmp_p) and its Z- copies the inverse (cmp_n,
 * and the copy into the limiter, which bounds its swing with soft knees to
-* +-ilim). The loop therefore closes with the Z- sense.
+* +-ilim). The loop therefore closes with the Z- sense. det_p and det_m
+* are a Z+ and a Z- copy for the amplitude detector.
 
-.subckt integrator in fb i cmp_p cmp_n vcm_b ib ilim en vcasn vcasp vdd vss
-xc4    in    vcm_b i     cmp_p lim   cmp_n ib vcasn vcasp vdd vss cccii_zp2m2
+.subckt integrator in fb i cmp_p cmp_n det_p det_m vcm_b ib ilim en vcasn vcasp vdd vss
+xc4    in    vcm_b i     cmp_p lim   cmp_n det_p det_m ib vcasn vcasp vdd vss cccii_zp3m3
 
 xnode  in    en    vdd   vss   node4
 xlim   lim   fb    ilim  en    vcasn vcasp vdd   vss limiter

@@ -5,7 +5,7 @@
 * four and two units (the same device at a quarter and half the current),
 * so every weight is made of one geometry.
 
-.subckt trim_dac iref fcode4 fcode3 fcode2 fcode1 fcode0 en idac vdd vss
+.subckt trim_dac iref fcode4 fcode3 fcode2 fcode1 fcode0 en idac iset vdd vss
 
 * enable
 * en low parks iref on vss and pulls the unit gates down
@@ -32,6 +32,13 @@ xb3    db    nd    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd
 xb4    db    nd    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb5    db    nd    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbs    idac  en    db    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* setpoint of the amplitude loop: iu, four units in series like bit 0,
+* taken before the switches so that it does not follow fcode
+xusa   iset  nd    susa  vss  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xusb   susa  nd    susb  vss  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xusc   susb  nd    susc  vss  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xusd   susc  nd    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 0: iu, four units in series
 xu0a   d0    nd    s0a   vss  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
