@@ -263,28 +263,44 @@ proc measure::t90 {t y f enable stop {final_cycles 10}} {
 }
 
 # mean delay from each rising crossing of reference through its mean to the
-# next rising edge of signal through threshold, modulo the period 1/f: an
-# edge that leads the crossing by x reads as 1/f - x, the same edge timing
-# for a periodic signal
+# next rising edge of signal through threshold. The mean of reference is
+# taken over whole periods, because a window of a few cycles with a part
+# period left over moves it, and the crossings with it, by nanoseconds. The
+# delays are averaged as phases of the period 1/f and the mean is returned
+# in [0, 1/f): readings that straddle a period end (edges that fall close
+# to the crossing) then average to a delay near 0, not to half a period,
+# and an edge that leads the crossing by x reads as 1/f - x, the same edge
+# timing for a periodic signal.
 proc measure::edge_delay {t reference signal threshold f from to} {
-    set centre [mean $t $reference $from $to]
+    if {$f <= 0} {
+        error "measure: an edge delay needs a positive frequency"
+    }
+    set period [expr {1.0 / $f}]
+    set cycles [expr {int(floor(($to - $from) * $f))}]
+    if {$cycles < 1} {
+        error "measure: the window from $from to $to holds no whole period"
+    }
+    set centre [window_mean $t $reference $from [expr {$from + $cycles * $period}]]
     set zero [crossings $t $reference $centre rise $from $to]
     set edges [crossings $t $signal $threshold rise $from $to]
-    set period [expr {1.0 / $f}]
-    set delays {}
+    set phases {}
     foreach edge $edges {
         set last {}
         foreach crossing $zero {
             if {$crossing <= $edge} {set last $crossing}
         }
         if {$last ne {}} {
-            lappend delays [expr {fmod($edge - $last, $period)}]
+            lappend phases [expr {360.0 * ($edge - $last) * $f}]
         }
     }
-    if {[llength $delays] < 3} {
+    if {[llength $phases] < 3} {
         error "measure: too few edges after reference crossings to read a delay"
     }
-    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    set delay [expr {[circular_mean_deg $phases] / 360.0 * $period}]
+    if {$delay < 0} {
+        set delay [expr {$delay + $period}]
+    }
+    return $delay
 }
 
 # half the peak-to-peak of y over each period 1/f from start, so a DC shift

@@ -180,7 +180,30 @@ proc trim::startup_model {table f enable stop final} {
 # one transient: code a from enable, code b from 30 us
 proc trim::characterise {codes temp} {
     lassign $codes first second
-    set table [simulate characterise_${first}_$second [deck "characterisation at codes $first and $second" [list [list 0 $first] [list 30e-6 $second]] 55u $temp]]
+    set text [deck "characterisation at codes $first and $second" [list [list 0 $first] [list 30e-6 $second]] 55u $temp]
+
+    # fine steps for the comparator delay
+    # The 10 ns step of the deck would place the comp edges only to a few
+    # ns. A source with a pwl corner every 1.5 ns holds ngspice's step under
+    # 1 ns from 26.5 us to 29.5 us (at least four periods at code a), while
+    # the rest of the transient keeps its own step.
+    set window {26.5e-6 29.5e-6}
+    set fine [list "vfine fine 0 pwl(0 0"]
+    lassign $window start stop
+    for {set k 0} {$start + $k * 1.5e-9 <= $stop} {incr k 8} {
+        set corners {}
+        for {set n $k} {$n < $k + 8 && $start + $n * 1.5e-9 <= $stop} {incr n} {
+            lappend corners [format "%.7e 0" [expr {$start + $n * 1.5e-9}]]
+        }
+        lappend fine "+ [join $corners]"
+    }
+    lappend fine "+ )" "rfine fine 0 1k" ".tran "
+    if {[string first "\n.tran " $text] < 0} {
+        fail "the characterisation deck has no .tran line"
+    }
+    set text [string map [list "\n.tran " "\n[join $fine \n]"] $text]
+
+    set table [simulate characterise_${first}_$second $text]
     set fa [comp_frequency $table 15e-6 29.5e-6]
     set fb [comp_frequency $table 40e-6 54.5e-6]
     set t [measure::column $table time]
@@ -195,7 +218,7 @@ proc trim::characterise {codes temp} {
     set f12 [expr {$fa * (($b + 12.0) / ($b + $first)) ** $alpha}]
     return [dict create \
         f12_hz $f12 b $b alpha $alpha \
-        tdelay_ns [expr {1e9 * [comp_delay $table $fa 15e-6 29.5e-6]}] \
+        tdelay_ns [expr {1e9 * [comp_delay $table $fa {*}$window]}] \
         eps $eps amp $amp a0 [expr {0.2 * $amp}] tstart_us [expr {1e6 * $tstart}] \
         fa_hz $fa fb_hz $fb codes $codes]
 }

@@ -220,6 +220,45 @@ test edge-delay-silent {a comparator that never toggles fails} -body {
     measure::edge_delay $t $i [wave $t {expr {0.0}}] 0.9 2e6 2e-6 18e-6
 } -returnCodes error -match glob -result {*too few edges*}
 
+# comp high for half of each period of 1/f from k/f + the k-th of offsets,
+# taken in turn
+proc square {t f offsets} {
+    set period [expr {1.0 / $f}]
+    set count [llength $offsets]
+    set y {}
+    foreach time $t {
+        set n [expr {int(floor($time * $f))}]
+        set level 0.0
+        foreach k [list [expr {$n - 1}] $n [expr {$n + 1}]] {
+            set start [expr {$k * $period + [lindex $offsets [expr {$k % $count}]]}]
+            if {$time >= $start && $time < $start + $period / 2} {
+                set level 1.8
+            }
+        }
+        lappend y $level
+    }
+    return $y
+}
+
+test edge-delay-straddle {edges 8 ns after and 4 ns ahead of the crossing in turn read 2 ns, not half a period} -body {
+    set i [wave $t {expr {1e-6 * sin(2 * acos(-1) * 2e6 * $time)}}]
+    set comp [square $t 2e6 {8e-9 -4e-9}]
+    format %.1f [expr {1e9 * [measure::edge_delay $t $i $comp 0.9 2e6 2e-6 18e-6]}]
+} -result 2.0
+
+test edge-delay-short-window {a window of 3.5 periods with an offset on I still reads 20 ns} -body {
+    # the mean over the whole window sits 0.09 uA above the offset, which
+    # would move every crossing by 7 ns
+    set i [wave $t {expr {2e-6 + 1e-6 * sin(2 * acos(-1) * 2e6 * $time)}}]
+    set comp [square $t 2e6 {20e-9}]
+    expr {abs(1e9 * [measure::edge_delay $t $i $comp 0.9 2e6 3.99e-6 5.74e-6] - 20.0) < 1.5}
+} -result 1
+
+test edge-delay-no-period {a window shorter than one period fails} -body {
+    set i [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    measure::edge_delay $t $i [square $t 2e6 {20e-9}] 0.9 2e6 2e-6 2.4e-6
+} -returnCodes error -match glob -result {*no whole period*}
+
 test settle-levels {20 % and 80 % of a 1 us growth from 1 % at 2 us} -body {
     set y [wave $t {expr {$time < 2e-6 ? 0.0 : sin(2 * acos(-1) * 2e6 * $time) / (1 + 99 * exp(-($time - 2e-6) / 1e-6))}}]
     set t20 [measure::settle_time $t $y 2e6 2e-6 20e-6 0.2 1.0]
