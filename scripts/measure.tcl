@@ -383,3 +383,36 @@ proc measure::circular_mean_deg {angles} {
     }
     return [quadrature_error_deg 0.0 [expr {atan2($y, $x) * 180 / $pi + 90.0}]]
 }
+
+# excess gain of an opened oscillator loop from its AC response: at the last
+# fall of the phase through 0 degrees, the gain less one; frequency and gain
+# are interpolated linearly between the two points either side. Returns
+# {f0 eps}.
+proc measure::loop_excess_gain {frequency gain phase} {
+    set count [llength $frequency]
+    if {$count < 2 || [llength $gain] != $count || [llength $phase] != $count} {
+        error "measure: frequency, gain and phase lists differ in length or are empty"
+    }
+    foreach list [list $frequency $gain $phase] {
+        foreach value $list {
+            if {![string is double -strict $value] || !($value == $value && abs($value) < Inf)} {
+                error "measure: '$value' in the loop response is not a number"
+            }
+        }
+    }
+    set found {}
+    for {set k 1} {$k < $count} {incr k} {
+        set before [lindex $phase [expr {$k - 1}]]
+        set after [lindex $phase $k]
+        if {$before > 0 && $after <= 0} {
+            set w [expr {$before / ($before - $after)}]
+            set f0 [expr {[lindex $frequency [expr {$k - 1}]] + $w * ([lindex $frequency $k] - [lindex $frequency [expr {$k - 1}]])}]
+            set g0 [expr {[lindex $gain [expr {$k - 1}]] + $w * ([lindex $gain $k] - [lindex $gain [expr {$k - 1}]])}]
+            set found [list $f0 [expr {$g0 - 1.0}]]
+        }
+    }
+    if {$found eq {}} {
+        error "measure: the loop phase never falls through 0 degrees"
+    }
+    return $found
+}

@@ -159,22 +159,52 @@ proc trim::comp_delay {table f from to} {
     return $delay
 }
 
-# start-up of I after the enable step: the time its swing first stays above
-# 20 % of its final amplitude, and the growth rate from 20 % to 80 %, as the
-# model's tstart, a0 = 0.2*amp and eps (sigma = eps*w0/2). The loop comes out
-# of its bias and servo settling in a few cycles, so this eps describes the
-# start-up envelope; the small-signal excess gain is loop_ac's.
-proc trim::startup_model {table f enable stop final} {
+# start-up of I after the enable step and the loop's growth, as the model's
+# tstart (the time the swing of I first stays above 20 % of its final
+# amplitude, so a0 = 0.2*amp) and eps (sigma = eps*w0/2)
+# I rails for a few microseconds after enable and then swings at nearly its
+# final amplitude within a period, which leaves no exponential part of the
+# envelope to fit. eps is therefore the excess gain of the opened loop at
+# code 12 (the wiring of benches/loop_open.sp, as loop_ac) at the same
+# corner.
+proc trim::startup_model {table f enable stop final temp} {
+    variable root
+    variable supply
     set t [measure::column $table time]
     set i [measure::column $table i(vsi)]
-    if {[catch {
-        set t20 [measure::settle_time $t $i $f $enable $stop 0.2 $final]
-        set t80 [measure::settle_time $t $i $f $enable $stop 0.8 $final]
-    } message]} {
-        fail "start-up: $message"
+    if {[catch {measure::settle_time $t $i $f $enable $stop 0.2 $final} t20]} {
+        fail "start-up: $t20"
     }
-    set span [expr {max($t80 - $t20, 0.5 / $f)}]
-    return [list $t20 [expr {2.0 * log(4.0) / (2.0 * acos(-1) * $f * $span)}]]
+
+    set lines [list "* opened loop at code 12" \
+        ".include [env SIGNOFF_HEADER]" \
+        ".include [env SIGNOFF_NETLIST]"]
+    if {$temp ne ""} {
+        lappend lines ".temp $temp"
+    }
+    if {$supply ne ""} {
+        lappend lines ".param vdd=$supply"
+    }
+    lappend lines \
+        ".include [file join $root benches ccode.sp]" \
+        ".include [file join $root benches loop_open.sp]" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=8" \
+        "op" \
+        "ac dec 50 1k 100meg" \
+        "let gain = mag(i(vret))" \
+        "let phase = 180/pi*cph(i(vret))" \
+        "wrdata [file join [env SIGNOFF_DIR] wave.txt] gain phase" \
+        ".endc" \
+        ".end"
+    set response [simulate loop_gain [join $lines \n]]
+    if {[catch {measure::loop_excess_gain [measure::column $response frequency] \
+            [measure::column $response gain] [measure::column $response phase]} loop]} {
+        fail "loop gain: $loop"
+    }
+    return [list $t20 [lindex $loop 1]]
 }
 
 # one transient: code a from enable, code b from 30 us
@@ -212,7 +242,7 @@ proc trim::characterise {codes temp} {
         fail "start-up at code $first: $result"
     }
     lassign $result t90 amp
-    lassign [startup_model $table $fa 1e-6 29.5e-6 $amp] tstart eps
+    lassign [startup_model $table $fa 1e-6 29.5e-6 $amp $temp] tstart eps
     variable b
     set alpha [expr {log($fb / $fa) / log(($b + $second) / ($b + $first))}]
     set f12 [expr {$fa * (($b + 12.0) / ($b + $first)) ** $alpha}]

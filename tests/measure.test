@@ -267,6 +267,50 @@ test settle-levels {20 % and 80 % of a 1 us growth from 1 % at 2 us} -body {
     list [expr {$t20 - 1e-6 * log(99 / 4.0) >= 0 && $t20 - 1e-6 * log(99 / 4.0) < 0.8e-6}] [expr {$t80 - 1e-6 * log(396.0) >= 0 && $t80 - 1e-6 * log(396.0) < 0.8e-6}]
 } -result {1 1}
 
+# open-loop response of a band-pass loop at 50 points a decade from 1 kHz
+# to 100 MHz: gain 1 + eps and phase 0 at f0, +90 below and -90 above
+proc loop_response {eps f0 {shift 0.0}} {
+    set out {{} {} {}}
+    for {set k 0} {$k <= 250} {incr k} {
+        set f [expr {1e3 * 10 ** ($k / 50.0)}]
+        set x [expr {$f / $f0}]
+        lset out 0 end+1 $f
+        lset out 1 end+1 [expr {(1 + $eps) * $x / hypot(1 - $x * $x, $x)}]
+        lset out 2 end+1 [expr {90.0 - atan2($x, 1 - $x * $x) * 180 / acos(-1) + $shift}]
+    }
+    return $out
+}
+
+test loop-gain-known {a loop with an excess gain of 0.12 at 2 MHz reads 0.120 at 2.000 MHz} -body {
+    lassign [measure::loop_excess_gain {*}[loop_response 0.12 2e6]] f0 eps
+    list [format %.3f [expr {$f0 / 1e6}]] [format %.3f $eps]
+} -result {2.000 0.120}
+
+test loop-gain-order {a larger excess gain reads larger, in either order} -body {
+    set out {}
+    foreach pair {{0.05 0.2} {0.2 0.05}} {
+        lassign $pair first second
+        set a [lindex [measure::loop_excess_gain {*}[loop_response $first 2e6]] 1]
+        set b [lindex [measure::loop_excess_gain {*}[loop_response $second 2e6]] 1]
+        lappend out [expr {($b - $a) * ($second - $first) > 0 && abs($a - $first) < 0.005 && abs($b - $second) < 0.005}]
+    }
+    set out
+} -result {1 1}
+
+test loop-gain-wrong-sense {a loop whose phase never falls through 0 fails} -body {
+    measure::loop_excess_gain {*}[loop_response 0.12 2e6 -180.0]
+} -returnCodes error -match glob -result {*never falls through 0*}
+
+test loop-gain-garbled {a nan in the gain fails} -body {
+    lassign [loop_response 0.12 2e6] f g p
+    measure::loop_excess_gain $f [lreplace $g 150 150 nan] $p
+} -returnCodes error -match glob -result {*not a number*}
+
+test loop-gain-missing {an empty or short phase list fails} -body {
+    lassign [loop_response 0.12 2e6] f g p
+    list [catch {measure::loop_excess_gain $f $g {}}] [catch {measure::loop_excess_gain $f $g [lrange $p 0 end-1]} message] $message
+} -result {1 1 {measure: frequency, gain and phase lists differ in length or are empty}}
+
 proc write_file {name text} {
     set path [file join [temporaryDirectory] $name]
     set channel [open $path w]
