@@ -141,6 +141,38 @@ with the resistor and capacitor corners of the named corner) gave valid_us of
 0.457 and 0.446, delay_ns of 21.8 and 24.3, offset_na of 2.9 and 4.4 and
 hysteresis_na of 171 and 164.
 
+Delay in the trim model
+-----------------------
+
+The trim bench reads the model's comparator delay (tdelay_ns) from the
+characterisation transient of the whole macro, at the lower of its two codes
+(6, or 8 for the spare pair). It is the mean delay from each rising crossing
+of the I output current through its mean to the next rising edge of comp
+through vdd/2. That transient has a maximum step of 10 ns, which places a
+comp edge only to a few nanoseconds, so a dummy source (a piecewise-linear
+voltage held at 0 V into 1 kOhm) with a corner every 1.5 ns is added to the
+deck from 26.5 us to 29.5 us. Every corner is a breakpoint, and ngspice then
+keeps its step under 0.8 ns in that window, where the delay is read (at
+least four periods). The rest of the transient keeps its own step. The mean
+of I is taken over whole periods, and the delays of the single edges are
+averaged as phases of the period, so that readings on both sides of a period
+boundary do not average to half a period. An edge that always leads the
+crossing reads as the period less its lead, which gives the model the same
+edge timing.
+
+The trim bench at tt, 27 C, 1.8 V was run at commit 3f9e9af with::
+
+    signoff sim signoff/qosc.toml trim --corner tt --at temp=27 --at vdd=1.8 --samples 0 --out build/runs/trim_delay
+
+It read 27.64 ns, with the five edges of the window between 27.57 ns and
+27.70 ns. The same bench at 61f34b1 (folder build/runs/trim_base), with the
+delay read from the 10 ns samples from 15 us to 29.5 us, gave 25.84 ns. The
+code (12, 402 counts) and the trimmed frequency (2.0171 MHz) are unchanged.
+The characterisation transient took 139 s in place of 83 s, and the whole
+bench 209 s in place of 150 s. This delay is measured in the macro, from the
+I output to comp, so it differs from delay_ns of comp_start. ss_cold and
+ff_hot were not run again.
+
 Bias range and input errors
 ---------------------------
 
