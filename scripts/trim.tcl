@@ -95,6 +95,7 @@ proc trim::deck {title steps stop {temp {}}} {
         "rql lq mid 5k" \
         "cql lq mid 1p" \
         ".save v(comp) i(vsi) i(vsq) i(vdd)" \
+        ".option [expr {[info exists ::env(SIGNOFF_KLU)] && $::env(SIGNOFF_KLU) == 0 ? {sparse} : {klu}}]" \
         ".tran 10n $stop" \
         ".control" \
         "set wr_singlescale" \
