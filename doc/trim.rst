@@ -266,6 +266,49 @@ i_out          out real  I phase
 q_out          out real  Q phase
 =============  ========  =================================================
 
+The trim bench (benches/trim.tcl with scripts/trim.tcl) sets these
+parameters from the transistors at its own corner. The characterisation
+transient gives f12_hz, alpha, tdelay_ns (doc/comparator.rst), amp and
+tstart_us, the time from en until the swing of I stays above 20 % of amp,
+with a0 = 0.2 amp.
+
+eps is the excess gain of the opened loop at code 12, taken from an AC run
+of the wiring of benches/loop_open.sp (as in the loop_ac bench) inside the
+same command bench, as the gain less one where the phase last falls through
+0 degrees. Before, eps was fitted to the rise of the I swing from 20 to 80 %
+of amp, with a floor of half a period on that span. At tt the current rails
+for about 3 us after en and then swings at 4.5 uA in its first whole period
+and 3.9 uA after it (characterise_6_20.txt of run trim_base below), so the
+rise was shorter than the floor and the fit returned the floor's figure. No
+exponential part of the envelope is left to fit at that corner, which is why
+the loop gain is used. The model now reaches amp about ln(5)/sigma after its
+kick (about 1.5 us at tt), where the transistors take under one period, but
+the search waits 70 us before its first window, so the code is not affected.
+
+=============================  ============  ============  ===========
+figure at tt, 27 C, 1.8 V      trim_base     trim_delay    trim_eps
+=============================  ============  ============  ===========
+commit                         61f34b1       3f9e9af       fb63248
+model_eps                      0.8825        0.8825        0.1710
+model_tdelay_ns                25.84         27.64         27.64
+model_amp (uA)                 3.870         3.857         3.857
+model_f12_hz (MHz)             2.0108        2.0105        2.0105
+code, count                    12, 402       12, 402       12, 402
+freq_mhz                       2.0171        2.0171        2.0171
+model_error_pct                -0.311        -0.326        -0.326
+wall time (s)                  150           209           208
+=============================  ============  ============  ===========
+
+Each run is ``signoff sim signoff/qosc.toml trim --corner tt --at temp=27
+--at vdd=1.8 --samples 0 --out build/runs/NAME`` at the commit given. The
+``--at`` options keep the single run at the corner's own temperature and
+supply, where the bench would otherwise add the three supplies of the
+freq_trimmed row. amp, the mean swing of the last ten periods before 29.5
+us, moved by 0.3 % from trim_base to trim_delay because those periods now
+fall in the window of fine steps. The loop_ac bench at tt at 61f34b1 (folder
+build/runs/loop_ac_base) printed eps = 0.1710 as well. ss_cold and ff_hot
+were not run again.
+
 Testbench
 ---------
 
