@@ -263,14 +263,13 @@ proc measure::t90 {t y f enable stop {final_cycles 10}} {
 }
 
 # mean delay from each rising crossing of reference through its mean to the
-# next rising edge of signal through threshold. The mean of reference is
-# taken over whole periods, because a window of a few cycles with a part
-# period left over moves it, and the crossings with it, by nanoseconds. The
-# delays are averaged as phases of the period 1/f and the mean is returned
-# in [0, 1/f): readings that straddle a period end (edges that fall close
-# to the crossing) then average to a delay near 0, not to half a period,
-# and an edge that leads the crossing by x reads as 1/f - x, the same edge
-# timing for a periodic signal.
+# next rising edge of signal through threshold
+# The mean is taken over whole periods, because a part period left over in
+# a short window moves the crossings by nanoseconds. The delays are averaged
+# as phases of 1/f, so readings on both sides of a period end do not average
+# to half a period, and the mean is returned in [0, 1/f): an edge that leads
+# the crossing by x reads as 1/f - x, the same edge timing for a periodic
+# signal.
 proc measure::edge_delay {t reference signal threshold f from to} {
     if {$f <= 0} {
         error "measure: an edge delay needs a positive frequency"
