@@ -95,7 +95,6 @@ proc trim::deck {title steps stop {temp {}}} {
         "rql lq mid 5k" \
         "cql lq mid 1p" \
         ".save v(comp) i(vsi) i(vsq) i(vdd)" \
-        ".option [expr {[info exists ::env(SIGNOFF_KLU)] && $::env(SIGNOFF_KLU) == 0 ? {sparse} : {klu}}]" \
         ".tran 10n $stop" \
         ".control" \
         "set wr_singlescale" \
@@ -219,20 +218,31 @@ proc trim::characterise {codes temp} {
     # 1 ns from 26.5 us to 29.5 us (at least four periods at code a), while
     # the rest of the transient keeps its own step.
     set window {26.5e-6 29.5e-6}
-    set fine [list "vfine fine 0 pwl(0 0"]
+    set added [list "vfine fine 0 pwl(0 0"]
     lassign $window start stop
     for {set k 0} {$start + $k * 1.5e-9 <= $stop} {incr k 8} {
         set corners {}
         for {set n $k} {$n < $k + 8 && $start + $n * 1.5e-9 <= $stop} {incr n} {
             lappend corners [format "%.7e 0" [expr {$start + $n * 1.5e-9}]]
         }
-        lappend fine "+ [join $corners]"
+        lappend added "+ [join $corners]"
     }
-    lappend fine "+ )" "rfine fine 0 1k" ".tran "
+    lappend added "+ )" "rfine fine 0 1k"
+
+    # KLU on this deck alone, unless a run sets klu=0
+    # KLU gave the same model, code and frequency, but moved q_zero_cross_deg
+    # of the wave deck by 0.3 degrees, so the other decks keep the default
+    # solver (doc/trim.rst).
+    if {[info exists ::env(SIGNOFF_KLU)] && $::env(SIGNOFF_KLU) == 0} {
+        lappend added ".option sparse"
+    } else {
+        lappend added ".option klu"
+    }
+    lappend added ".tran "
     if {[string first "\n.tran " $text] < 0} {
         fail "the characterisation deck has no .tran line"
     }
-    set text [string map [list "\n.tran " "\n[join $fine \n]"] $text]
+    set text [string map [list "\n.tran " "\n[join $added \n]"] $text]
 
     set table [simulate characterise_${first}_$second $text]
     set fa [comp_frequency $table 15e-6 29.5e-6]
