@@ -309,6 +309,88 @@ fall in the window of fine steps. The loop_ac bench at tt at 61f34b1 (folder
 build/runs/loop_ac_base) printed eps = 0.1710 as well. ss_cold and ff_hot
 were not run again.
 
+Transient solver
+----------------
+
+The characterisation deck of the trim procedure runs with ngspice's KLU
+solver (``.option klu``), and every other deck of scripts/trim.tcl with the
+default solver, Sparse 1.3. A run with ``--at klu=0`` sets the default
+solver on the characterisation deck too, so that both can be compared at one
+commit. No .noise deck uses KLU.
+
+The two solvers were first compared with KLU on every transient deck that
+trim::deck writes (scripts of 1bfa5c6), on the trim bench at tt, 27 C, 1.8 V
+and on the wave bench at tt. The wave pair ran at the same time, and the
+trim pair overlapped for half of its time, with other simulations on the
+machine. The times of single decks are from the file times of each deck and
+of its output, and like the wall times they are good to about 20 % (the same
+characterisation deck with KLU took 109 s in one run and 127 s in another).
+
+=============================  ============  ============
+trim bench, tt                 default       KLU
+=============================  ============  ============
+run                            trim_sparse   trim_klu
+model_f12_hz (MHz)             2.0105        2.0104
+model_alpha                    0.92176       0.92363
+model_tdelay_ns                27.644        27.630
+model_eps                      0.17104       0.17104
+model_amp (uA)                 3.8565        3.8402
+model_tstart_us                3.6138        3.6155
+code, count                    12, 402       12, 402
+freq_mhz                       2.0171        2.0166
+freq_error_pct                 0.8554        0.8325
+model_error_pct                -0.3261       -0.3115
+characterisation deck (s)      170           109
+verification deck (s)          55            48
+whole bench, wall (s)          243           178
+=============================  ============  ============
+
+=============================  ============  ============
+wave bench, tt                 default       KLU
+=============================  ============  ============
+run                            wave_sparse   wave_klu
+code                           12            12
+freq_mhz                       2.0169        2.0168
+iq_error_deg                   1.0968        1.1002
+i_thd_pct                      2.9499        2.9493
+q_thd_pct                      8.8923        8.8948
+q_zero_cross_deg               7.7083        7.3915
+t90_us                         2.9748        2.9750
+i_amp_ua                       4.9693        4.9694
+q_amp_ua                       3.9599        3.9598
+idd_ua                         394.43        394.09
+characterisation deck (s)      132           100
+wave deck (s)                  90            87
+whole bench, wall (s)          242           208
+=============================  ============  ============
+
+The code, the frequencies (within 0.03 %), the delay, THD and the I/Q phase
+error of the fundamental (within 0.004) agree. eps comes from the AC deck,
+which ran with the default solver in both. amp moved by 0.4 %, about as much
+as it moved between the runs trim_base and trim_delay with one solver when
+only the steps changed, and alpha by 0.2 %, which is a change of 0.1 % in
+the ratio of the two frequencies it comes from. q_zero_cross_deg moved by
+0.32 degrees, far more than the other phase figure. Read again from
+wave_12.txt of each run, the 12 rising crossings of Q read from 8.47 to 8.56
+degrees with the default solver and from 7.77 to 8.51 degrees with KLU. A
+step of 10 ns is 7.3 degrees at 2 MHz, so a crossing read between two steps
+of a distorted Q depends on where the steps fall. They fall at the same
+places in every cycle with the default solver and drift with KLU. The wave
+deck therefore keeps the default solver. The verification deck gained
+little, so KLU is kept on the characterisation deck alone.
+
+With that arrangement (0af3910) the pair trim_final (KLU) and
+trim_final_sparse (``--at klu=0``), run at the same time, gave the model of
+trim_klu and trim_sparse above, code 12 with 402 counts and 2.0171 MHz in
+both, and a model_error_pct of -0.3342 and -0.3261. The characterisation
+deck took 127 s and 157 s, and the whole bench 198 s and 224 s. The wave
+bench was not run in that arrangement.
+
+Each run was made with ``signoff sim signoff/qosc.toml BENCH --corner tt
+--samples 0 --out build/runs/NAME``, with ``--at temp=27 --at vdd=1.8`` for
+the trim bench and ``--at klu=0`` for the default solver. The wave pair ran
+at 403ccf8, whose scripts differ from those of 1bfa5c6 only in a comment.
+
 Testbench
 ---------
 
