@@ -169,9 +169,10 @@ It read 27.64 ns, with the five edges of the window between 27.57 ns and
 delay read from the 10 ns samples from 15 us to 29.5 us, gave 25.84 ns. The
 code (12, 402 counts) and the trimmed frequency (2.0171 MHz) are unchanged.
 The characterisation transient took 139 s in place of 83 s, and the whole
-bench 209 s in place of 150 s. This delay is measured in the macro, from the
-I output to comp, so it differs from delay_ns of comp_start. ss_cold and
-ff_hot were not run again.
+bench 209 s in place of 150 s, both with the default solver (the
+characterisation deck has since moved to KLU, doc/trim.rst). This delay is
+measured in the macro, from the I output to comp, so it differs from
+delay_ns of comp_start. ss_cold and ff_hot were not run again.
 
 Bias range and input errors
 ---------------------------
