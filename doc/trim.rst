@@ -304,10 +304,10 @@ Each run is ``signoff sim signoff/qosc.toml trim --corner tt --at temp=27
 ``--at`` options keep the single run at the corner's own temperature and
 supply, where the bench would otherwise add the three supplies of the
 freq_trimmed row. amp, the mean swing of the last ten periods before 29.5
-us, moved by 0.3 % from trim_base to trim_delay because those periods now
-fall in the window of fine steps. The loop_ac bench at tt at 61f34b1 (folder
-build/runs/loop_ac_base) printed eps = 0.1710 as well. ss_cold and ff_hot
-were not run again.
+us, moved by 0.3 % from trim_base to trim_delay because half of those
+periods now fall in the window of fine steps. The loop_ac bench at tt at
+61f34b1 (folder build/runs/loop_ac_base) printed eps = 0.1710 as well.
+ss_cold and ff_hot were not run again.
 
 Transient solver
 ----------------
