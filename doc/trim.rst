@@ -384,7 +384,10 @@ trim_final_sparse (``--at klu=0``), run at the same time, gave the model of
 trim_klu and trim_sparse above, code 12 with 402 counts and 2.0171 MHz in
 both, and a model_error_pct of -0.3342 and -0.3261. The characterisation
 deck took 127 s and 157 s, and the whole bench 198 s and 224 s. The wave
-bench was not run in that arrangement.
+bench in that arrangement (run wave_final, scripts of 0af3910 at 1dff5a3)
+printed every figure exactly as wave_sparse. Its characterisation deck took
+127 s and its whole run 254 s, the wave deck 110 s against 90 s before,
+which shows the spread that the load on the machine gives.
 
 Each run was made with ``signoff sim signoff/qosc.toml BENCH --corner tt
 --samples 0 --out build/runs/NAME``, with ``--at temp=27 --at vdd=1.8`` for
