@@ -263,28 +263,43 @@ proc measure::t90 {t y f enable stop {final_cycles 10}} {
 }
 
 # mean delay from each rising crossing of reference through its mean to the
-# next rising edge of signal through threshold, modulo the period 1/f: an
-# edge that leads the crossing by x reads as 1/f - x, the same edge timing
-# for a periodic signal
+# next rising edge of signal through threshold
+# The mean is taken over whole periods, because a part period left over in
+# a short window moves the crossings by nanoseconds. The delays are averaged
+# as phases of 1/f, so readings on both sides of a period end do not average
+# to half a period, and the mean is returned in [0, 1/f): an edge that leads
+# the crossing by x reads as 1/f - x, the same edge timing for a periodic
+# signal.
 proc measure::edge_delay {t reference signal threshold f from to} {
-    set centre [mean $t $reference $from $to]
+    if {$f <= 0} {
+        error "measure: an edge delay needs a positive frequency"
+    }
+    set period [expr {1.0 / $f}]
+    set cycles [expr {int(floor(($to - $from) * $f))}]
+    if {$cycles < 1} {
+        error "measure: the window from $from to $to holds no whole period"
+    }
+    set centre [window_mean $t $reference $from [expr {$from + $cycles * $period}]]
     set zero [crossings $t $reference $centre rise $from $to]
     set edges [crossings $t $signal $threshold rise $from $to]
-    set period [expr {1.0 / $f}]
-    set delays {}
+    set phases {}
     foreach edge $edges {
         set last {}
         foreach crossing $zero {
             if {$crossing <= $edge} {set last $crossing}
         }
         if {$last ne {}} {
-            lappend delays [expr {fmod($edge - $last, $period)}]
+            lappend phases [expr {360.0 * ($edge - $last) * $f}]
         }
     }
-    if {[llength $delays] < 3} {
+    if {[llength $phases] < 3} {
         error "measure: too few edges after reference crossings to read a delay"
     }
-    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    set delay [expr {[circular_mean_deg $phases] / 360.0 * $period}]
+    if {$delay < 0} {
+        set delay [expr {$delay + $period}]
+    }
+    return $delay
 }
 
 # half the peak-to-peak of y over each period 1/f from start, so a DC shift
@@ -434,4 +449,36 @@ proc measure::min_ratio {t y f from stop final} {
         error "measure: no periods between [expr {$from * 1e6}] us and [expr {$stop * 1e6}] us"
     }
     return [expr {$least / $final}]
+
+# excess gain of an opened oscillator loop from its AC response: at the last
+# fall of the phase through 0 degrees, the gain less one; frequency and gain
+# are interpolated linearly between the two points either side. Returns
+# {f0 eps}.
+proc measure::loop_excess_gain {frequency gain phase} {
+    set count [llength $frequency]
+    if {$count < 2 || [llength $gain] != $count || [llength $phase] != $count} {
+        error "measure: frequency, gain and phase lists differ in length or are empty"
+    }
+    foreach list [list $frequency $gain $phase] {
+        foreach value $list {
+            if {![string is double -strict $value] || !($value == $value && abs($value) < Inf)} {
+                error "measure: '$value' in the loop response is not a number"
+            }
+        }
+    }
+    set found {}
+    for {set k 1} {$k < $count} {incr k} {
+        set before [lindex $phase [expr {$k - 1}]]
+        set after [lindex $phase $k]
+        if {$before > 0 && $after <= 0} {
+            set w [expr {$before / ($before - $after)}]
+            set f0 [expr {[lindex $frequency [expr {$k - 1}]] + $w * ([lindex $frequency $k] - [lindex $frequency [expr {$k - 1}]])}]
+            set g0 [expr {[lindex $gain [expr {$k - 1}]] + $w * ([lindex $gain $k] - [lindex $gain [expr {$k - 1}]])}]
+            set found [list $f0 [expr {$g0 - 1.0}]]
+        }
+    }
+    if {$found eq {}} {
+        error "measure: the loop phase never falls through 0 degrees"
+    }
+    return $found
 }

@@ -220,6 +220,45 @@ test edge-delay-silent {a comparator that never toggles fails} -body {
     measure::edge_delay $t $i [wave $t {expr {0.0}}] 0.9 2e6 2e-6 18e-6
 } -returnCodes error -match glob -result {*too few edges*}
 
+# comp high for half of each period of 1/f from k/f + the k-th of offsets,
+# taken in turn
+proc square {t f offsets} {
+    set period [expr {1.0 / $f}]
+    set count [llength $offsets]
+    set y {}
+    foreach time $t {
+        set n [expr {int(floor($time * $f))}]
+        set level 0.0
+        foreach k [list [expr {$n - 1}] $n [expr {$n + 1}]] {
+            set start [expr {$k * $period + [lindex $offsets [expr {$k % $count}]]}]
+            if {$time >= $start && $time < $start + $period / 2} {
+                set level 1.8
+            }
+        }
+        lappend y $level
+    }
+    return $y
+}
+
+test edge-delay-straddle {edges 8 ns after and 4 ns ahead of the crossing in turn read 2 ns, not half a period} -body {
+    set i [wave $t {expr {1e-6 * sin(2 * acos(-1) * 2e6 * $time)}}]
+    set comp [square $t 2e6 {8e-9 -4e-9}]
+    format %.1f [expr {1e9 * [measure::edge_delay $t $i $comp 0.9 2e6 2e-6 18e-6]}]
+} -result 2.0
+
+test edge-delay-short-window {a window of 3.5 periods with an offset on I still reads 20 ns} -body {
+    # the mean over the whole window sits 0.09 uA above the offset, which
+    # would move every crossing by 7 ns
+    set i [wave $t {expr {2e-6 + 1e-6 * sin(2 * acos(-1) * 2e6 * $time)}}]
+    set comp [square $t 2e6 {20e-9}]
+    expr {abs(1e9 * [measure::edge_delay $t $i $comp 0.9 2e6 3.99e-6 5.74e-6] - 20.0) < 1.5}
+} -result 1
+
+test edge-delay-no-period {a window shorter than one period fails} -body {
+    set i [wave $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    measure::edge_delay $t $i [square $t 2e6 {20e-9}] 0.9 2e6 2e-6 2.4e-6
+} -returnCodes error -match glob -result {*no whole period*}
+
 test settle-levels {20 % and 80 % of a 1 us growth from 1 % at 2 us} -body {
     set y [wave $t {expr {$time < 2e-6 ? 0.0 : sin(2 * acos(-1) * 2e6 * $time) / (1 + 99 * exp(-($time - 2e-6) / 1e-6))}}]
     set t20 [measure::settle_time $t $y 2e6 2e-6 20e-6 0.2 1.0]
@@ -227,6 +266,50 @@ test settle-levels {20 % and 80 % of a 1 us growth from 1 % at 2 us} -body {
     # 1 us*ln(99/4) and 1 us*ln(99*4); readings lag by under 0.8 us
     list [expr {$t20 - 1e-6 * log(99 / 4.0) >= 0 && $t20 - 1e-6 * log(99 / 4.0) < 0.8e-6}] [expr {$t80 - 1e-6 * log(396.0) >= 0 && $t80 - 1e-6 * log(396.0) < 0.8e-6}]
 } -result {1 1}
+
+# open-loop response of a band-pass loop at 50 points a decade from 1 kHz
+# to 100 MHz: gain 1 + eps and phase 0 at f0, +90 below and -90 above
+proc loop_response {eps f0 {shift 0.0}} {
+    set out {{} {} {}}
+    for {set k 0} {$k <= 250} {incr k} {
+        set f [expr {1e3 * 10 ** ($k / 50.0)}]
+        set x [expr {$f / $f0}]
+        lset out 0 end+1 $f
+        lset out 1 end+1 [expr {(1 + $eps) * $x / hypot(1 - $x * $x, $x)}]
+        lset out 2 end+1 [expr {90.0 - atan2($x, 1 - $x * $x) * 180 / acos(-1) + $shift}]
+    }
+    return $out
+}
+
+test loop-gain-known {a loop with an excess gain of 0.12 at 2 MHz reads 0.120 at 2.000 MHz} -body {
+    lassign [measure::loop_excess_gain {*}[loop_response 0.12 2e6]] f0 eps
+    list [format %.3f [expr {$f0 / 1e6}]] [format %.3f $eps]
+} -result {2.000 0.120}
+
+test loop-gain-order {a larger excess gain reads larger, in either order} -body {
+    set out {}
+    foreach pair {{0.05 0.2} {0.2 0.05}} {
+        lassign $pair first second
+        set a [lindex [measure::loop_excess_gain {*}[loop_response $first 2e6]] 1]
+        set b [lindex [measure::loop_excess_gain {*}[loop_response $second 2e6]] 1]
+        lappend out [expr {($b - $a) * ($second - $first) > 0 && abs($a - $first) < 0.005 && abs($b - $second) < 0.005}]
+    }
+    set out
+} -result {1 1}
+
+test loop-gain-wrong-sense {a loop whose phase never falls through 0 fails} -body {
+    measure::loop_excess_gain {*}[loop_response 0.12 2e6 -180.0]
+} -returnCodes error -match glob -result {*never falls through 0*}
+
+test loop-gain-garbled {a nan in the gain fails} -body {
+    lassign [loop_response 0.12 2e6] f g p
+    measure::loop_excess_gain $f [lreplace $g 150 150 nan] $p
+} -returnCodes error -match glob -result {*not a number*}
+
+test loop-gain-missing {an empty or short phase list fails} -body {
+    lassign [loop_response 0.12 2e6] f g p
+    list [catch {measure::loop_excess_gain $f $g {}}] [catch {measure::loop_excess_gain $f $g [lrange $p 0 end-1]} message] $message
+} -result {1 1 {measure: frequency, gain and phase lists differ in length or are empty}}
 
 proc write_file {name text} {
     set path [file join [temporaryDirectory] $name]
