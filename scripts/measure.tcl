@@ -449,6 +449,7 @@ proc measure::min_ratio {t y f from stop final} {
         error "measure: no periods between [expr {$from * 1e6}] us and [expr {$stop * 1e6}] us"
     }
     return [expr {$least / $final}]
+}
 
 # excess gain of an opened oscillator loop from its AC response: at the last
 # fall of the phase through 0 degrees, the gain less one; frequency and gain
