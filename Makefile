@@ -36,10 +36,22 @@ flow:
 test:
 	tclsh tests/run.tcl
 
-# the trimmed macro at typical: trim, start-up and waveform figures
+# the trimmed macro at typical in each mode: a trim and an enable step with
+# agc low, then with agc high, at tt and 1.8 V with no mismatch samples; the
+# bench's log is followed so that each simulation's start and end show
+TYPICAL_LOG := build/typical/spec/typical/tt/command.log
 typical:
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt
-	$(SIGNOFF) sim $(CONFIG) wave --corner tt
+	rm -rf build/typical
+	mkdir -p build/typical
+	$(SIGNOFF) sim $(CONFIG) typical --corner tt --samples 0 --out build/typical > build/typical.txt 2>&1 & \
+	pid=$$!; shown=0; \
+	while kill -0 $$pid 2>/dev/null; do \
+		sleep 5; \
+		if [ -f $(TYPICAL_LOG) ]; then lines=$$(wc -l < $(TYPICAL_LOG)); sed -n "$$((shown + 1)),$${lines}p" $(TYPICAL_LOG); shown=$$lines; fi; \
+	done; \
+	wait $$pid; status=$$?; \
+	[ -f $(TYPICAL_LOG) ] && sed -n "$$((shown + 1)),\$$p" $(TYPICAL_LOG); \
+	cat build/typical.txt; exit $$status
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -8,6 +8,7 @@ set rise 20e-6
 set fall 60e-6
 set stop 100e-6
 set trim::agc [list [list 0 0] [list $rise 1] [list $fall 0]]
+set trim::klu 1
 set table [trim::simulate agc_mode [trim::deck "agc up and down at code 12" {{0 12}} $stop]]
 
 set t [measure::column $table time]

@@ -1,13 +1,16 @@
-# step response of the regulated amplitude: code 12 with no trim, agc high
-# from the start, iref up by 10 % at 35 us, which raises the setpoint
+# step response of the regulated amplitude: agc high from the start at code
+# 12 with no trim, then at 35 us iref up by 8/7 and the code down to 8 at
+# once, which keeps IB (20 + code units of iref/32) and the frequency where
+# they were and raises the setpoint alone by 14.3 %
 source [file join [file dirname [info script]] .. scripts trim.tcl]
 
 set step_at 35e-6
 set stop 75e-6
 set trim::agc 1
-set trim::extra [list ".param iref_step=0.1 iref_at=$step_at"]
-set trim::save "v(xfix.xq.xagc.filt) v(xfix.xq.vcm) v(xfix.xq.xagc.preset) @m.xfix.xq.xagc.xpa.msky130_fd_pr__nfet_01v8_lvt\[id\]"
-set table [trim::simulate agc_step [trim::deck "amplitude loop step at code 12" {{0 12}} $stop]]
+set trim::klu 1
+set trim::extra [list ".param iref_step=[expr {8.0 / 7 - 1}] iref_at=$step_at"]
+set trim::save "v(xfix.xq.xagc.filt) v(xfix.xq.xagc.rip)"
+set table [trim::simulate agc_step [trim::deck "amplitude loop setpoint step" [list {0 12} [list $step_at 8]] $stop]]
 
 set t [measure::column $table time]
 set i [measure::column $table i(vsi)]

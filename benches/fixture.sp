@@ -4,12 +4,12 @@
 * The iout loads are the deck's, so it can sense their currents.
 
 .param iref_ua=10
-* a step of iref by the fraction iref_step at iref_at, for the amplitude
-* loop's step response; none by default
+* a step of iref by the fraction iref_step at iref_at, with 10 ns edges,
+* for the amplitude loop's step response; none by default
 .param iref_step=0 iref_at=1
 
 .subckt qosc_fixture vdd vss en_in agc_in f4_in f3_in f2_in f1_in f0_in c2_in c1_in c0_in iout_i iout_q comp
-iref   vss   iref  pwl(0 {iref_ua*1e-6} {iref_at} {iref_ua*1e-6} {iref_at+1u} {iref_ua*1e-6*(1+iref_step)})
+iref   vss   iref  pwl(0 {iref_ua*1e-6} {iref_at} {iref_ua*1e-6} {iref_at+10n} {iref_ua*1e-6*(1+iref_step)})
 rref   iref  vss   10meg
 cref   iref  vss   0.5p
 

@@ -212,3 +212,71 @@ read against the plan. The cases below came from those runs.
      - minor
      - C1 and C2 are six 28.74 um units.
      - LVS of the core
+
+Review of the amplitude-regulation mode
+---------------------------------------
+
+The mode was reviewed on the plan before it was built, against the landed
+design with its extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - A control started at the high-gain end enables a typical part near
+       eps = 0.9, and a linear loop then needs about 80 us to walk eps back
+       to zero while the limiter compresses. Left integrating with agc low,
+       the filter winds to the low-gain end.
+     - blocking
+     - The filter is preset to the point of ccode 0 (IB1 about 0.87 of IB)
+       on enable and whenever the mode is not latched, and integrates at two
+       speeds: a fast path beyond about 30 % of error, the linear loop with
+       its zero and ripple pole inside. The run switches sit in the
+       sources, off the filter node, and the preset switch is 2 um long.
+       IB1 spans 0.65 to 1.68 of IB.
+     - thd_i_agc, thd_i_agc_mismatch, agc_settle, agc_mode_* (wave_agc,
+       agc_mode)
+   * - R19
+     - A part at mean - 3 sigma at ss_cold never starts with agc low, so a
+       trim with agc low ends at code 0 with range_err, and agc falling
+       while such a part runs would stop it.
+     - serious
+     - The trim runs in the mode the part runs in (wave_agc trims with agc
+       high). agc falling holds the control and drops half a unit of IB1's
+       base, about +0.05 of eps; only an enable with agc low takes ccode.
+     - thd_i_agc_mismatch, agc_mode_fall_ratio_mismatch
+   * - R20
+     - A trim with agc low leaves the mode's own shift of the frequency in
+       the mode's error budget, and a wave run away from 27 C adds drift.
+     - serious
+     - Trimming with agc high removes the mode's shift; its error is judged
+       at 27 C at each corner's process and supply.
+     - agc_trimmed (wave_agc.freq27_error_pct)
+   * - R21
+     - The macro comes to 0.12 to 0.15 mm2 against 0.1 mm2 at the core's
+       density.
+     - serious
+     - Capacitors over active devices, abutted rows where no matching is
+       needed, an area row for each drawn leaf.
+     - not built yet: the drawing of the remaining blocks (signoff/pending)
+   * - R22
+     - A second 70 us step in 23 wave runs adds about 6 minutes to CI.
+     - budget
+     - The mode's step ends 40 us after enable; KLU on the characterisation
+       deck; the CI time is stated in the README.
+     - the CI run in the README
+   * - R23
+     - Q over I is w*C2*Rx4, which the amplitude loop does not change: the
+       loop's excess lag of about 13 degrees puts w near 0.8 of
+       1/(C1*Rx), so Q/I is 0.80 with a mismatch sigma of 4.9 %.
+     - serious
+     - The I output is a Z+ copy at 0.8 of the X current (cccii_zplus_i);
+       the Rx match sets the spread, held to +-15 % at mean +- 3 sigma. An
+       amplitude-balance loop on IB4 stays later work.
+     - agc_q_over_i, agc_q_over_i_mismatch

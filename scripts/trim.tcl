@@ -22,6 +22,8 @@ namespace eval trim {
     # agc pin: a level from the start (0 runs the condition code, 1 the
     # amplitude loop), or a list of {time level} steps
     variable agc 0
+    # KLU on the deck's transient (the characterisation deck takes it anyway)
+    variable klu 0
     # more deck lines, such as .param overrides of the fixture, and more
     # vectors to save
     variable extra {}
@@ -100,6 +102,7 @@ proc trim::deck {title steps stop {temp {}}} {
     variable agc
     variable extra
     variable save
+    variable klu
     set lines [list "* $title" \
         ".include [env SIGNOFF_HEADER]" \
         ".include [env SIGNOFF_NETLIST]"]
@@ -113,6 +116,9 @@ proc trim::deck {title steps stop {temp {}}} {
         lappend lines ".include [file join $root $level]"
     }
     lappend lines {*}$extra
+    if {$klu} {
+        lappend lines ".option klu"
+    }
     lappend lines \
         "vdd vdd 0 {vdd}" \
         "ven en 0 pwl(0 0 1u 0 1.001u {vdd})" \
@@ -155,9 +161,12 @@ proc trim::simulate {name text} {
     puts $channel $text
     close $channel
     file delete -force [file join $dir wave.txt]
+    set start [clock seconds]
+    puts stderr "simulation $name started"
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         fail "ngspice failed on $name ($message); see $log"
     }
+    puts stderr "simulation $name ended after [expr {[clock seconds] - $start}] s"
     set channel [open $log r]
     set output [read $channel]
     close $channel
@@ -369,6 +378,38 @@ proc trim::frequency_at {code temp {name {}}} {
     }
     set table [simulate $name [deck "verification at code $code" [list [list 0 $code]] 32u $temp]]
     return [comp_frequency $table 16e-6 31.5e-6]
+}
+
+# figures of an enable step at the end of its record: frequency from comp
+# over the last 24.5 us, start-up from enable, and distortion, quadrature,
+# amplitudes and supply current over the twelve whole cycles before stop
+proc trim::step_figures {table enable stop} {
+    set t [measure::column $table time]
+    set i [measure::column $table i(vsi)]
+    set q [measure::column $table i(vsq)]
+    set f [comp_frequency $table [expr {$stop - 24.5e-6}] $stop]
+    if {[catch {measure::t90 $t $i $f $enable $stop} result]} {
+        fail "start-up: $result"
+    }
+    lassign $result t90 final
+    set start [expr {$stop - 12.0 / $f}]
+    set fi [measure::fourier $t $i $f $start 12 9]
+    set fq [measure::fourier $t $q $f $start 12 9]
+    if {[catch {measure::zero_cross_error_deg $t $i $q $f $start $stop} crossing]} {
+        fail "zero crossings: $crossing"
+    }
+    set idd [measure::mean $t [measure::column $table i(vdd)] $start $stop]
+    return [dict create \
+        freq_mhz [expr {$f / 1e6}] \
+        iq_error_deg [measure::quadrature_error_deg [lindex $fi 0 1] [lindex $fq 0 1]] \
+        i_thd_pct [measure::thd_pct $fi] \
+        q_thd_pct [measure::thd_pct $fq] \
+        q_zero_cross_deg [lindex $crossing 0] \
+        t90_us [expr {1e6 * $t90}] \
+        i_amp_ua [expr {1e6 * [lindex $fi 0 0]}] \
+        q_amp_ua [expr {1e6 * [lindex $fq 0 0]}] \
+        idd_ua [expr {-1e6 * $idd}] \
+        final_swing $final freq_hz $f]
 }
 
 proc trim::print {name value} {

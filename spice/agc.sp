@@ -6,7 +6,7 @@
 * at its preset; agc high while en is high latches the regulated mode, in
 * which ib1c only scales the control range, until en falls.
 
-.subckt agc agc en dp dm iset ib1c ib1 vcm vdd vss
+.subckt agc agc en dp dm iset ib1c ib1 ilim vcm vdd vss
 
 * mode latch
 * set by agc, reset by en low; run is mode and agc, hold is mode alone.
@@ -26,10 +26,14 @@ xs1n   modeb  agc    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xs2n   modeb  mode   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1p   cmode  mode   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1n   cmode  mode   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* run also waits for the preset timer, so the loop's currents stay off while
+* the filter is held
 xu1p   runb   mode   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xu2p   runb   agc    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu1n   runb   mode   u1     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xu2n   u1     agc    vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3p   runb   done   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu1n   runb   mode   u1     vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xu2n   u1     agc    u2     vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xu3n   u2     done   vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
 xv1p   run    runb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xv1n   run    runb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -91,6 +95,14 @@ xtl5    tail   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as
 xtl6    tail   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtl7    tail   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtl8    tail   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* limiter current raised by half of IB in the regulated mode, so its
+* knees stay clear of the regulated amplitude
+xil1    ilims  nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xil2    ilims  nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xil3    ilims  nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xil4    ilims  nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xilw   ilim   run    ilims  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * 4/1 in weak inversion: about 30 uA/V of IB1 at the preset
 xpa    ib1    filt   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpba   vdd    vcm    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -131,7 +143,7 @@ xomd    oms3   dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145
 * near 180 kHz, three times the loop crossover
 xrf1    rip    rip    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrf2    rip    rip    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcf    rip    vdd    sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xcf    rip    vdd    sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 
 * rectified mean, copies: two units into the nmos side, a third of a unit
 * for the integrator
@@ -149,6 +161,7 @@ xsp2    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as
 xsp3    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp4    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp5    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp6    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn1    nset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsm1    nset   nset   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -175,6 +188,14 @@ xkr17   ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as
 xkr18   ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkr19   ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkr20   ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkr21   ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkr22   ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkr23   ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkr24   ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkr25   ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkr26   ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkr27   ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkr28   ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkrs   kr     run    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xks1    ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xks2    ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -186,6 +207,10 @@ xks7    ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as
 xks8    ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xks9    ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xks10   ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xks11   ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xks12   ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xks13   ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xks14   ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkha   ib1    iset   khs1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkhb   khs1   iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkss   ks     runb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -195,15 +220,12 @@ xkss   ks     runb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 * 15 kHz, a quarter of the crossover. The run switches sit in the sources,
 * off the filter node.
 xira   filt   rip    irs1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xirb   irs1   rip    irs2   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xirc   irs2   rip    irs    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xirb   irs1   rip    irs    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xirw   irs    runb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xisa   filt   nset   iss1   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xisb   iss1   nset   iss2   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xisc   iss2   nset   iss3   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xisd   iss3   nset   iss4   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xise   iss4   nset   iss5   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xisf   iss5   nset   iss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xisd   iss3   nset   iss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xisw   iss    run    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fast path beyond about +-30 % of error
@@ -252,12 +274,15 @@ xpsn   filt   preset vcm    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58
 xpsp   filt   presetb vcm   vdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preset timer: a long copy of the range reference, about 70 nA, charges
-* 0.25 pF from the moment the mode latches
+* 0.4 pF from the moment the mode latches, about 5 us, which also outlasts
+* the swing of I to one rail in the first microseconds after enable
 xtms   tm     pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtmr   tm     cmode  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xctm   tm     vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xctm   tm     vss    sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 xt1p   tmd    tm     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xt1n   tmd    tm     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt2p   done   tmd    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt2n   done   tmd    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp1p   p1     cmode  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp2p   presetb tmd   p1     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp1n   presetb cmode vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -100,6 +100,20 @@ xkb    kb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 
 xkbc   z    vcasn kb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
+* the I output: a Z+ output at 0.8 of the X current, so I matches Q, whose
+* ratio to I is w*C2*Rx4, 0.8 at the loop's frequency; every device at 0.8
+* of the Z+ widths, so the sources still cancel the sinks' dc
+.subckt cccii_zplus_i z ib h ga gb vcasn vdd vss
+xsa    s    ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=25.6 l=6 ad=7.42 as=7.42 pd=51.78 ps=51.78
+xsb    s    ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=25.6 l=6 ad=7.42 as=7.42 pd=51.78 ps=51.78
+xsca   z    h     s    vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xscb   z    h     s    vdd  sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xka    ka   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xkac   z    vcasn ka   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkb    kb   gb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xkbc   z    vcasn kb   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+
 * pmos copies of mirrors a and b, shared by every Z- output
 .subckt cccii_pmirror pa pb ga gb vcasn vcasp vdd vss
 xna    na   ga    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -151,7 +165,7 @@ xzm2   zm2 vbn pa pb vcasn vcasp vdd vss cccii_zminus
 * nets take the capacitance extracted on the same nets of the drawn core.
 .subckt cccii_zp3m3 y x zp1 zp2 zm1 zm2 zp3 zm3 ib vcasn vcasp vdd vss
 xcore  y x ib vcasn vcasp vbn ga gb h g1 g2 f vdd vss cccii_core
-xzp1 zp1 ib h ga gb vcasn vdd vss cccii_zplus
+xzp1 zp1 ib h ga gb vcasn vdd vss cccii_zplus_i
 xzp2 zp2 ib h ga gb vcasn vdd vss cccii_zplus
 xpm    pa pb ga gb vcasn vcasp vdd vss cccii_pmirror
 xzm1   zm1 vbn pa pb vcasn vcasp vdd vss cccii_zminus
