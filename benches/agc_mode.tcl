@@ -1,12 +1,13 @@
 # mode changes while the loop runs: code 12 with no trim, an enable with agc
-# low, agc up at 20 us and down again at 60 us; each change must keep the
-# swing of I above 30 % of its new final value and settle within 2 % of it
+# low, agc up at 15 us and down again at 75 us; each change must keep the
+# swing of I above 30 % of its new final value and settle within 2 % of it,
+# and each window is 60 us so that a settling time up to 50 us is read
 source [file join [file dirname [info script]] .. scripts trim.tcl]
 
 set enable 1e-6
-set rise 20e-6
-set fall 60e-6
-set stop 100e-6
+set rise 15e-6
+set fall 75e-6
+set stop 135e-6
 set trim::agc [list [list 0 0] [list $rise 1] [list $fall 0]]
 set trim::klu 1
 set table [trim::simulate agc_mode [trim::deck "agc up and down at code 12" {{0 12}} $stop]]

@@ -279,3 +279,70 @@ specification's 2.2 MHz, so it now fails function_typical, one osc run at tt.
 In S5 it failed model_agreement at two of the three corners (13.1 % at
 ss_cold). In the fresh-clone CI at 19d5cb2 the fault phase took 56 s, and the
 whole CI 27.8 minutes.
+
+Amplitude loop: a mode latch that came up set
+---------------------------------------------
+
+The first mode latch was a symmetric pair of NOR gates. loop_ac's operating
+point, with en high from the start and agc low, settled with the mode set,
+so IB1 came from the idle regulation path and eps read 0.79 at tt. The reset
+side now pulls up four times harder and the mode node has a weak leak, and
+the same bench reads 0.163 (``signoff sim signoff/qosc.toml loop_ac --corner
+tt`` on the working tree before commit 73355c7).
+
+Amplitude loop: detector nodes that collapsed onto vss
+------------------------------------------------------
+
+The first detector took each half of I into a plain nmos diode on a CCCII4
+copy. In the other half the copy's node fell onto vss, its sink devices went
+into triode, and the swing coupled into CCCII4's mirror gates. With agc low
+the loop ran 4.5 % slower (1.908 against 1.998 MHz at 35 us) and THD of I
+rose from 3.0 % to 5.5 %, against the same circuit with the copies held on
+fixed sources (agc_step on two copies of the tree at tt with agc low). Each
+copy now drives a class-AB node, a native follower for the half that the
+copy sinks and two lvt diodes for the half that it sources, and the
+condition-code mode reads 3.1 % and 1.995 MHz again.
+
+Amplitude loop: fast paths that collapsed the oscillation
+----------------------------------------------------------
+
+With the fast path four units strong both ways and a 7-unit tail, the loop
+drove eps well below zero after the start-up overshoot, the oscillation died
+within a few microseconds, and the fast path then wound eps far above zero
+while the amplitude regrew from almost nothing: a relaxation cycle of about
+25 us (agc_step at tt). The high side is now one unit and the low side four,
+the proportional path was doubled, and the loop's currents stay off for the
+5 us preset, so the first error seen is not the rail of I after enable.
+
+Amplitude loop: limiter knees at the regulated amplitude
+--------------------------------------------------------
+
+At a 3.1 uA setpoint the loop held the amplitude, but THD of I was 7 % with
+a second harmonic of 6.9 % and then, with the detector mended, 1.3 % with a
+second harmonic of 1.2 %, the same as the condition-code mode shows. The
+limiter's knees, which are not quite symmetric, were close to the regulated
+amplitude. A lower setpoint (2.2 uA) gave 0.8 %, a limiter current raised by
+half of IB gave 0.5 % to 0.6 % at the same setpoint (agc_step at tt on
+copies). The loop now raises the limiter current while it runs and sets
+about 2.5 uA.
+
+Amplitude loop: one detector copy
+---------------------------------
+
+Taking both halves from one CCCII4 copy, the sunk half through the
+follower's drain, would have given both halves the same delay. The copy's
+dc offset then always reached the detector, and at tt a dead oscillation
+still read as about the setpoint, so the loop never restarted (agc_step at
+tt on a copy). The detector keeps two copies, each passing only its sourced
+half.
+
+Amplitude loop: a detector floor at the fast, hot corner
+--------------------------------------------------------
+
+At ff_hot the dc offsets of the two detector copies alone read as most of
+the setpoint. After the start-up overshoot the loop reduced eps, the
+oscillation died, and the filter kept drifting towards low gain, so the part
+never restarted (agc_step at ff_hot). Each detector node now also sinks one
+range unit (ib1c/8) in the regulated mode, a dead zone that tracks IB as the
+offsets do, and the setpoint was rescaled to ten units so the regulated
+amplitude stays near 2.5 uA.

@@ -1,18 +1,12 @@
-* amplitude regulation: detector on copies of I, setpoint from iref, loop
-* filter and the control of IB1
-* dp and dm are CCCII4's Z+ and Z- detector copies, iset is iref/32 from the
-* DAC, ib1c the condition-code current from the bias block and ib1 CCCII1's
-* bias input. An enable with agc low passes ib1c to ib1 and holds the filter
-* at its preset; agc high while en is high latches the regulated mode, in
-* which ib1c only scales the control range, until en falls.
+* amplitude regulation: a detector on copies of I, a setpoint from iref and
+* a loop filter that sets CCCII1's bias IB1 while the mode is latched
 
 .subckt agc agc en dp dm iset ib1c ib1 ilim vcm vdd vss
 
 * mode latch
-* set by agc, reset by en low; run is mode and agc, hold is mode alone.
-* The modeb side pulls up four times harder and the mode side carries a
-* weak leak to vss, so a supply that rises with en already high, and an
-* operating point with agc low, both settle in the condition-code mode.
+* Set by agc, reset by en low. The modeb side pulls up four times harder and
+* mode carries a weak leak, so a supply that rises with en already high and
+* an operating point with agc low both settle in the condition-code mode.
 xenp   enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenn   enb    en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr1p   r1     enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -26,8 +20,7 @@ xs1n   modeb  agc    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xs2n   modeb  mode   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1p   cmode  mode   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1n   cmode  mode   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* run also waits for the preset timer, so the loop's currents stay off while
-* the filter is held
+* run: mode, agc and the preset timer done
 xu1p   runb   mode   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xu2p   runb   agc    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xu3p   runb   done   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,14 +31,11 @@ xv1p   run    runb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 xv1n   run    runb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ib1c steering
-* condition-code mode passes ib1c to CCCII1; the regulated mode takes it
-* into the range reference. lvt so that each passes 6 uA with ib1 near
-* 1 V at 1.62 V.
+* lvt, so that each passes 6 uA with ib1 near 1 V at 1.62 V
 xsc    ib1    cmode  ib1c   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsa    pref   mode   ib1c   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* range reference
-* ib1c into eight units and back down into eight, about 0.65 uA a unit
+* range reference, ib1c/8 a unit
 
 xpr1    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpr2    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,12 +62,11 @@ xnr6    nref   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as
 xnr7    nref   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnr8    nref   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* IB1 in the regulated mode: a base of 4.5 units, half a unit more while
-* the loop runs, and the share of a 7-unit tail that the pair steers to
-* ib1. 1:3 pair devices put a quarter of the tail on ib1 with the filter at
-* vcm, so IB1 runs from 0.65 to 1.55 of IB and the preset lands on 0.87,
-* the point of ccode 0. Dropping the half unit on hold raises eps by about
-* 0.05.
+* IB1: a base of 4.5 units, half a unit more while the loop runs, and the
+* share of an 8-unit tail that the pair steers to ib1, so IB1 spans 0.65 to
+* 1.68 of IB. With the filter on vcm the 1:3 pair puts a quarter of the
+* tail on ib1, 0.84 of IB, the point of ccode 0. Dropping the half unit on
+* hold raises eps by about 0.05.
 xbs1    ib1    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbs2    ib1    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbs3    ib1    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -95,27 +84,26 @@ xtl5    tail   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as
 xtl6    tail   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtl7    tail   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtl8    tail   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* limiter current raised by half of IB in the regulated mode, so its
-* knees stay clear of the regulated amplitude
+* limiter current up by half of IB while the loop runs, so its knees stay
+* clear of the regulated amplitude
 xil1    ilims  nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xil2    ilims  nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xil3    ilims  nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xil4    ilims  nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xilw   ilim   run    ilims  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* 4/1 in weak inversion: about 30 uA/V of IB1 at the preset
+* control pair, 4/1 in weak inversion
 xpa    ib1    filt   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpba   vdd    vcm    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpbb   vdd    vcm    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpbc   vdd    vcm    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * full-wave detector
-* Each detector copy feeds a class-AB node: a native follower sources the
-* half that the copy sinks, a stack of two lvt diodes takes the half that it
-* sources, so the node swings between about 0.45 V and 0.9 V instead of
-* collapsing to vss, which pulled CCCII4's mirrors and moved f0 by 5 %.
-* The lower diodes are copied at 1/32 into the ripple filter. The followers'
-* gate is servoed so that each stack idles at one setpoint unit, 62.5 nA.
+* Each copy drives a class-AB node: a native follower supplies the half that
+* the copy sinks, two lvt diodes take the half that it sources, so the node
+* stays between about 0.45 V and 0.9 V and never collapses onto vss, which
+* would pull CCCII4's mirrors. The followers' gate comes from a replica
+* servoed to one setpoint unit.
 xqs    vb     iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqf    vdd    vb     qr     vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqd1   qr     qr     qm     vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -127,7 +115,12 @@ xdp2   dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=
 xfm    vdd    vb     dm     vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdm1   dm     dm     dmm    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdm2   dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1/8 of the diode's W/L, stacked four high
+* dead zone: in the regulated mode each node also sinks one range unit
+* (ib1c/8), so a stack conducts only past that; the dc offsets of the two
+* copies, which track IB, then never read as amplitude
+xzp    dp     nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzm    dm     nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sourced halves at 1/32: 1/8 of the diode's W/L, stacked four high
 xopa    rip    dpm    ops1   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xopb    ops1   dpm    ops2   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xopc    ops2   dpm    ops3   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -138,36 +131,40 @@ xomc    oms2   dmm    oms3   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145
 xomd    oms3   dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ripple filter
-* a log-domain pole: the mean passes exactly, the 4 MHz ripple is cut by the
-* pole of the diode's gm (about 62 nA at the setpoint) against 1.67 pF,
-* near 180 kHz, three times the loop crossover
+* A log-domain pole: the capacitor's current averages to zero, so the mean
+* passes exactly, and the 4 MHz ripple meets the pole of the diode's gm
+* against 0.35 pF.
 xrf1    rip    rip    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrf2    rip    rip    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcf    rip    vdd    sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xcf    rip    vdd    sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 
-* rectified mean, copies: two units into the nmos side, a third of a unit
-* for the integrator
+* filtered mean into the nmos side
 xrc1    nrec   rip    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrc2    nrec   rip    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrn1    nrec   nrec   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrn2    nrec   nrec   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * setpoint
-* iref/32 from the DAC into five units of 62.5 nA; the loop settles where
-* the rectified mean in the ripple filter equals one unit, an I amplitude of
-* 62.5 nA*32*pi/2 = 3.1 uA
+* iref/32 into ten units of 31 nA; the loop settles where the filtered mean
+* equals one unit, 1.0 uA of rectified mean past the dead zone, an X
+* amplitude near 2.5 uA
 xsp1    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp2    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp3    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp4    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp5    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp6    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp7    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp8    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp9    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp10   iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn1    nset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsm1    nset   nset   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* proportional path into ib1: 5.5 units of the mean against 5.5 units of
-* the setpoint, about 340 nA of IB1 per unit of relative amplitude error,
-* which sets the crossover near 60 kHz
+* proportional path into ib1
+* 14 units of the mean against 14.5 of the setpoint, about 0.7 uA of IB1 per
+* unit of relative error; it sets the crossover and, with the integrating
+* path, the zero
 xkr1    ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkr2    ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkr3    ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -215,10 +212,9 @@ xkha   ib1    iset   khs1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=
 xkhb   khs1   iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkss   ks     runb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integrating path: a sixth of the mean against a sixth of the setpoint,
-* about 10 nA per unit of error; with the pair's gain it puts the zero near
-* 15 kHz, a quarter of the crossover. The run switches sit in the sources,
-* off the filter node.
+* integrating path
+* a quarter of the mean against a quarter of the setpoint, 13 nA per unit
+* of error; every run switch sits in the sources, off the filter node
 xira   filt   rip    irs1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xirb   irs1   rip    irs    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xirw   irs    runb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -229,10 +225,10 @@ xisd   iss3   nset   iss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=
 xisw   iss    run    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fast path beyond about +-30 % of error
-* above: two units of the mean against 1.33 units of the setpoint, the
-* excess into a pmos diode and four times that into the filter; below:
-* 0.67 units of the setpoint against the mean, into an nmos diode likewise.
-* That slews the filter at 10 to 20 times the tracking current.
+* The excess of the mean over 1.33 setpoint units charges the filter one to
+* one, the shortfall under 0.67 units discharges it four to one. The low
+* side is faster because a collapsed amplitude regrows slowly, and a high
+* side that drives eps well below zero collapses it.
 xhr1    hi     nrec   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhr2    hi     nrec   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhs1    hi     iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -257,7 +253,7 @@ xlo3    filt   lo     los    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as
 xlo4    filt   lo     los    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlow   los    run    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* loop filter, 8.4 pF; top plate on the filter node
+* loop filter, 8.4 pF, top plate on the filter node
 xci1   filt   vss    sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
 xci2   filt   vss    sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
 xci3   filt   vss    sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
@@ -265,16 +261,15 @@ xci4   filt   vss    sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
 xci5   filt   vss    sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
 
 * preset
-* the filter sits on vcm, the preset point, whenever the mode is not
-* latched and for about 3 us after it latches: vcm rests near 0.8 V while
-* en is low, and a filter released before vcm settles starts far from the
-* preset. A full switch, since vcm is too high for an nmos alone at
-* 1.62 V; 2 um long, so it leaks far below the tracking current at 105 C.
+* The filter sits on vcm while the mode is not latched and for about 5 us
+* after it latches, since vcm rests near 0.8 V while en is low. A full
+* switch, as vcm is too high for an nmos alone at 1.62 V; 2 um long, so it
+* leaks far below the tracking current at 105 C.
 xpsn   filt   preset vcm    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsp   filt   presetb vcm   vdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* preset timer: a long copy of the range reference, about 70 nA, charges
-* 0.4 pF from the moment the mode latches, about 5 us, which also outlasts
+* preset timer
+* about 70 nA into 0.4 pF from the moment the mode latches; it also outlasts
 * the swing of I to one rail in the first microseconds after enable
 xtms   tm     pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtmr   tm     cmode  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

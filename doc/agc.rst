@@ -1,0 +1,109 @@
+Amplitude-regulation mode
+=========================
+
+With agc high the amplitude of the loop is set by a regulation loop instead
+of by the condition code and the limiter. The block (spice/agc.sp) measures
+the amplitude of I from two copies of CCCII4's X current, compares it with a
+setpoint taken from iref before the DAC, integrates the error on a loop
+filter, and sets CCCII1's bias IB1, which sets k = Rx1/Rx and so the loop's
+excess gain eps without moving the frequency. The limiter stays as the clamp
+for the start-up overshoot, with its current raised by half of IB while the
+loop runs so that its knees stay clear of the regulated amplitude.
+
+=======  ==========  ==========================================================
+port     direction   description
+=======  ==========  ==========================================================
+agc      digital in  1.8 V logic, through a kit buffer like en
+en       digital in  1 runs the macro; 0 resets the mode and presets the filter
+dp, dm   current in  CCCII4's Z+ and Z- detector copies (x current, both signs)
+iset     bias in     iref/32 from the DAC, before its switches
+ib1c     bias in     IB*(28 + ccode)/32 from the bias block
+ib1      bias out    CCCII1's bias, sunk
+ilim     bias out    extra limiter current, sunk while the loop runs
+vcm      in          reference of the control pair and the preset level
+vdd      supply      1.62 V to 1.98 V
+vss      supply      ground
+=======  ==========  ==========================================================
+
+Modes
+-----
+
+An SR latch holds the mode. en low resets it; agc high with en high sets it.
+An enable with agc low therefore takes ccode exactly as before: ib1c passes
+to ib1 through one nmos switch and the rest of the block carries no current
+into ib1. agc rising latches the regulated mode, in which ib1c only feeds the
+range reference. agc falling while the mode is latched holds the filter and
+drops half a unit of IB1's base (about 6 % of IB1, +0.05 of eps), so the
+amplitude grows into the limiter and a part that needs the loop keeps
+running. Only en low leaves the mode. The latch is drawn with a stronger
+pull-up on the reset side and a weak leak on the mode node, so an operating
+point with agc low and a supply that rises with en high both settle in the
+condition-code mode.
+
+The filter sits on vcm whenever the mode is not latched and for about 5 us
+after it latches (a 70 nA copy of the range reference charging 0.4 pF). That
+is the preset: with the filter on vcm the 1:3 control pair steers a quarter
+of its tail to ib1, IB1 = 0.84 of IB, the point of ccode 0 with the hold
+unit off. The loop's currents stay off through the preset, which also
+outlasts the swing of I to one rail in the first microseconds after enable.
+
+Loop
+----
+
+The envelope integrates eps, d(ln A)/dt = eps*w0/2, and the filter
+integrates the error, so the loop is of type 2 and its filter needs a zero.
+
+* Detector. Each copy drives a class-AB node: a native follower from vdd
+  supplies the half that the copy sinks, and a stack of two lvt diodes takes
+  the half that it sources. The node stays between about 0.45 V and 0.9 V,
+  inside the Z compliance, and never collapses onto vss. The lower diode of
+  each stack is copied at 1/32 into the ripple filter, so the two copies
+  together give the full-wave rectified current. The followers' gate comes
+  from a replica servoed to one setpoint unit of quiescent current.
+* Ripple filter. The rectified current flows into a pmos diode with 0.6 pF
+  on its gate, a log-domain pole. The mean passes exactly, since the
+  capacitor's current averages to zero, and the 4 MHz ripple is cut by the
+  pole of the diode's gm against the capacitor.
+* Setpoint. iref/32 from the DAC, taken before its switches so that the
+  regulated amplitude does not follow fcode, feeds six pmos units of
+  52 nA. The loop settles where the filtered mean equals one unit, an X
+  current amplitude of about 2.6 uA, 2.1 uA at iout_i.
+* Proportional path. Fourteen units of the filtered mean against fourteen
+  and a half units of the setpoint go straight into ib1. It sets the
+  crossover, and with the integrating path it makes the zero.
+* Integrating path. A quarter of the mean against a quarter of the setpoint,
+  about 13 nA per unit of relative error, charges the loop filter
+  (5 x 1.67 pF). The filter drives the gate of the narrow device of a 1:3
+  nmos pair whose other gate is vcm, and the narrow device's drain is on
+  ib1.
+* Fast path. Two units of the mean against 1.33 units of the setpoint, the
+  excess into a pmos diode and one unit of it into the filter; 0.67 units
+  of the setpoint against the mean, the excess into an nmos diode and four
+  units of it out of the filter. The low side is four times faster because
+  an amplitude that has collapsed regrows slowly, while a high side that
+  drives eps far below zero makes the amplitude collapse.
+* Range. A base of 4.5 units of ib1c/8 plus the half unit that the hold
+  removes, and a tail of 8 units, so IB1 spans 0.65 to 1.68 of IB.
+
+Every switch of the loop's currents sits in the sources of its mirror,
+off the filter node. The only switch on the filter node is the preset, a
+2 um long full switch.
+
+The setpoint step of agc_step (iref up by 8/7 with the code down from 12 to
+8, which holds IB and the frequency and raises the setpoint alone by
+14.3 %) overshoots by 25 % at tt, the figure that a type-2 loop with its
+zero at about a third of the crossover and its ripple pole at three times
+it gives.
+
+Output balance
+--------------
+
+Q over I is w*C2*Rx4 whatever the loop gain. The loop's excess lag of about
+13 degrees puts w near 0.8 of 1/(C1*Rx), so with equal copies Q/I is about
+0.80 in either mode (0.80 with the amplitude loop on at tt, 0.79 with the
+condition code). The I output is therefore a Z+ copy at 0.8 of the X current
+(cccii_zplus_i, every device at 0.8 of the Z+ widths so the sources still
+cancel the sinks' dc). The amplitude loop senses full copies, so the
+regulated X amplitude does not move. The mismatch of the four Rx sets the
+spread of Q/I, which an amplitude-balance loop on IB4 could hold; that loop
+is not built.

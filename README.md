@@ -14,21 +14,29 @@ model fitted from the transistors at the same corner.
             iref                       fcode[4:0]           ccode[2:0]
              |                            |                    |
         +----v----+   idac   +------------v--------------------v---+
-        | trim_dac|--------->| bias: IB (+0.2 %/K), IB1 = IB*(28+c)/32,
-        +---------+          | ilim, cascode biases                 |
-                             +--+-----+------+------+------+--------+
-                                |ib1  |ib2   |ib3   |ib4   |ibvcm, ibcomp
+        | trim_dac|--------->| bias: IB (+0.2 %/K), IB1c = IB*(28+c)/32,
+        +----+----+          | ilim, cascode biases                 |
+             | iset = iref/32+--+-----+------+------+------+--------+
+             |                  |ib1c |ib2   |ib3   |ib4   |ibvcm, ibcomp
+             |   agc -----+     |     |      |      |
+             |   en  ---+ |     |     |      |      |
+        +----v----------v-v-----v--+  |      |      |
+        | agc: mode latch, detector|  |      |      |
+        | on I copies, loop filter,|<-+------+------+--- dp, dm (I copies)
+        | IB1 = ib1c (agc low) or  |  |      |      |
+        | 0.65..1.68*IB (agc high) |  |      |      |
+        +------------+-------------+  |      |      |
+                     |ib1             |      |      |
    +---------------------------------------------------------------+
    |  all-pass: CCCII1 (X = loop in) -> v1 -> CCCII2, CCCII3 + C1    |--> iout_q
    |            k*(1 - sC1Rx)/(1 + sC1Rx), Z- copies into node 4    |
-   |  integrator: node 4 on C2, CCCII4 -> I copies                   |--> iout_i
+   |  integrator: node 4 on C2, CCCII4 -> I copy at 0.8            |--> iout_i
    |  soft limiter with DC servo closes the loop into CCCII1's X   |
    +----------------------------------------+-----------------------+
       vcm, vcm_a, vcm_b (window replica,    | Z+/Z- pair of I
       class-AB buffers)                     v
                                        comparator ----------------> comp
 ```
-
 The macro's blocks are hand-written SPICE subcircuits in spice/, one block
 a file. The design, its budgets and the review of the plan are in doc/.
 
@@ -163,8 +171,9 @@ Measured on this machine (8 cores):
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | iref | current in | 10 uA reference, sunk by the DAC |
 | en | digital in | 1 runs the oscillator, 0 turns every bias off |
+| agc | digital in | 1 hands the amplitude to the regulation loop until en falls; an enable with agc low takes ccode (doc/agc.rst) |
 | fcode[4:0] | digital in | frequency code, from trim_sar |
-| ccode[2:0] | digital in | condition code, static, chosen once at typical (doc/condition_code.rst) |
+| ccode[2:0] | digital in | condition code, static, chosen once at typical (doc/condition_code.rst); unused once agc has risen |
 | iout_i, iout_q | current out | I and Q currents into a load near 0.9 V |
 | comp | digital out | squared I phase |
 
@@ -176,6 +185,7 @@ Measured on this machine (8 cores):
 | doc/design_review.rst | the review's failing cases, fixes and covering rows |
 | doc/failures.rst | design failures met, with cause and fix |
 | doc/condition_code.rst | the choice of ccode |
+| doc/agc.rst | the amplitude-regulation mode: latch, detector, loop filter, output balance |
 | doc/trim.rst | trim_sar, its timing, its synthesis and routing, the model and the tests |
 | doc/records.rst | the linearity, yield and drift records on the model, with their runs |
 | doc/crossings.rst | block benches at the crossings of the corners |
