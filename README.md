@@ -123,7 +123,7 @@ Two commands cover normal work:
 
 | command | what it does |
 |---|---|
-| `make typical` | trims the macro at typical (characterisation, search in Icarus, transistors at the chosen code) and prints its figures, then runs the enable-step transient and prints phase, THD, start-up and supply current |
+| `make typical` | at tt, 1.8 V and no mismatch, in each mode (agc low, then agc high): one trim (characterisation, search in Icarus, transistors at the chosen code) and one enable step at the code, printing a line as each simulation starts and ends, then the trimmed error, model error, phase, THD, start-up, amplitudes and supply current of each mode |
 | `make test` | the project's tests: the measurement code, the flow-report parser, the record tools, and the trim search with its cases |
 | `make layout` | draws the all-pass core in Magic into build/layout (part of `make`, needed before any signoff run) |
 | `make flow` | trim_sar through the PDK's stock OpenROAD flow for sky130hd at the slow and fast corners into build/flow (doc/trim.rst) |
