@@ -56,30 +56,34 @@ integrates the error, so the loop is of type 2 and its filter needs a zero.
 * Detector. Each copy drives a class-AB node: a native follower from vdd
   supplies the half that the copy sinks, and a stack of two lvt diodes takes
   the half that it sources. The node stays between about 0.45 V and 0.9 V,
-  inside the Z compliance, and never collapses onto vss. The lower diode of
+  inside the Z compliance, and never collapses onto vss. In the regulated
+  mode each node also sinks one range unit (ib1c/8, about 0.65 uA at code
+  12), a dead zone that tracks IB as the copies' dc offsets do, so that an
+  oscillation that has died never reads as amplitude. The lower diode of
   each stack is copied at 1/32 into the ripple filter, so the two copies
-  together give the full-wave rectified current. The followers' gate comes
-  from a replica servoed to one setpoint unit of quiescent current.
-* Ripple filter. The rectified current flows into a pmos diode with 0.6 pF
+  together give the full-wave rectified current past the dead zone. The
+  followers' gate comes from a replica servoed to one setpoint unit of
+  quiescent current.
+* Ripple filter. The rectified current flows into a pmos diode with 0.35 pF
   on its gate, a log-domain pole. The mean passes exactly, since the
   capacitor's current averages to zero, and the 4 MHz ripple is cut by the
   pole of the diode's gm against the capacitor.
 * Setpoint. iref/32 from the DAC, taken before its switches so that the
-  regulated amplitude does not follow fcode, feeds six pmos units of
-  52 nA. The loop settles where the filtered mean equals one unit, an X
-  current amplitude of about 2.6 uA, 2.1 uA at iout_i.
+  regulated amplitude does not follow fcode, feeds ten pmos units of
+  31 nA. The loop settles where the filtered mean equals one unit, 1.0 uA
+  of rectified mean past the dead zone, an X current amplitude near 2.5 uA
+  at tt and about 2 uA at iout_i.
 * Proportional path. Fourteen units of the filtered mean against fourteen
   and a half units of the setpoint go straight into ib1. It sets the
   crossover, and with the integrating path it makes the zero.
 * Integrating path. A quarter of the mean against a quarter of the setpoint,
-  about 13 nA per unit of relative error, charges the loop filter
+  about 8 nA per unit of relative error, charges the loop filter
   (5 x 1.67 pF). The filter drives the gate of the narrow device of a 1:3
   nmos pair whose other gate is vcm, and the narrow device's drain is on
   ib1.
-* Fast path. Two units of the mean against 1.33 units of the setpoint, the
-  excess into a pmos diode and one unit of it into the filter; 0.67 units
-  of the setpoint against the mean, the excess into an nmos diode and four
-  units of it out of the filter. The low side is four times faster because
+* Fast path. The excess of the mean over 1.33 setpoint units charges the
+  filter one to one, and the shortfall under 0.67 units discharges it four
+  to one. The low side is four times faster because
   an amplitude that has collapsed regrows slowly, while a high side that
   drives eps far below zero makes the amplitude collapse.
 * Range. A base of 4.5 units of ib1c/8 plus the half unit that the hold
@@ -91,9 +95,12 @@ off the filter node. The only switch on the filter node is the preset, a
 
 The setpoint step of agc_step (iref up by 8/7 with the code down from 12 to
 8, which holds IB and the frequency and raises the setpoint alone by
-14.3 %) overshoots by 25 % at tt, the figure that a type-2 loop with its
-zero at about a third of the crossover and its ripple pole at three times
-it gives.
+14.3 %) overshot by 25 % at tt before the dead zone was added, the figure
+that a type-2 loop with its zero at about a third of the crossover and its
+ripple pole at three times it gives. The dead zone makes the detected mean
+rise about 1.5 times faster than the amplitude near the setpoint, which
+raises the loop gain by as much, and the overshoot went up with it (see
+Results).
 
 Output balance
 --------------

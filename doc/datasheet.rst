@@ -168,6 +168,12 @@ corner (scripts/trim.tcl, the trim bench):
    trimmed one, and the model's frequency at the same code is compared with
    it (model_agreement).
 
+A part is trimmed in the mode it runs in. With agc high from enable the
+same steps run with the amplitude loop on (wave_agc), since a part whose
+excess gain is below zero with the condition code held never starts with
+agc low and its search would end at code 0 with range_err. The search and
+the model are the same in both modes.
+
 On 1,000 model parts spread as the corner and mismatch runs of this
 characterisation give (run Y2, model), the trimmed error has a mean of
 -0.07 % and a sigma of 0.84 %, lies from -1.65 % to 1.47 %, and no part

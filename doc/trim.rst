@@ -8,6 +8,12 @@ edges at 2.000 MHz, so one count is 0.25 % of frequency. A higher code gives a
 higher frequency. The search runs against the real-number model qosc_model
 (model/qosc_model.sv) in Icarus.
 
+The search is the same in both modes of the macro. A part that runs with
+agc high is trimmed with agc high (the benches set trim::agc in
+scripts/trim.tcl, which drives the agc pin of every deck), because with the
+condition code held some parts never start and would end at code 0 with
+range_err.
+
 Search
 ------
 

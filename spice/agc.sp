@@ -162,9 +162,9 @@ xsn1    nset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as
 xsm1    nset   nset   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * proportional path into ib1
-* 14 units of the mean against 14.5 of the setpoint, about 0.7 uA of IB1 per
-* unit of relative error; it sets the crossover and, with the integrating
-* path, the zero
+* 14 units of the mean against 14.5 of the setpoint, about 0.45 uA of IB1
+* per unit of relative error; it sets the crossover and, with the
+* integrating path, the zero
 xkr1    ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkr2    ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkr3    ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -213,7 +213,7 @@ xkhb   khs1   iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=
 xkss   ks     runb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integrating path
-* a quarter of the mean against a quarter of the setpoint, 13 nA per unit
+* a quarter of the mean against a quarter of the setpoint, 8 nA per unit
 * of error; every run switch sits in the sources, off the filter node
 xira   filt   rip    irs1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xirb   irs1   rip    irs    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

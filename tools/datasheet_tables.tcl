@@ -250,7 +250,7 @@ set model_rows {
     model_f12_hz      "f12 (MHz)"              1e-6
     model_alpha       "alpha"                   1
     model_tdelay_ns   "comparator delay (ns)"   1
-    model_eps         "start-up growth eps"     1
+    model_eps         "opened-loop eps"         1
     model_amp         "amplitude of I (uA)"     1e6
     model_tstart_us   "start-up delay (us)"     1
     code              "code chosen"             1
