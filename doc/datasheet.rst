@@ -71,6 +71,9 @@ pin             direction     description
 vdd, vss        supply        1.62 V to 1.98 V
 iref            current in    10 uA reference, sunk by the DAC
 en              digital in    1 runs the oscillator, 0 turns every bias off
+agc             digital in    1 hands the amplitude to the regulation loop
+                              until en falls; an enable with agc low takes
+                              ccode (see Amplitude-regulation mode)
 fcode[4:0]      digital in    frequency code, from trim_sar
 ccode[2:0]      digital in    condition code, static; 5 in every figure here
                               (doc/condition_code.rst)
