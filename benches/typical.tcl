@@ -3,8 +3,8 @@
 # simulation starts and ends
 source [file join [file dirname [info script]] .. scripts trim.tcl]
 
-# the record of the condition-code step runs 0.5 us past its window, as wave's
-foreach {mode agc stop window} {ccode 0 70e-6 69.5e-6 agc 1 41e-6 41e-6} {
+# each record runs 0.5 us past its window, as wave's does
+foreach {mode agc stop window} {ccode 0 70e-6 69.5e-6 agc 1 41.5e-6 41e-6} {
     set trim::agc $agc
     set trim::klu $agc
     lassign [trim::pick {}] model found

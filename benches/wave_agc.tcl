@@ -9,9 +9,10 @@ lassign [trim::pick 27] model found
 set code [dict get $found code]
 
 set enable 1e-6
-set stop 41e-6
+set stop 41.5e-6
+set window 41e-6
 set table [trim::simulate wave_agc_$code [trim::deck "enable step with agc at code $code" [list [list 0 $code]] $stop]]
-set figures [trim::step_figures $table $enable $stop]
+set figures [trim::step_figures $table $enable $window]
 
 # check at 27 C: a run at 27 C has just made it with its enable step
 if {[trim::env SIGNOFF_TEMP] == 27} {
@@ -21,7 +22,7 @@ if {[trim::env SIGNOFF_TEMP] == 27} {
 }
 set t [measure::column $table time]
 set i [measure::column $table i(vsi)]
-if {[catch {measure::settle_band $t $i [dict get $figures freq_hz] $enable $stop 0.02 [dict get $figures final_swing]} settle]} {
+if {[catch {measure::settle_band $t $i [dict get $figures freq_hz] $enable $window 0.02 [dict get $figures final_swing]} settle]} {
     trim::fail "settling: $settle"
 }
 
