@@ -35,10 +35,11 @@ into ib1. agc rising latches the regulated mode, in which ib1c only feeds the
 range reference. agc falling while the mode is latched holds the filter and
 drops half a unit of IB1's base (about 6 % of IB1, +0.05 of eps), so the
 amplitude grows into the limiter and a part that needs the loop keeps
-running. Only en low leaves the mode. The latch is drawn with a stronger
-pull-up on the reset side and a weak leak on the mode node, so an operating
-point with agc low and a supply that rises with en high both settle in the
-condition-code mode.
+running. Only en low leaves the mode. The latch has a stronger pull-up on
+the reset side and a weak leak on the mode node, which sets the nominal
+operating point with agc low in the condition-code mode, but over mismatch
+some operating points still come up in the held mode (see Results), so en
+must rise from low after power-up.
 
 The filter sits on vcm whenever the mode is not latched and for about 5 us
 after it latches (a 70 nA copy of the range reference charging 0.4 pF). That
@@ -114,3 +115,68 @@ cancel the sinks' dc). The amplitude loop senses full copies, so the
 regulated X amplitude does not move. The mismatch of the four Rx sets the
 spread of Q/I, which an amplitude-balance loop on IB4 could hold; that loop
 is not built.
+
+Results
+-------
+
+From run S6 (``signoff run signoff/qosc.toml`` at commit eabd6ac,
+build/signoff/qosc, 73.6 min wall, 531 CPU min), the whole macro with the
+extracted all-pass core and every other block a schematic. The mode's rows
+of wave_agc hold at tt and are not measured at ss_cold and ff_hot, so the
+locked rows thd_i_agc and thd_i_agc_mismatch stand in signoff/pending.
+
+================================================  ==========  ==========  ==========
+figure (wave_agc: trim at 27 C with agc high)     tt          ss_cold     ff_hot
+================================================  ==========  ==========  ==========
+code chosen                                       11          trim fails  11
+trimmed error at 27 C (%)                         -1.35                   not read
+THD of I (%), limit 1                             0.84
+THD of Q (%)                                      1.12
+I/Q phase error (deg)                             1.16
+start-up to 90 % (us)                             2.53
+settling to within 2 % (us)                       18.2
+I and Q amplitudes (uA)                           1.76, 1.81
+Q over I                                          1.028
+supply current (uA)                               446
+================================================  ==========  ==========  ==========
+
+At ss_cold the trim with agc high fails: the loop needs about 35 us to pull
+the limiter-held start-up amplitude down at that corner, where the
+regulation point lies near the top of the IB1 range, so the
+characterisation's swing at code 6 never stays above 90 % of its final value
+before 29.5 us. At ff_hot the trim ends at code 11, but the swing of the
+enable step is still moving at 41 us. Over 20 mismatch samples at tt, 13
+complete: THD of I 0.28 % to 1.33 % (mean 0.84 %), THD of Q 0.53 % to
+1.93 %, I/Q error 1.09 to 1.45 degrees, Q over I 0.94 to 1.07, settling
+20 us to 34 us and trimmed error -1.65 % to 1.67 %. In five samples the
+oscillation stopped after the characterisation's code step from 6 to 20,
+and two ran into the end of the record (mended since, at 0c773a2).
+
+=====================================================  =========  =========  =========
+figure                                                  tt         ss_cold    ff_hot
+=====================================================  =========  =========  =========
+agc_step: amplitude after the setpoint step (uA)        1.98       2.59       1.14
+agc_step: overshoot (%), own limit 35                   155        108        90
+agc_mode: smallest swing after agc rises / falls        0.97/0.61  1.00/0.88  0.99/0.37
+agc_mode: settling after agc rises / falls (us)         19/13      36/3       33/26
+code_ends_agc: I amplitude at code 0, -40 C / 105 C     2.97/1.68  3.23/2.37  1.94/1.09
+code_ends_agc: I amplitude at code 31, -40 C / 105 C    2.43/2.29  3.61/2.52  2.09/1.83
+code_ends_agc: frequency ratio 31/0, -40 C / 105 C      2.45/2.27  2.59/2.25  2.37/2.28
+=====================================================  =========  =========  =========
+
+Over five mismatch samples at ss_cold, agc rising left a smallest swing of
+0.09 and 0.16 of the final in two samples, against 0.3, and one sample
+failed to settle in its window; agc falling held 0.62 to 0.90.
+
+With the loop's proportional path tied off (the planted fault
+tests/faults/agc_no_zero.patch), agc_step read 4.6 uA at tt and 0.04 uA at
+ff_hot on copies of 0c773a2, against the 0.7 uA to 3.2 uA of the
+agc_regulated_amp row.
+
+What the mode still lacks, in signoff/pending: acquisition at ss_cold within
+the trim's window and within 30 us, settling at ff_hot, a setpoint step
+without the overshoot that the dead zone brought, the mismatch samples that
+stop after a large code step, and the mode latch, which is bistable with en
+high and agc low, so a supply that rises with en already high, and an
+operating point (loop_ac's mismatch samples in S6), can start in the held
+mode; en must go from low to high after power-up, as trim_sar's osc_en does.

@@ -9,9 +9,10 @@ frequency, and trim_sar, a successive-approximation search in logic, picks
 the code by counting comp edges against a 20.000 MHz reference.
 
 Every figure names its run and its source. The runs are listed in the
-README: S5 is the whole sign-off ``signoff run signoff/qosc.toml`` at commit
-30ab783; N1 and O1 are ``signoff sim signoff/qosc.toml noise`` and
-``... off_current`` at the three corners at the same commit; P2 is
+README: S6 is the whole sign-off ``signoff run signoff/qosc.toml`` at commit
+eabd6ac; N2 and O2 are ``signoff sim signoff/qosc.toml noise`` and
+``... off_current`` at the three corners at the same commit; S5, N1 and O1
+are the same runs at 30ab783, before the amplitude-regulation mode; P2 is
 ``make pushing`` at 02d442e; LIN1, D1 and Y2 are the record runs of
 doc/records.rst. In the macro runs the all-pass core (CCCII1 to CCCII3 and
 C1) is its extracted layout (capacitance only) and every other block is a
@@ -111,7 +112,7 @@ Specification
 
 The table holds every row of the sign-off, the specification's (locked in
 signoff/qosc.limits.toml) and the project's own from the design review,
-with its limit, the figure at each corner from run S5 and its source. Where
+with its limit, the figure at each corner from run S6 and its source. Where
 a row runs at more points than the corner, "at" names them and the cells
 list the figures in that order. A row not met stands in signoff/pending with
 three recorded attempts; its verdict says so. The trimmed figures, the
@@ -120,12 +121,23 @@ from the whole macro at the code that the search picked.
 
 .. include:: tables/spec_rows.rst
 
-S5 took 30.4 min wall (spec 25.5 min, faults 4.9 min, on a machine shared
-for part of it with run Y2 and runs N1 and O1) and ended SIGNOFF OPEN, with
-only the five pending rows failing. In S5 the three planted faults of
-signoff/qosc.toml each failed their row; the DAC fault then ran against
-model_agreement and now fails function_typical (doc/failures.rst). The
-layout fault of the core is in signoff/allpass.toml (doc/layout.rst).
+S6 took 73.6 min wall (531 CPU min; spec 69.8 min, faults 3.8 min) and
+ended SIGNOFF FAIL. Besides the pending rows, two items failed that were
+mended after it: cccii_zplus_gain read the I output, which is now a copy
+at 0.8 of the X current, and reads the comparator's full Z+ copy since
+7617227 (0.997 to 1.002 over the corners, ``signoff sim signoff/qosc.toml
+cccii_gain`` at that commit); and the planted fault agc_no_zero was not
+counted because agc_step stopped with an error at ff_hot, where the faulty
+loop lets the oscillation die, which agc_step reads as an amplitude since
+0c773a2. An out_of_reach entry on cccii_offset_mismatch that named no
+record file was taken off. The other three planted faults of
+signoff/qosc.toml each failed their row (limiter_zplus on loop_sense,
+dac_bit2_double on function_typical at 2.224 MHz, logic_dead_window on
+logic_bench). The layout fault of the core is in signoff/allpass.toml
+(doc/layout.rst). In S5 (30ab783), before the mode, the sign-off ended
+SIGNOFF OPEN in 30.4 min. The I and Q amplitudes and the THD of Q in the
+tables changed with the I output's copy ratio (I was 4.97 uA at tt in S5,
+4.01 uA in S6).
 
 Trim procedure
 --------------
@@ -185,6 +197,29 @@ DAC's larger step into each multiple of 4 (run LIN1, -1.08 % to +1.05 %
 between model and transistors over the 32 codes), so a real part near such
 a step can sit up to about 1.9 % off (doc/records.rst).
 
+Amplitude-regulation mode
+-------------------------
+
+With agc high at or after enable, a regulation loop (doc/agc.rst) sets IB1
+so that the X current of CCCII4 holds an amplitude set by iref, near 2 uA
+at iout_i, and the limiter only clamps the start-up. The mode stays latched
+until en falls; agc falling holds the loop's control with eps raised by
+about 0.05. An enable with agc low takes ccode, and every figure of the
+tables above is in that mode. en must rise from low after power-up, because
+the mode latch is bistable with en high and agc low.
+
+The mode is not signed off. In run S6 (commit eabd6ac, whole macro with the
+extracted core) it meets its rows at tt after a trim with agc high: THD of
+I 0.84 % (limit 1 %), THD of Q 1.12 %, I/Q error 1.16 degrees, start-up
+2.5 us, settling to 2 % in 18.2 us, Q over I 1.028, trimmed error -1.35 %
+at 27 C and 446 uA of supply current. At ss_cold the trim with agc high
+fails because the loop takes about 35 us to settle there, and at ff_hot the
+enable step has not settled at 41 us. Over 20 mismatch samples at tt, the
+13 that complete give THD of I from 0.28 % to 1.33 %. Codes 0 and 31 run
+with agc high at 1.62 V, -40 C and 105 C at every corner (1.09 uA to
+3.61 uA of I, frequency ratio 2.25 to 2.59). doc/agc.rst gives every figure
+and what the mode still lacks.
+
 Model
 -----
 
@@ -192,16 +227,18 @@ qosc_model gives f(code) = f12 ((b + code)/(b + 12))^alpha with b = 20, a
 comparator delay, an exponential start-up from a kick at a0 = 0.2 amp with
 growth rate eps 2 pi f / 2 up to the amplitude amp, and I = A sin(phi),
 Q = A cos(phi) as real outputs (doc/trim.rst). Its parameters at each
-corner, from the characterisation of the trim at 27 C and 1.8 V (run S5,
+corner, from the characterisation of the trim at 27 C and 1.8 V (run S6,
 the trim runs of freq_trimmed at 1.8 V):
 
 .. include:: tables/model.rst
 
-The start-up growth rate is read from the swing's rise from 20 % to 80 %
-and is not a loop-gain figure: I rails for a few microseconds after enable
-(see the start-up plot), so it reads far above the excess loop gain of the
-loop_ac rows. The search counts only whole periods in windows that open
-90 us after enable, so neither it nor the start-up delay moves a code.
+eps is the excess gain of the opened loop at code 12, from an AC run of the
+same corner inside the trim bench (doc/trim.rst); a fit to the start-up
+rise read a floor of half a period there, since I rails for a few
+microseconds after enable. The comparator delay is read from comp edges
+simulated at steps under 1 ns (doc/comparator.rst). The search counts only
+whole periods in windows that open 90 us after enable, so neither eps nor
+the start-up delay moves a code.
 
 Other characteristics
 ---------------------
@@ -233,8 +270,8 @@ held low. All of these are from the whole macro with the extracted core:
 
 .. include:: tables/extras.rst
 
-With en low, the supply current is leakage: 19 nA at tt and 3.3 uA at
-ff_hot, at 105 C (run O1).
+With en low, the supply current is leakage: 21 nA at tt and 3.4 uA at
+ff_hot, at 105 C (run O2).
 
 Supply pushing
 --------------
@@ -254,7 +291,7 @@ Noise (estimate)
 
 ngspice has no periodic noise analysis, so the phase noise below is an
 estimate from a linear .noise of the opened loop, not a measurement of the
-running oscillator. The noise bench (benches/noise.sp, run N1) opens the
+running oscillator. The noise bench (benches/noise.sp, run N2) opens the
 loop as loop_ac does and gives the current noise in into the I load at f0,
 the loop's zero-phase frequency, and the slope of the loop phase there.
 Near the carrier the closed loop turns a phase disturbance into a frequency
@@ -262,9 +299,10 @@ offset through that slope, which gives, for an I amplitude A,
 
     L(df) = in^2 / (A^2 (dphi/df)^2 df^2)
 
-At tt, in = 49.3 pA/rtHz, dphi/df = 0.58 rad/MHz and A = 4.97 uA (run S5),
-so L is about -55 dBc/Hz at 10 kHz and -75 dBc/Hz at 100 kHz. With the same
-reading it is -76 dBc/Hz at ss_cold and -73 dBc/Hz at ff_hot at 100 kHz.
+At tt, in = 39.4 pA/rtHz, dphi/df = 0.59 rad/MHz (run N2) and A = 4.01 uA
+(run S6), so L is about -56 dBc/Hz at 10 kHz and -76 dBc/Hz at 100 kHz.
+With the same reading it is -77 dBc/Hz at ss_cold and -73 dBc/Hz at ff_hot
+at 100 kHz. These are in the condition-code mode.
 The estimate counts all of the I noise as circulating, so it errs high; it
 holds no flicker upconversion through the limiter and no noise of the
 switching comparator, so below a few kHz it is not a bound either.

@@ -346,3 +346,27 @@ never restarted (agc_step at ff_hot). Each detector node now also sinks one
 range unit (ib1c/8) in the regulated mode, a dead zone that tracks IB as the
 offsets do, and the setpoint was rescaled to ten units so the regulated
 amplitude stays near 2.5 uA.
+
+Amplitude loop: bench slips found by run S6
+-------------------------------------------
+
+Three slips of the new benches showed in run S6 (commit eabd6ac) and were
+mended after it. wave_agc read its twelve Fourier cycles up to the last
+point of its record, which two mismatch samples could not resample; the
+record now runs 0.5 us past the window, as wave's does. agc_step took its
+periods from comp, so an oscillation that had stopped gave no amplitude at
+all and the planted fault agc_no_zero read as an error at ff_hot instead of
+a failing value; it now reads the envelope in 1 us windows. cccii_gain read
+the I output's Z+ copy, which is now a 0.8 copy, and failed
+cccii_zplus_gain at 0.78 to 0.80; it reads the comparator's full Z+ copy.
+
+Amplitude loop: open at the end of this cut
+-------------------------------------------
+
+Not mended: at ss_cold the loop takes about 35 us to settle, so the trim
+with agc high fails; at ff_hot the enable step has not settled by 41 us;
+five of 20 mismatch samples at tt stop after the characterisation's code
+step from 6 to 20; the dead zone raised the detector's gain by about 1.5,
+and the setpoint step overshoots by 90 % to 155 % where it overshot 25 %
+without it; and the mode latch can come up held with en high and agc low
+over mismatch (loop_ac's samples in S6). The rows stand in signoff/pending.

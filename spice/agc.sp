@@ -5,8 +5,9 @@
 
 * mode latch
 * Set by agc, reset by en low. The modeb side pulls up four times harder and
-* mode carries a weak leak, so a supply that rises with en already high and
-* an operating point with agc low both settle in the condition-code mode.
+* mode carries a weak leak, which puts the nominal operating point with agc
+* low in the condition-code mode; over mismatch it can still come up held,
+* so en must rise from low after power-up.
 xenp   enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenn   enb    en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr1p   r1     enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -70,7 +70,8 @@ proc source_of {figure} {
         cccii_dc - cccii_gain - comp_offset - comp_start - vcm_loop {
             return "block schematic"
         }
-        osc - loop_ac - tempco - wave - code_ends - tuning {
+        osc - loop_ac - tempco - wave - code_ends - tuning -
+        wave_agc - agc_step - agc_mode - code_ends_agc {
             return "macro, extracted core"
         }
         trim {

@@ -55,7 +55,9 @@ loads; signoff labels the rows "on the schematic" in both cases.
 
 | run | command | commit | folder |
 |---|---|---|---|
-| S5 | `signoff run signoff/qosc.toml` (30.4 min wall on a partly shared machine; SIGNOFF OPEN, only the pending rows failing) | 30ab783 | build/signoff/qosc |
+| S6 | `signoff run signoff/qosc.toml` with the amplitude-regulation mode (73.6 min wall, 531 CPU min; SIGNOFF FAIL on two items mended after it, doc/datasheet.rst) | eabd6ac | build/signoff/qosc |
+| N2, O2 | `signoff sim signoff/qosc.toml noise` and `... off_current`, `--corner tt,ss_cold,ff_hot --samples 0` | eabd6ac | build/signoff/n2, build/signoff/o2 |
+| S5 | `signoff run signoff/qosc.toml` before the mode (30.4 min wall on a partly shared machine; SIGNOFF OPEN, only the pending rows failing) | 30ab783 | build/signoff/qosc |
 | N1, O1 | `signoff sim signoff/qosc.toml noise` and `... off_current`, `--corner tt,ss_cold,ff_hot --samples 0` (benches with no row, which signoff run leaves out) | 30ab783 | build/signoff/n1, build/signoff/o1 |
 | S4 | `signoff run signoff/qosc.toml`, the run before S5 (27.7 min wall, 203 CPU min) | 77b8f37 | build/signoff/qosc |
 | L3 | `signoff run signoff/allpass.toml`, the core alone, extracted | e7bade1 | build/signoff/allpass |
@@ -68,7 +70,10 @@ loads; signoff labels the rows "on the schematic" in both cases.
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and
 ff_hot (ff, 1.98 V, 105 C, R and C low); trimmed figures are after a trim at
 27 C at each corner's process and supply. ccode = 5. All figures of this
-table are from run S5 but the en-low current (run O1); the last column
+table are from run S5, before the amplitude-regulation mode, but the en-low
+current (run O1). Run S6, with the mode added and the I output a copy at
+0.8 of the X current, meets every row of this table that S5 met, with I
+now 4.01 uA at tt; its figures are in doc/datasheet.rst. The last column
 gives the source, where "macro, extracted core" is the whole macro with the
 all-pass core extracted; "own" marks a limit of the design review rather
 than of the specification.
@@ -99,6 +104,20 @@ than of the specification.
 | trim_sar after routing: violations, setup / hold slack (ns) | 0, 0 | 0, 4.38 / 0.105 (slow and fast corners, 5 % derate) | | | routed logic (OpenROAD) |
 | trim_sar cells after routing, tap cells aside | 400 (plan) | 467, not met | | | routed logic (OpenROAD) |
 
+With agc high (doc/agc.rst), run S6 gives at tt, after a trim with agc
+high: THD of I 0.84 % against the specification's 1 %, THD of Q 1.12 %,
+I/Q error 1.16 degrees, start-up 2.5 us, settling to 2 % in 18.2 us, I
+and Q amplitudes 1.76 uA and 1.81 uA (Q/I 1.028), trimmed error -1.35 % at
+27 C and 446 uA of supply current. The mode is not signed off: at ss_cold
+the trim with agc high fails because the loop settles in about 35 us there,
+at ff_hot the enable step has not settled at 41 us, 7 of 20 mismatch
+samples at tt do not complete, the setpoint step overshoots by 90 % to
+155 % against the design review's 35 %, and two of five mismatch samples
+at ss_cold drop below 30 % of the final swing when agc rises. Codes 0 and
+31 run with agc high at 1.62 V, -40 C and 105 C at every corner (1.09 uA
+to 3.61 uA of I), and agc falling while running keeps at least 0.37 of the
+final swing. All of it is whole macro with the extracted core.
+
 The supply current of the table is at tt alone, as the specification sets
 it; ss_cold and ff_hot draw 377 uA and 403 uA (run S5, wave bench). The drawn core
 measures 198.1 um by 148.2 um (29,372 um2) with 2,583 fF of wiring
@@ -107,7 +126,7 @@ capacitance (run L3, doc/layout.rst). With the code held after a trim at
 ff_hot between 1.62 V and 1.98 V (run P2, whole macro with the extracted core, `make pushing` at 02d442e,
 build/pushing); doc/failures.rst gives the cause.
 
-The four planted faults are [[fault]] entries, each a patch in tests/faults
+The five planted faults are [[fault]] entries, each a patch in tests/faults
 that signoff applies to a copy:
 
 | fault | slip | row that must fail | result |
@@ -115,6 +134,7 @@ that signoff applies to a copy:
 | limiter_zplus | the limiter fed from the wrong Z sense (signoff/qosc.toml) | loop_sense | -136.7 deg at tt against 60 to 120 (run S5) |
 | dac_bit2_double | DAC bit 2 drawn with twice its weight (signoff/qosc.toml) | function_typical | 2.243 MHz at tt against 1.8 to 2.2 (`signoff sim signoff/qosc.toml osc` on a patched clone of 30ab783); in S5 it ran against model_agreement and gave 13.1 % at ss_cold |
 | logic_dead_window | the dead-window test left out of trim_sar (signoff/qosc.toml) | logic_bench | 6 failures (run S5) |
+| agc_no_zero | the amplitude loop's proportional path, which gives its filter the zero, tied off (signoff/qosc.toml) | agc_regulated_amp | 4.6 uA at tt and 0.04 uA at ff_hot against 0.7 to 3.2 (agc_step on patched copies of 0c773a2); in S6 the bench stopped with an error at ff_hot, so the fault was not counted, since mended |
 | core_mirror_drain | a mirror cascode drain drawn to the wrong net in the core (signoff/allpass.toml) | lvs | caught (run L3, doc/layout.rst) |
 
 ## Use
