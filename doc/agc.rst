@@ -171,7 +171,12 @@ failed to settle in its window; agc falling held 0.62 to 0.90.
 With the loop's proportional path tied off (the planted fault
 tests/faults/agc_no_zero.patch), agc_step read 4.6 uA at tt and 0.04 uA at
 ff_hot on copies of 0c773a2, against the 0.7 uA to 3.2 uA of the
-agc_regulated_amp row.
+agc_regulated_amp row, and the fresh-clone CI run C7 at 0c773a2 caught it
+on that row. In C7, with the record end mended, 14 of the 20 mismatch
+samples at tt complete: THD of I 0.28 % to 1.33 % (mean 0.87 %), THD of Q
+0.53 % to 1.93 %, I/Q error 1.09 to 1.45 degrees, Q over I 0.94 to 1.07 and
+settling 20 us to 34 us; the six others stop after the characterisation's
+code step.
 
 What the mode still lacks, in signoff/pending: acquisition at ss_cold within
 the trim's window and within 30 us, settling at ff_hot, a setpoint step
