@@ -277,10 +277,11 @@ proc trim::characterise {codes temp} {
     }
     lappend added "+ )" "rfine fine 0 1k"
 
-    # KLU on this deck alone, unless a run sets klu=0
+    # KLU on the characterisation, unless a run sets klu=0
     # KLU gave the same model, code and frequency, but moved q_zero_cross_deg
-    # of the wave deck by 0.3 degrees, so the other decks keep the default
-    # solver (doc/trim.rst).
+    # of the wave deck by 0.3 degrees, so the condition-code mode's other
+    # decks keep the default solver (doc/trim.rst); the amplitude-regulation
+    # mode's benches set trim::klu.
     if {[info exists ::env(SIGNOFF_KLU)] && $::env(SIGNOFF_KLU) == 0} {
         lappend added ".option sparse"
     } else {
