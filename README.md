@@ -182,6 +182,7 @@ Measured on this machine (8 cores):
 | whole sign-off run S4 | 27.7 min wall, 203 CPU min | 30 min on 8 cores |
 | .ci/run in a fresh clone with an empty HOME at 0c773a2 (run C7, `git clone` of main into /tmp/ci, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 69.3 min wall (4,157 s): build, tests and signoff/allpass.toml about 1 min, the spec check of signoff/qosc.toml 64.7 min, its four faults 3.6 min; 6 passed, 0 failed, SIGNOFF OPEN with only pending rows failing. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
 | CPU minutes by bench in C7 (the summed span of each run's files, one thread a run) | wave 160.5 (23 runs), wave_agc 103.3 (23), trim 63.2 (12), tempco 45.5 (6), agc_mode 35.4 (8), loop_ac 20.0 (64), code_ends 17.1 (6), code_ends_agc 16.2 (6), cccii_dc 7.6 (63), agc_step 7.2 (3), osc 5.6, flow 5.5, tuning 2.4, cccii_gain 1.9, comp_offset 1.8, vcm_loop 1.4, comp_start 0.6, logic 0.3; 496 in all. Each characterisation deck takes about 200 s under full load since its comparator-delay window of 1 ns steps | |
+| `make typical` at a9f0f1f | 8 simulations in one run (a characterisation, the opened loop, the check at the code and the enable step, in each mode), about 19 min wall on one core; agc low: code 12, -0.05 %, THD of I 3.10 %; agc high: code 11, -1.49 %, THD of I 0.84 % | |
 | whole sign-off run S6 | 73.6 min wall, 531 CPU min (spec 69.8 min, faults 3.8 min), sharing the machine with runs N2 and O2 | |
 | whole sign-off run S5 | 30.4 min wall (spec 25.5 min, faults 4.9 min with the DAC fault on model_agreement), sharing the machine with runs Y2, N1 and O1 | 30 min on 8 cores |
 | .ci/run in a fresh clone with an empty HOME at commit 19d5cb2 | 27.8 min wall (1,670 s), of which 26.1 min in the spec check of signoff/qosc.toml and 56 s in its faults; 5 passed, 0 failed | 30 min on 8 cores |
