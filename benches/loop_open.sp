@@ -15,12 +15,17 @@ vc2    c2    0     {vdd*ccode2}
 vc1    c1    0     {vdd*ccode1}
 vc0    c0    0     {vdd*ccode0}
 
-* the macro's own wiring, loop opened at fb
+* the macro's own wiring, loop opened at fb, but for the amplitude block's en
 vagc   agc   0     0
 xdac   iref f4 f3 f2 f1 f0 en idac iset vdd 0 trim_dac
 xbias  idac c2 c1 c0 en ib1c ib2 ib3 ib4 ilim ibvcm ibcomp vcasn vcasp vdd 0 bias
 xvcm   ibvcm en vcm vcm_a vcm_b vdd 0 vcm
-xagc   agc en detp detm iset ib1c ib1 ilim vcm vdd 0 agc
+* The amplitude block's en is held low here. With agc low its only use of
+* en is the mode latch's reset, so this is the state that en rising after
+* power-up leaves; with en high from the start the operating point also has
+* a held solution, which gmin stepping reached in mismatch samples (eps up
+* to 1.25) and which a nodeset did not prevent (doc/failures.rst).
+xagc   agc 0 detp detm iset ib1c ib1 ilim vcm vdd 0 agc
 xap    lin iout_q n4 vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd 0 allpass
 xint   n4 fb iout_i cmpp cmpn detp detm vcm_b ib4 ilim en vcasn vcasp vdd 0 integrator
 xcmp   cmpp cmpn en comp ibcomp vdd 0 comparator

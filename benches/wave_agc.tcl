@@ -22,8 +22,12 @@ if {[trim::env SIGNOFF_TEMP] == 27} {
 }
 set t [measure::column $table time]
 set i [measure::column $table i(vsi)]
+# a swing still outside 2 % of its final value at the window's end leaves
+# settle_us out, so its row fails as not measured, and the other figures,
+# read from the same twelve cycles, still print
 if {[catch {measure::settle_band $t $i [dict get $figures freq_hz] $enable $window 0.02 [dict get $figures final_swing]} settle]} {
-    trim::fail "settling: $settle"
+    puts stderr "wave_agc: no settling time: $settle"
+    set settle {}
 }
 
 trim::print code $code
@@ -31,7 +35,9 @@ trim::print freq27_error_pct [expr {100.0 * ($f27 / $trim::target_hz - 1)}]
 foreach name {freq_mhz iq_error_deg i_thd_pct q_thd_pct q_zero_cross_deg t90_us} {
     trim::print $name [dict get $figures $name]
 }
-trim::print settle_us [expr {1e6 * $settle}]
+if {$settle ne ""} {
+    trim::print settle_us [expr {1e6 * $settle}]
+}
 foreach name {i_amp_ua q_amp_ua idd_ua} {
     trim::print $name [dict get $figures $name]
 }

@@ -37,9 +37,11 @@ drops half a unit of IB1's base (about 6 % of IB1, +0.05 of eps), so the
 amplitude grows into the limiter and a part that needs the loop keeps
 running. Only en low leaves the mode. The latch has a stronger pull-up on
 the reset side and a weak leak on the mode node, which sets the nominal
-operating point with agc low in the condition-code mode, but over mismatch
-some operating points still come up in the held mode (see Results), so en
-must rise from low after power-up.
+operating point with agc low in the condition-code mode, but an operating
+point with en high from the start still has a held solution, which gmin
+stepping reached in mismatch samples; en must rise from low after
+power-up. The opened-loop deck (loop_ac, and the trim's eps) therefore ties
+the block's en low, which with agc low only resets the latch.
 
 The filter sits on vcm whenever the mode is not latched and for about 5 us
 after it latches (a 70 nA copy of the range reference charging 0.4 pF). That
@@ -56,43 +58,68 @@ integrates the error, so the loop is of type 2 and its filter needs a zero.
 
 * Detector. Each copy drives a class-AB node: a native follower from vdd
   supplies the half that the copy sinks, and a stack of two lvt diodes takes
-  the half that it sources. The node stays between about 0.45 V and 0.9 V,
-  inside the Z compliance, and never collapses onto vss. In the regulated
-  mode each node also sinks one range unit (ib1c/8, about 0.65 uA at code
-  12), a dead zone that tracks IB as the copies' dc offsets do, so that an
-  oscillation that has died never reads as amplitude. The lower diode of
-  each stack is copied at 1/32 into the ripple filter, so the two copies
-  together give the full-wave rectified current past the dead zone. The
-  followers' gate comes from a replica servoed to one setpoint unit of
-  quiescent current.
+  the half that it sources. The node stays between about 0.45 V and 1.1 V,
+  inside the Z compliance, and never collapses onto vss. The lower diode of
+  each stack is 32 units of 1/4 in parallel and is copied by one such unit
+  into the ripple filter, so the two copies together give the full-wave
+  rectified current at 1/32 at every corner (copies narrower than the diode
+  read 1/46 at ss_cold and 1/25 at ff_hot, since the kit's threshold
+  follows W). The followers' gate comes from a replica servoed to one
+  setpoint unit of quiescent current.
+* Dead zone and dc removal. CCCII4's X current carries a dc in this mode,
+  -0.6 uA at tt and up to about -1 uA at ff_hot against an X amplitude near
+  2 uA, because the limiter's servo balances against its replica's error
+  when the knees are out of reach (scratch traces at 40 us on copies of
+  f7199c6). A fixed dead zone then loaded one detector node and emptied the
+  other, so the regulated amplitude followed the dc (see doc/failures.rst).
+  Each node now sinks the output of a pair under a tail of four range units
+  (ib1c/8 each), less one unit sourced back, so at balance each node sinks
+  one unit: a dead oscillation reads no amplitude. At half a unit the
+  amplitudes of the three corners lay closer (1.48 uA, 1.59 uA and 1.54 uA
+  at code 12), but two of the first nine mismatch samples of wave_agc at tt
+  stopped and stayed dead. The pair's
+  gate is servoed on 2 pF by the difference of the two sourced halves, each
+  copied at 1/32, so their means are equal and the dc is taken off both
+  nodes, within +-2 units.
 * Ripple filter. The rectified current flows into a pmos diode with 0.35 pF
   on its gate, a log-domain pole. The mean passes exactly, since the
   capacitor's current averages to zero, and the 4 MHz ripple is cut by the
   pole of the diode's gm against the capacitor.
 * Setpoint. iref/32 from the DAC, taken before its switches so that the
-  regulated amplitude does not follow fcode, feeds ten pmos units of
-  31 nA. The loop settles where the filtered mean equals one unit, 1.0 uA
-  of rectified mean past the dead zone, an X current amplitude near 2.5 uA
-  at tt and about 2 uA at iout_i.
+  regulated amplitude does not follow fcode, feeds twelve pmos units of
+  26 nA. The loop settles where the filtered mean equals
+  about one unit, 0.83 uA of rectified mean past the dead zone, an I
+  amplitude of 1.58 uA at tt and 1.70 uA and 1.69 uA at ss_cold and ff_hot
+  after a trim (wave_agc on a copy of the tree as committed).
 * Proportional path. Fourteen units of the filtered mean against fourteen
   and a half units of the setpoint go straight into ib1. It sets the
   crossover, and with the integrating path it makes the zero.
 * Integrating path. A quarter of the mean against a quarter of the setpoint,
   about 8 nA per unit of relative error, charges the loop filter
-  (5 x 1.67 pF). The filter drives the gate of the narrow device of a 1:3
+  (5 x 1.67 pF). With a proportional path of half the strength the loop
+  damped a setpoint step better (23 % at tt) but crept back from its
+  start-up undershoot for 30 us, and at three quarters it took 36 us; the
+  full path settles in 16 us at tt, 21 us at ss_cold and 30 us at ff_hot
+  (enable steps at code 12 on copies). The filter drives the gate of the narrow device of a 1:3
   nmos pair whose other gate is vcm, and the narrow device's drain is on
   ib1.
 * Fast path. The excess of the mean over 1.33 setpoint units charges the
   filter one to one, and the shortfall under 0.67 units discharges it four
   to one. The low side is four times faster because
   an amplitude that has collapsed regrows slowly, while a high side that
-  drives eps far below zero makes the amplitude collapse.
+  drives eps far below zero makes the amplitude collapse (a high side of
+  three units relaxed with a period near 10 us at tt and ff_hot). Its
+  diodes and outputs are standard-threshold devices, which leak far less
+  than lvt at 105 C into a node that integrates a few nA.
 * Range. A base of 4.5 units of ib1c/8 plus the half unit that the hold
   removes, and a tail of 8 units, so IB1 spans 0.65 to 1.68 of IB.
 
 Every switch of the loop's currents sits in the sources of its mirror,
-off the filter node. The only switch on the filter node is the preset, a
-2 um long full switch.
+off the filter node. The only switch on the filter node is the preset:
+four native nmos with their gate at vdd while it presets, since vcm sits
+near 1 V on a 1.62 V supply at ss_cold, where the first 2/2 full switch of
+standard devices barely conducted and left the filter 0.2 V under vcm, and
+a 2/2 pmos beside them. Off, the natives' gate sits 1 V under both ends.
 
 The setpoint step of agc_step (iref up by 8/7 with the code down from 12 to
 8, which holds IB and the frequency and raises the setpoint alone by
@@ -101,7 +128,18 @@ that a type-2 loop with its zero at about a third of the crossover and its
 ripple pole at three times it gives. The dead zone makes the detected mean
 rise about 1.5 times faster than the amplitude near the setpoint, which
 raises the loop gain by as much, and the overshoot went up with it (see
-Results).
+Results). The step is not clean: it moves the amplitude by itself before
+the loop acts (-29 % at tt and +125 % at ss_cold within a microsecond, in
+a trial of this cut with a half-unit dead zone), since IB does not hold
+through the code change while iref's node slews (0.31 V at ss_cold). In this
+cut agc_step reads 281 %, 3743 % and 399 % at tt, ss_cold and ff_hot. With the proportional path at full strength
+the recovery from that kick rings with a period near 10 us and about 0.5
+of each swing left in the next, and a 10 % step of iref alone with a 2 us
+edge overshoots by 45 % at tt. The linear loop, with the crossover near
+90 kHz, the zero near 10 kHz and the ripple pole near 360 kHz (estimated
+from the unit currents), has about 70 degrees; the lag that the runs show
+beyond that was not found (a ripple capacitor of 0.2 pF changed nothing, a
+dc servo three times slower made it worse).
 
 Output balance
 --------------
@@ -118,6 +156,9 @@ is not built.
 
 Results
 -------
+
+The tables below are of the first cut, from run S6; the fourth cut's
+figures from its design runs are in the text above and in signoff/pending.
 
 From run S6 (``signoff run signoff/qosc.toml`` at commit eabd6ac,
 build/signoff/qosc, 73.6 min wall, 531 CPU min), the whole macro with the

@@ -360,6 +360,101 @@ a failing value; it now reads the envelope in 1 us windows. cccii_gain read
 the I output's Z+ copy, which is now a 0.8 copy, and failed
 cccii_zplus_gain at 0.78 to 0.80; it reads the comparator's full Z+ copy.
 
+Amplitude loop: the X current's dc and the dead zone
+----------------------------------------------------
+
+The detector floor of the fast, hot corner (above) was not the copies'
+offsets. Scratch traces of the detector's device currents (enable steps at
+code 12 with agc high, 40 us, on copies of f7199c6) showed that CCCII4's X
+current carries a dc in this mode: -0.6 uA at tt and -0.8 uA to -1.07 uA at
+ff_hot, against -0.09 uA and -0.24 uA to -0.57 uA with agc low, and -0.45 uA
+to -0.7 uA at ff_hot with the limiter's raise taken off. With its knees out
+of reach the limiter's servo balances against its replica's error, which
+grows with ilim. The fixed dead zone of one unit per node then met a node
+that the dc had already emptied and one that it had filled, so the
+regulated I amplitude was 1.80 uA at tt and 0.93 uA at ff_hot, and a dead
+oscillation at ff_hot read half the setpoint. Taking the dead zone off left
+a floor above the setpoint at ff_hot, where the loop wound to low gain and
+the oscillation died. The dead zone is now a pair whose gate a servo sets
+so that the two sourced halves have equal means, which takes the dc off
+both nodes; the amplitudes became 2.06 uA at tt and 2.01 uA at ff_hot with
+the same setpoint.
+
+Amplitude loop: copies narrower than their diode
+------------------------------------------------
+
+The 1/32 copies of the detector were stacks of four 0.5 um wide devices
+under a wider diode (4 um, then a stack of four 16 um devices in a trial).
+The kit's threshold follows W through a corner term, so the copy read 1/32
+at tt, 1/25 at ff_hot under the first diode and 1/46 at ss_cold under the
+second (mean currents of diode and copy in the same traces), and the
+regulated amplitude moved by as much: 2.56 uA at ss_cold against 2.03 uA at
+tt. The lower diode
+is now 32 units of 1/4 and each copy one such unit; the amplitudes at a
+half-unit dead zone became 1.48 uA, 1.59 uA and 1.54 uA at tt, ss_cold and
+ff_hot.
+
+Amplitude loop: a preset that did not reach vcm
+-----------------------------------------------
+
+The preset's 2/2 full switch of standard devices hardly conducted at
+ss_cold, where vcm sits near 1 V on 1.62 V: the nmos has about 0.6 V of
+gate drive against a threshold raised by the body, the pmos under 1 V
+against 1.15 V. While vcm rose after enable the filter stayed behind, 0.78 V
+against 0.995 V when the preset ended, so the loop started near its
+highest gain, the limiter held the amplitude near 5.8 uA and the filter took
+35 us to walk up: the trim with agc high failed at ss_cold in run S6. A
+20/1 switch of the same devices still left it 0.1 V short. Four natives with
+their gate at vdd reach vcm, and the trim at ss_cold passes (wave_agc at
+ss_cold on a copy).
+
+Amplitude loop: the loop's speeds
+---------------------------------
+
+A fast high side of three units relaxed with a period near 10 us at tt and
+ff_hot, between collapse and the limiter. A setpoint of 14 units (a lower
+amplitude at a full-unit dead zone) relaxed with a period near 28 us at tt,
+since the detector's gain rises as the amplitude nears the dead zone. The
+proportional path at half strength (7 units) gave 23 % on agc_step at tt,
+but the start-up undershoot then crept back for about 30 us; at a quarter
+the loop relaxed; at three quarters it settled in 36 us. The full path with
+a half-unit dead zone settles in 16 us to 21 us at the three corners, and
+agc_step then reads 28 % at ff_hot, 204 % at tt and 2500 % at ss_cold,
+where the step itself moves the amplitude by -29 % and +125 % before the
+loop acts (see doc/agc.rst). A step of iref alone by 10 %, with a 2 us edge
+and no code change, kicked the amplitude up by 45 % at tt. All of these are
+enable or step runs at code 12 on copies of the tree.
+
+Amplitude loop: a half-unit dead zone
+-------------------------------------
+
+With the dc removed, half a unit of dead zone per node gave the closest
+amplitudes over the corners and THD of I of 0.55 %, 0.53 % and 0.79 % at
+tt, ss_cold and ff_hot after a trim (wave_agc on a copy). Over mismatch at
+tt, two of the first nine samples to finish stopped and stayed dead: one
+regulated at 0.58 uA at code 6 in the characterisation and died after the
+step to code 20, the other died in its check at the chosen code (the run
+was stopped there). A dead part that still reads the setpoint has no path
+back, since the fast low path needs the reading under 0.67 of it. The dead
+zone went back to one unit and the setpoint to twelve units, which gives
+0.58 %, 0.54 % and 0.94 % and amplitudes within 7.5 % of tt.
+
+Amplitude loop: a nodeset on the mode latch
+-------------------------------------------
+
+A nodeset on the latch's two nodes in the opened-loop deck (and in
+supply_op) did not hold: in 6 of 20 mismatch samples of loop_ac at ff_hot
+the operating point still came up held, eps 0.63 to 0.98, since gmin
+stepping lands there. An operating point with en low and then an altered en
+gave the same. The nodeset was not kept. The opened-loop deck now ties the
+amplitude block's en low: with agc low the block uses en only for the
+latch's reset, so this is the state that en rising after power-up leaves.
+loop_ac at ff_hot over 20 samples then read eps 0.035 to 0.256, sigma
+0.060, mean - 3 sigma -0.023 (``signoff sim signoff/qosc.toml loop_ac
+--corner ff_hot --samples 20`` on the working tree before the commit that
+made the change). The latch itself is unchanged: a part still needs en low
+after power-up.
+
 Amplitude loop: open at the end of this cut
 -------------------------------------------
 

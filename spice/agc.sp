@@ -101,10 +101,13 @@ xpbc   vdd    vcm    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=
 
 * full-wave detector
 * Each copy drives a class-AB node: a native follower supplies the half that
-* the copy sinks, two lvt diodes take the half that it sources, so the node
-* stays between about 0.45 V and 0.9 V and never collapses onto vss, which
-* would pull CCCII4's mirrors. The followers' gate comes from a replica
-* servoed to one setpoint unit.
+* the copy sinks, a stack of two lvt diodes takes the half that it sources,
+* so the node stays between about 0.45 V and 1.1 V and never collapses onto
+* vss, which would pull CCCII4's mirrors. The followers' gate comes from a
+* replica servoed to one setpoint unit. The lower diode of each stack is 32
+* units of 1/4 in parallel, and every copy of it below is one such unit, so
+* the 1/32 holds at every corner; the kit's threshold follows W, and copies
+* narrower than the diode read 1/46 at ss_cold and 1/25 at ff_hot.
 xqs    vb     iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqf    vdd    vb     qr     vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqd1   qr     qr     qm     vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -112,24 +115,113 @@ xqd2   qm     qm     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=
 xqm    vb     qm     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfp    vdd    vb     dp     vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdp1   dp     dp     dpm    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdp2   dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdp2_1  dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_2  dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_3  dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_4  dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_5  dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_6  dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_7  dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_8  dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_9  dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_10 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_11 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_12 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_13 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_14 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_15 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_16 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_17 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_18 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_19 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_20 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_21 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_22 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_23 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_24 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_25 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_26 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_27 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_28 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_29 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_30 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_31 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2_32 dpm    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfm    vdd    vb     dm     vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdm1   dm     dm     dmm    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdm2   dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dead zone: in the regulated mode each node also sinks one range unit
-* (ib1c/8), so a stack conducts only past that; the dc offsets of the two
-* copies, which track IB, then never read as amplitude
-xzp    dp     nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xzm    dm     nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sourced halves at 1/32: 1/8 of the diode's W/L, stacked four high
-xopa    rip    dpm    ops1   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xopb    ops1   dpm    ops2   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xopc    ops2   dpm    ops3   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xopd    ops3   dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoma    rip    dmm    oms1   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xomb    oms1   dmm    oms2   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xomc    oms2   dmm    oms3   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xomd    oms3   dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdm2_1  dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_2  dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_3  dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_4  dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_5  dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_6  dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_7  dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_8  dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_9  dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_10 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_11 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_12 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_13 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_14 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_15 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_16 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_17 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_18 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_19 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_20 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_21 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_22 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_23 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_24 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_25 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_26 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_27 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_28 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_29 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_30 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_31 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm2_32 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dead zone with dc removal
+* A pair under a tail of four range units sinks two units from each node at
+* balance, and one unit is sourced back, so each node sinks one unit
+* (ib1c/8): a stack conducts only past that, and a dead oscillation reads no
+* amplitude. At half a unit, two of the first nine mismatch samples at tt
+* stopped and stayed dead, as if the copies' own offsets, which follow IB,
+* read as amplitude. CCCII4's X current carries a dc
+* of up to about 1 uA in this mode (the limiter's servo balances without
+* reaching its knees), which would load one node and unload the other; the
+* pair's gate dcs is servoed so the two sourced halves have equal means,
+* which takes the dc off both nodes, within +-2 units.
+xzt1    dzt    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzt2    dzt    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzt3    dzt    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzt4    dzt    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one pref unit back into each node, the same units as the tail
+xzbp    dp     pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzbm    dm     pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/1 each: weak inversion near a unit, about 18 uS
+xzp    dp     dcs    dzt    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xzm    dm     zr     dzt    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the pair's reference: two 4/1 diodes at one unit, so the tail keeps
+* about 0.3 V at ff_hot and the pair's drains stay above it
+xzrp    zr     pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzr1    zr     zr     zrm    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xzr2    zrm    zrm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dc servo: the sourced half of dp, copied at 1/32 and turned by a pmos
+* mirror, charges dcs; that of dm discharges it. 2 pF: about 3 mV of 2 MHz
+* ripple on dcs, and a servo near 15 kHz (estimated, not measured alone)
+xsqn   sq     dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsqp   sq     sq     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsqo   dcs    sq     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsmn   dcs    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcdc   dcs    vss    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* dcs starts from the pair's other gate while the filter is preset; a
+* native switch, since zr sits near 1 V at ss_cold, where standard devices
+* on a 1.62 V gate barely conduct
+xdsn   dcs    preset zr     vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sourced halves at 1/32: one unit of the 32 in each lower diode
+xop    rip    dpm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xom    rip    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ripple filter
 * A log-domain pole: the capacitor's current averages to zero, so the mean
@@ -146,9 +238,9 @@ xrn1    nrec   nrec   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as
 xrn2    nrec   nrec   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * setpoint
-* iref/32 into ten units of 31 nA; the loop settles where the filtered mean
-* equals one unit, 1.0 uA of rectified mean past the dead zone, an X
-* amplitude near 2.5 uA
+* iref/32 into twelve units of 26 nA; the loop settles where the filtered
+* mean equals about one unit, 0.83 uA of rectified mean past the dead zone,
+* an I amplitude near 1.6 uA, where THD of I is about 0.6 % at tt
 xsp1    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp2    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp3    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -159,6 +251,8 @@ xsp7    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as
 xsp8    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp9    iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp10   iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp11   iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp12   iset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn1    nset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsm1    nset   nset   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -202,8 +296,8 @@ xks4    ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as
 xks5    ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xks6    ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xks7    ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xks8    ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xks9    ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xks8   ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xks9   ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xks10   ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xks11   ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xks12   ib1    iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -229,15 +323,17 @@ xisw   iss    run    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 * The excess of the mean over 1.33 setpoint units charges the filter one to
 * one, the shortfall under 0.67 units discharges it four to one. The low
 * side is faster because a collapsed amplitude regrows slowly, and a high
-* side that drives eps well below zero collapses it.
+* side that drives eps well below zero collapses it (three units did, at tt
+* and ff_hot). The diodes and outputs are standard-threshold devices, which
+* leak far less than lvt ones at 105 C into a node that integrates nA.
 xhr1    hi     nrec   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhr2    hi     nrec   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhs1    hi     iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhta   hi     iset   hts1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhtb   hts1   iset   hts2   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhtc   hts2   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhd1    hi     hi     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xho1    filt   hi     hos    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhd1    hi     hi     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xho1    filt   hi     hos    vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhow   hos    runb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlr1    lo     nrec   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlr2    lo     nrec   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -247,11 +343,11 @@ xlac   las2   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=
 xlba   lo     iset   lbs1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlbb   lbs1   iset   lbs2   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlbc   lbs2   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xld1    lo     lo     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlo1    filt   lo     los    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlo2    filt   lo     los    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlo3    filt   lo     los    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlo4    filt   lo     los    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld1    lo     lo     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlo1    filt   lo     los    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlo2    filt   lo     los    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlo3    filt   lo     los    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlo4    filt   lo     los    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlow   los    run    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * loop filter, 8.4 pF, top plate on the filter node
@@ -263,10 +359,16 @@ xci5   filt   vss    sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
 
 * preset
 * The filter sits on vcm while the mode is not latched and for about 5 us
-* after it latches, since vcm rests near 0.8 V while en is low. A full
-* switch, as vcm is too high for an nmos alone at 1.62 V; 2 um long, so it
-* leaks far below the tracking current at 105 C.
-xpsn   filt   preset vcm    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* after it latches, since vcm rests near 0.8 V while en is low and rises
+* after enable. Natives with their gate at vdd conduct there at every
+* corner: a 2/2 full switch of standard devices barely conducted at ss_cold,
+* where vcm is about 1 V on a 1.62 V supply, and left the filter 0.2 V
+* short. Off, the gate sits 1 V under both ends.
+xpsn1  filt   preset vcm    vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsn2  filt   preset vcm    vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsn3  filt   preset vcm    vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsn4  filt   preset vcm    vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the pmos helps where vcm sits high, at ff_hot
 xpsp   filt   presetb vcm   vdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preset timer

@@ -134,7 +134,7 @@ that signoff applies to a copy:
 | limiter_zplus | the limiter fed from the wrong Z sense (signoff/qosc.toml) | loop_sense | -136.7 deg at tt against 60 to 120 (run S5) |
 | dac_bit2_double | DAC bit 2 drawn with twice its weight (signoff/qosc.toml) | function_typical | 2.243 MHz at tt against 1.8 to 2.2 (`signoff sim signoff/qosc.toml osc` on a patched clone of 30ab783); in S5 it ran against model_agreement and gave 13.1 % at ss_cold |
 | logic_dead_window | the dead-window test left out of trim_sar (signoff/qosc.toml) | logic_bench | 6 failures (run S5) |
-| agc_no_zero | the amplitude loop's proportional path, which gives its filter the zero, tied off (signoff/qosc.toml) | agc_regulated_amp | 4.6 uA at tt and 0.04 uA at ff_hot against 0.7 to 3.2 (agc_step on patched copies of 0c773a2); in S6 the bench stopped with an error at ff_hot, so the fault was not counted, since mended |
+| agc_no_zero | the amplitude loop's proportional path, which gives its filter the zero, tied off (signoff/qosc.toml) | agc_regulated_amp | 0.10 uA at tt, 0.41 uA at ss_cold and 4.00 uA at ff_hot against 0.7 to 3.2 (agc_step on a patched copy of the fourth cut of the loop); caught in run C7 at 0c773a2 on the first cut |
 | core_mirror_drain | a mirror cascode drain drawn to the wrong net in the core (signoff/allpass.toml) | lvs | caught (run L3, doc/layout.rst) |
 
 ## Use
