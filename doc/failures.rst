@@ -455,13 +455,28 @@ loop_ac at ff_hot over 20 samples then read eps 0.035 to 0.256, sigma
 made the change). The latch itself is unchanged: a part still needs en low
 after power-up.
 
-Amplitude loop: open at the end of this cut
--------------------------------------------
+Amplitude loop: open at the end of the first cut
+------------------------------------------------
 
-Not mended: at ss_cold the loop takes about 35 us to settle, so the trim
-with agc high fails; at ff_hot the enable step has not settled by 41 us;
-five of 20 mismatch samples at tt stop after the characterisation's code
-step from 6 to 20; the dead zone raised the detector's gain by about 1.5,
-and the setpoint step overshoots by 90 % to 155 % where it overshot 25 %
-without it; and the mode latch can come up held with en high and agc low
-over mismatch (loop_ac's samples in S6). The rows stand in signoff/pending.
+Not mended in the first cut (run S6): at ss_cold the loop took about 35 us
+to settle, so the trim with agc high failed; at ff_hot the enable step had
+not settled by 41 us; five of 20 mismatch samples at tt stopped after the
+characterisation's code step from 6 to 20; the dead zone raised the
+detector's gain by about 1.5, and the setpoint step overshot by 90 % to
+155 % where it overshot 25 % without it; and the mode latch could come up
+held with en high and agc low over mismatch (loop_ac's samples in S6). The
+preset, the X current's dc and the copy ratios above were the causes of
+the first two; the opened-loop deck now resets the latch.
+
+Amplitude loop: open at the end of the fourth cut
+-------------------------------------------------
+
+The X current's dc is taken off the detector but not off the oscillator:
+I still carries up to about -0.9 uA of dc on 1.2 uA of swing in a mismatch
+sample at tt, where the trim cannot read the comparator's delay. Its cause
+is the limiter's servo, which balances against its replica's error once
+the knees are out of reach; a servo driven in this mode by the detector's
+balance, filtered ahead of ctl, is the mend that this cut did not try. The
+setpoint step still overshoots (the loop rings after the step's own kick);
+settling at ff_hot takes about 33 us against 30; Q over I moves with the
+corner (1.07 at ss_cold), which only an amplitude-balance loop would hold.

@@ -332,9 +332,20 @@ proc trim::search {model} {
             fail "iverilog failed: $message"
         }
     }
+    # The opened loop's eps at code 12 can read at or below zero in a
+    # mismatch sample whose characterisation has started at both codes all
+    # the same (tt sample 7 of run C8). eps shapes only the model's envelope,
+    # not its comp edges, which toggle every half cycle from tstart, so the
+    # harness gets a floor of 0.01 there and the model keeps the measured
+    # value.
     set args {}
     foreach name {f12_hz b alpha tdelay_ns eps amp a0 tstart_us} {
-        lappend args +$name=[format %.6g [dict get $model $name]]
+        set value [dict get $model $name]
+        if {$name eq "eps" && $value < 0.01} {
+            puts stderr "trim: the opened loop's eps reads [format %.4g $value]; the search's model takes 0.01"
+            set value 0.01
+        }
+        lappend args +$name=[format %.6g $value]
     }
     # the characterisation ran the loop at both codes; the model's dead-code
     # limit is for the logic's own cases
