@@ -157,8 +157,61 @@ is not built.
 Results
 -------
 
-The tables below are of the first cut, from run S6; the fourth cut's
-figures from its design runs are in the text above and in signoff/pending.
+Fourth cut: run C8, the fresh-clone CI run at commit 299feda (``.ci/run``
+with an empty HOME in a clone in /tmp, 64 min wall, 451 CPU min by the
+bench spans), the whole macro with the extracted all-pass core and every
+other block a schematic. C8 ended SIGNOFF FAIL on two rows of the
+condition-code mode, iq_phase_mismatch and startup_mismatch, whose tt
+sample 7 could no longer be trimmed: with the opened-loop deck now
+resetting the mode latch, that sample's eps reads at or below zero, and the
+search's model refused it. The search's model now takes a floor of 0.01
+(commit 306a955); every other failing row of C8 is in signoff/pending.
+
+================================================  ==========  ==========  ==========
+figure (wave_agc: trim at 27 C with agc high)     tt          ss_cold     ff_hot
+================================================  ==========  ==========  ==========
+code chosen                                       11          14          9
+trimmed error at 27 C (%)                         -1.30       -1.00       1.60
+THD of I (%), limit 1                             0.58        0.54        0.94
+THD of Q (%), own limit 2                         0.75        0.97        1.28
+I/Q phase error (deg)                             1.24        0.87        1.17
+start-up to 90 % (us)                             2.53        2.45        3.18
+settling to within 2 % (us), own limit 30         16.7        19.1        33.4
+I amplitude (uA), own limit 1.42 to 1.74          1.58        1.70        1.69
+Q over I, own limit 0.95 to 1.05                  1.027       1.070       0.952
+supply current (uA)                               447         432         481
+================================================  ==========  ==========  ==========
+
+Over 20 mismatch samples at tt, 16 complete (14 in run C7): THD of I
+0.40 % to 1.15 % (mean 0.71 %, mean + 3 sigma 1.32 % over the 15 that
+print every figure), THD of Q 0.55 % to 1.59 %, Q over I 0.98 to 1.11 and
+trimmed error -1.70 % to 1.27 %. Of the four others, sample 7's trim cannot
+read the comparator's delay, since I carries a dc near its swing; sample
+16's start-up at code 6 never stays above 90 % of its final swing before
+29.5 us; sample 17 stops after the characterisation's code step from 6 to
+20; and sample 19's search ends in range_err at code 31.
+
+=====================================================  =========  =========  =========
+figure (run C8)                                         tt         ss_cold    ff_hot
+=====================================================  =========  =========  =========
+agc_step: amplitude after the step (uA)                 1.75       1.71       2.05
+agc_step: overshoot (%), own limit 35                   281        3743       399
+agc_mode: smallest swing after agc rises / falls        0.98/0.54  1.00/0.59  1.00/0.75
+agc_mode: settling after agc rises / falls (us)         19/12      25/5       40/11
+code_ends_agc: I amplitude at code 0, -40 C / 105 C     1.52/1.71  1.78/1.94  1.37/1.35
+code_ends_agc: I amplitude at code 31, -40 C / 105 C    2.07/4.80  2.14/4.18  2.04/4.80
+code_ends_agc: frequency ratio 31/0, -40 C / 105 C      2.41/2.27  2.45/2.25  2.34/2.28
+=====================================================  =========  =========  =========
+
+Over five mismatch samples at ss_cold, agc rising left a smallest swing of
+0.14 and 0.07 of the final in two samples, against 0.3, and in a third the
+swing had not settled within 2 % in its 60 us window, so the bench stopped
+for that sample; agc falling held 0.46 to 0.88. The planted fault
+agc_no_zero failed agc_regulated_amp in C8, as it did in C7. At code 31 and
+105 C the regulated amplitude rises to 4.2 uA to 4.8 uA, since the dead zone
+follows IB.
+
+First cut: the tables below are from run S6.
 
 From run S6 (``signoff run signoff/qosc.toml`` at commit eabd6ac,
 build/signoff/qosc, 73.6 min wall, 531 CPU min), the whole macro with the
@@ -219,10 +272,13 @@ samples at tt complete: THD of I 0.28 % to 1.33 % (mean 0.87 %), THD of Q
 settling 20 us to 34 us; the six others stop after the characterisation's
 code step.
 
-What the mode still lacks, in signoff/pending: acquisition at ss_cold within
-the trim's window and within 30 us, settling at ff_hot, a setpoint step
-without the overshoot that the dead zone brought, the mismatch samples that
-stop after a large code step, and the mode latch, which is bistable with en
-high and agc low, so a supply that rises with en already high, and an
-operating point (loop_ac's mismatch samples in S6), can start in the held
-mode; en must go from low to high after power-up, as trim_sar's osc_en does.
+What the first cut lacked is in doc/failures.rst. What the fourth cut
+still lacks, in signoff/pending: settling at ff_hot (33 us against 30); Q
+over I at ss_cold (1.07), which moves with the corner as w*C2*Rx4 does; a
+setpoint step without overshoot; four of 20 mismatch samples at tt that
+stop or cannot be trimmed, one of them where the X current's dc, which the
+limiter's servo leaves in this mode, is near the swing (the others' causes
+were not traced); and agc rising at ss_cold over
+mismatch, where two of five samples fall under 0.3 of the final swing.
+The mode latch is bistable with en high and agc low, so en must go from
+low to high after power-up, as trim_sar's osc_en does.

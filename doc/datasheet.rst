@@ -201,24 +201,26 @@ Amplitude-regulation mode
 -------------------------
 
 With agc high at or after enable, a regulation loop (doc/agc.rst) sets IB1
-so that the X current of CCCII4 holds an amplitude set by iref, near 2 uA
-at iout_i, and the limiter only clamps the start-up. The mode stays latched
-until en falls; agc falling holds the loop's control with eps raised by
-about 0.05. An enable with agc low takes ccode, and every figure of the
-tables above is in that mode. en must rise from low after power-up, because
-the mode latch is bistable with en high and agc low.
+so that the X current of CCCII4 holds an amplitude set by iref, near
+1.6 uA at iout_i, and the limiter only clamps the start-up. The mode stays
+latched until en falls; agc falling holds the loop's control with eps
+raised by about 0.05. An enable with agc low takes ccode, and every figure
+of the tables above is in that mode. en must rise from low after power-up,
+because the mode latch is bistable with en high and agc low.
 
-The mode is not signed off. In run S6 (commit eabd6ac, whole macro with the
-extracted core) it meets its rows at tt after a trim with agc high: THD of
-I 0.84 % (limit 1 %), THD of Q 1.12 %, I/Q error 1.16 degrees, start-up
-2.5 us, settling to 2 % in 18.2 us, Q over I 1.028, trimmed error -1.35 %
-at 27 C and 446 uA of supply current. At ss_cold the trim with agc high
-fails because the loop takes about 35 us to settle there, and at ff_hot the
-enable step has not settled at 41 us. Over 20 mismatch samples at tt, the
-13 that complete give THD of I from 0.28 % to 1.33 %. Codes 0 and 31 run
-with agc high at 1.62 V, -40 C and 105 C at every corner (1.09 uA to
-3.61 uA of I, frequency ratio 2.25 to 2.59). doc/agc.rst gives every figure
-and what the mode still lacks.
+The mode is not signed off. In run C8 (the fresh-clone CI run at commit
+299feda, the loop's fourth cut, whole macro with the extracted core), after
+a trim with agc high, THD of I is 0.58 %, 0.54 % and 0.94 % at tt, ss_cold
+and ff_hot (limit 1 %), THD of Q 0.75 % to 1.28 %, I/Q error 0.87 to 1.24
+degrees, start-up 2.4 us to 3.2 us, I amplitude 1.58 uA to 1.70 uA, Q over
+I 0.952 to 1.070, trimmed error -1.30 % to 1.60 % at 27 C and 447 uA of
+supply current at tt. Settling at ff_hot (33.4 us) and Q over I at ss_cold
+miss their own rows, the setpoint step overshoots, and 4 of 20 mismatch
+samples at tt do not complete; the 16 that do give THD of I from 0.40 % to
+1.15 %. Codes 0 and 31 run with agc high at 1.62 V, -40 C and 105 C at
+every corner (1.35 uA to 4.80 uA of I, frequency ratio 2.25 to 2.45).
+doc/agc.rst gives every figure and what the mode still lacks. The tables
+above are still those of run S6.
 
 Model
 -----

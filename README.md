@@ -55,6 +55,7 @@ loads; signoff labels the rows "on the schematic" in both cases.
 
 | run | command | commit | folder |
 |---|---|---|---|
+| C8 | `.ci/run` in a fresh clone with an empty HOME, the fourth cut of the amplitude loop (64 min wall, 451 CPU min; SIGNOFF FAIL on two condition-code rows whose tt sample 7 could not be trimmed, mended in 306a955, doc/agc.rst) | 299feda | /tmp/ci/build/signoff/qosc |
 | S6 | `signoff run signoff/qosc.toml` with the amplitude-regulation mode (73.6 min wall, 531 CPU min; SIGNOFF FAIL on two items mended after it, doc/datasheet.rst) | eabd6ac | build/signoff/qosc |
 | N2, O2 | `signoff sim signoff/qosc.toml noise` and `... off_current`, `--corner tt,ss_cold,ff_hot --samples 0` | eabd6ac | build/signoff/n2, build/signoff/o2 |
 | S5 | `signoff run signoff/qosc.toml` before the mode (30.4 min wall on a partly shared machine; SIGNOFF OPEN, only the pending rows failing) | 30ab783 | build/signoff/qosc |
@@ -104,19 +105,21 @@ than of the specification.
 | trim_sar after routing: violations, setup / hold slack (ns) | 0, 0 | 0, 4.38 / 0.105 (slow and fast corners, 5 % derate) | | | routed logic (OpenROAD) |
 | trim_sar cells after routing, tap cells aside | 400 (plan) | 467, not met | | | routed logic (OpenROAD) |
 
-With agc high (doc/agc.rst), run S6 gives at tt, after a trim with agc
-high: THD of I 0.84 % against the specification's 1 %, THD of Q 1.12 %,
-I/Q error 1.16 degrees, start-up 2.5 us, settling to 2 % in 18.2 us, I
-and Q amplitudes 1.76 uA and 1.81 uA (Q/I 1.028), trimmed error -1.35 % at
-27 C and 446 uA of supply current. The mode is not signed off: at ss_cold
-the trim with agc high fails because the loop settles in about 35 us there,
-at ff_hot the enable step has not settled at 41 us, 7 of 20 mismatch
-samples at tt do not complete, the setpoint step overshoots by 90 % to
-155 % against the design review's 35 %, and two of five mismatch samples
-at ss_cold drop below 30 % of the final swing when agc rises. Codes 0 and
-31 run with agc high at 1.62 V, -40 C and 105 C at every corner (1.09 uA
-to 3.61 uA of I), and agc falling while running keeps at least 0.37 of the
-final swing. All of it is whole macro with the extracted core.
+With agc high (doc/agc.rst), run C8 (the fourth cut of the loop) gives,
+after a trim with agc high, THD of I of 0.58 %, 0.54 % and 0.94 % at tt,
+ss_cold and ff_hot against the specification's 1 %, THD of Q 0.75 % to
+1.28 %, I/Q error 0.87 to 1.24 degrees, start-up 2.4 us to 3.2 us, I
+amplitude 1.58 uA to 1.70 uA, trimmed error -1.30 % to 1.60 % at 27 C and
+447 uA of supply current at tt. The mode is not signed off: settling at
+ff_hot takes 33.4 us against 30, Q over I is 1.070 at ss_cold against
+1.05, the setpoint step overshoots (281 % to 3743 %, mostly the step's own
+kick), 4 of 20 mismatch samples at tt do not complete (the 16 that do give
+THD of I 0.40 % to 1.15 %, mean + 3 sigma 1.32 %), and two of five
+mismatch samples at ss_cold drop below 30 % of the final swing when agc
+rises. Codes 0 and 31 run with agc high at 1.62 V, -40 C and 105 C at
+every corner (1.35 uA to 4.80 uA of I), and agc falling while running
+keeps at least 0.54 of the final swing. All of it is whole macro with the
+extracted core.
 
 The supply current of the table is at tt alone, as the specification sets
 it; ss_cold and ff_hot draw 377 uA and 403 uA (run S5, wave bench). The drawn core
@@ -183,6 +186,7 @@ Measured on this machine (8 cores):
 | .ci/run in a fresh clone with an empty HOME at 0c773a2 (run C7, `git clone` of main into /tmp/ci, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 69.3 min wall (4,157 s): build, tests and signoff/allpass.toml about 1 min, the spec check of signoff/qosc.toml 64.7 min, its four faults 3.6 min; 6 passed, 0 failed, SIGNOFF OPEN with only pending rows failing. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
 | CPU minutes by bench in C7 (the summed span of each run's files, one thread a run) | wave 160.5 (23 runs), wave_agc 103.3 (23), trim 63.2 (12), tempco 45.5 (6), agc_mode 35.4 (8), loop_ac 20.0 (64), code_ends 17.1 (6), code_ends_agc 16.2 (6), cccii_dc 7.6 (63), agc_step 7.2 (3), osc 5.6, flow 5.5, tuning 2.4, cccii_gain 1.9, comp_offset 1.8, vcm_loop 1.4, comp_start 0.6, logic 0.3; 496 in all. Each characterisation deck takes about 200 s under full load since its comparator-delay window of 1 ns steps | |
 | `make typical` at a9f0f1f | 8 simulations in one run (a characterisation, the opened loop, the check at the code and the enable step, in each mode), about 19 min wall on one core; agc low: code 12, -0.05 %, THD of I 3.10 %; agc high: code 11, -1.49 %, THD of I 0.84 % | |
+| .ci/run in a fresh clone at 299feda (run C8, `git clone` of main into /tmp/ci, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 64 min wall: the spec check 59.1 min, its four faults 3.0 min; 5 passed, 1 failed (SIGNOFF FAIL on iq_phase_mismatch and startup_mismatch, see C8 above). CPU minutes by bench: wave 135.8, wave_agc 104.0, trim 53.5, tempco 40.1, agc_mode 33.4, loop_ac 20.0, code_ends 18.2, code_ends_agc 14.7, agc_step 7.7, cccii_dc 6.8, the rest under 5 each; 451 in all. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
 | whole sign-off run S6 | 73.6 min wall, 531 CPU min (spec 69.8 min, faults 3.8 min), sharing the machine with runs N2 and O2 | |
 | whole sign-off run S5 | 30.4 min wall (spec 25.5 min, faults 4.9 min with the DAC fault on model_agreement), sharing the machine with runs Y2, N1 and O1 | 30 min on 8 cores |
 | .ci/run in a fresh clone with an empty HOME at commit 19d5cb2 | 27.8 min wall (1,670 s), of which 26.1 min in the spec check of signoff/qosc.toml and 56 s in its faults; 5 passed, 0 failed | 30 min on 8 cores |
