@@ -290,6 +290,12 @@ exponential part of the envelope is left to fit at that corner, which is why
 the loop gain is used. The model now reaches amp about ln(5)/sigma after its
 kick (about 1.5 us at tt), where the transistors take under one period, but
 the search waits 70 us before its first window, so the code is not affected.
+Where the opened loop reads eps under 0.01 in a part whose characterisation
+started at both codes (tt sample 7 of the wave bench in run C8, once the
+opened-loop deck reset the amplitude block's mode latch), the search's
+model takes 0.01 and the reported model keeps the measured figure, since
+eps shapes only the model's envelope and not its comp edges, which toggle
+every half cycle from tstart; the harness refuses an eps at or below zero.
 
 =============================  ============  ============  ===========
 figure at tt, 27 C, 1.8 V      trim_base     trim_delay    trim_eps
