@@ -95,7 +95,7 @@ integrates the error, so the loop is of type 2 and its filter needs a zero.
   and a half units of the setpoint go straight into ib1. It sets the
   crossover, and with the integrating path it makes the zero.
 * Integrating path. A quarter of the mean against a quarter of the setpoint,
-  about 8 nA per unit of relative error, charges the loop filter
+  about 6.5 nA per unit of relative error, charges the loop filter
   (5 x 1.67 pF). With a proportional path of half the strength the loop
   damped a setpoint step better (23 % at tt) but crept back from its
   start-up undershoot for 30 us, and at three quarters it took 36 us; the

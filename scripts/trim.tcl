@@ -336,16 +336,15 @@ proc trim::search {model} {
     # mismatch sample whose characterisation has started at both codes all
     # the same (tt sample 7 of run C8). eps shapes only the model's envelope,
     # not its comp edges, which toggle every half cycle from tstart, so the
-    # harness gets a floor of 0.01 there and the model keeps the measured
-    # value.
+    # harness gets a floor of 0.01 there; model is this proc's own copy, and
+    # the caller's keeps the measured value.
+    if {[dict get $model eps] < 0.01} {
+        puts stderr "trim: the opened loop's eps reads [format %.4g [dict get $model eps]]; the search's model takes 0.01"
+        dict set model eps 0.01
+    }
     set args {}
     foreach name {f12_hz b alpha tdelay_ns eps amp a0 tstart_us} {
-        set value [dict get $model $name]
-        if {$name eq "eps" && $value < 0.01} {
-            puts stderr "trim: the opened loop's eps reads [format %.4g $value]; the search's model takes 0.01"
-            set value 0.01
-        }
-        lappend args +$name=[format %.6g $value]
+        lappend args +$name=[format %.6g [dict get $model $name]]
     }
     # the characterisation ran the loop at both codes; the model's dead-code
     # limit is for the logic's own cases

@@ -187,11 +187,11 @@ xdm2_32 dmm    dmm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as
 * (ib1c/8): a stack conducts only past that, and a dead oscillation reads no
 * amplitude. At half a unit, two of the first nine mismatch samples at tt
 * stopped and stayed dead, as if the copies' own offsets, which follow IB,
-* read as amplitude. CCCII4's X current carries a dc
-* of up to about 1 uA in this mode (the limiter's servo balances without
-* reaching its knees), which would load one node and unload the other; the
-* pair's gate dcs is servoed so the two sourced halves have equal means,
-* which takes the dc off both nodes, within +-2 units.
+* read as amplitude. CCCII4's X current carries a dc of up to about 1 uA in
+* this mode (the limiter's servo balances without reaching its knees),
+* which would load one node and unload the other; the pair's gate dcs is
+* servoed so the two sourced halves have equal means, which takes the dc
+* off both nodes, within +-2 units.
 xzt1    dzt    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xzt2    dzt    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xzt3    dzt    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -257,7 +257,7 @@ xsn1    nset   iset   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as
 xsm1    nset   nset   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * proportional path into ib1
-* 14 units of the mean against 14.5 of the setpoint, about 0.45 uA of IB1
+* 14 units of the mean against 14.5 of the setpoint, about 0.36 uA of IB1
 * per unit of relative error; it sets the crossover and, with the
 * integrating path, the zero
 xkr1    ib1    nrec   kr     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -308,7 +308,7 @@ xkhb   khs1   iset   ks     vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=
 xkss   ks     runb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integrating path
-* a quarter of the mean against a quarter of the setpoint, 8 nA per unit
+* a quarter of the mean against a quarter of the setpoint, 6.5 nA per unit
 * of error; every run switch sits in the sources, off the filter node
 xira   filt   rip    irs1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xirb   irs1   rip    irs    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
