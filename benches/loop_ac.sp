@@ -13,7 +13,6 @@ open-loop ac of the oscillator loop
 
 .control
 set wr_vecnames
-op
 ac dec 50 1k 100meg
 let gain = mag(i(vret))
 let phase = 180/pi*cph(i(vret))

@@ -150,10 +150,12 @@ characterisation transient of the whole macro, at the lower of its two codes
 of the I output current through its mean to the next rising edge of comp
 through vdd/2. That transient has a maximum step of 10 ns, which places a
 comp edge only to a few nanoseconds, so a dummy source (a piecewise-linear
-voltage held at 0 V into 1 kOhm) with a corner every 1.5 ns is added to the
-deck from 26.5 us to 29.5 us. Every corner is a breakpoint, and ngspice then
-keeps its step under 0.8 ns in that window, where the delay is read (at
-least four periods). The rest of the transient keeps its own step. The mean
+voltage held at 0 V into 1 kOhm) with a corner every 1.8 ns is added to the
+deck from 27 us to 29.5 us. Every corner is a breakpoint, and ngspice then
+keeps its step at or under 1 ns in that window, where the delay is read
+(three rising edges, which measure::edge_delay needs, down to 1.2 MHz at
+code 6; the lowest code-6 frequency of run C8 was 1.49 MHz, but for one
+wave_agc sample whose loop had stopped). The rest of the transient keeps its own step. The mean
 of I is taken over whole periods, and the delays of the single edges are
 averaged as phases of the period, so that readings on both sides of a period
 boundary do not average to half a period. An edge that always leads the
@@ -173,6 +175,17 @@ bench 209 s in place of 150 s, both with the default solver (the
 characterisation deck has since moved to KLU, doc/trim.rst). This delay is
 measured in the macro, from the I output to comp, so it differs from
 delay_ns of comp_start. ss_cold and ff_hot were not run again.
+
+The window was first a corner every 1.5 ns from 26.5 us to 29.5 us, which
+held the step under 0.8 ns but made 8,837 of the 14,273 steps of the
+characterisation transient. The characterisation deck of run C8's wave
+bench at tt (KLU) was run again by ngspice with each window, on files
+outside the project: 1.5 ns over 3 us read 27.96 ns in 141 s and no window
+(5,745 steps) 28.10 ns in 82 s, those two beside two other decks; 2 ns over
+3 us read 27.90 ns in 108 s, beside one other deck, but let one step reach
+1.06 ns; 1.8 ns over 2.5 us, alone, read 27.85 ns with 11,773 steps, the
+largest in the window 0.96 ns. The last is the window now. A change of
+0.1 ns in the delay moves the model's comp edges by 0.02 % of a period.
 
 Bias range and input errors
 ---------------------------

@@ -325,7 +325,8 @@ Transient solver
 ----------------
 
 The characterisation deck of the trim procedure runs with ngspice's KLU
-solver (``.option klu``), and every other deck of scripts/trim.tcl with the
+solver (``.option klu``), and so do the enable steps of the wave benches and
+the amplitude-regulation mode's decks; the verification deck keeps the
 default solver, Sparse 1.3. A run with ``--at klu=0`` sets the default
 solver on the characterisation deck too, so that both can be compared at one
 commit. No .noise deck uses KLU.
@@ -405,6 +406,56 @@ Each run was made with ``signoff sim signoff/qosc.toml BENCH --corner tt
 --samples 0 --out build/runs/NAME``, with ``--at temp=27 --at vdd=1.8`` for
 the trim bench and ``--at klu=0`` for the default solver. The wave pair ran
 at 403ccf8, whose scripts differ from those of 1bfa5c6 only in a comment.
+
+The wave bench's enable step (70 us, condition-code mode) moved to KLU for
+the run time of CI. Its deck from run C8 at tt (wave_12.sp, code 12) was
+run by ngspice with each solver at the same time, on files outside the
+project, and read with trim::step_figures:
+
+=============================  ============  ============
+wave deck of run C8, tt        default       KLU
+=============================  ============  ============
+freq_mhz                       1.9978        1.9986
+iq_error_deg                   1.294         1.284
+i_thd_pct                      3.129         3.094
+q_thd_pct                      9.387         9.380
+q_zero_cross_deg               8.300         8.337
+t90_us                         3.003         3.002
+i_amp_ua, q_amp_ua             4.008, 3.995  4.008, 3.994
+idd_ua                         416.24        416.26
+steps                          7,315         7,327
+wall time (s)                  113           79
+=============================  ============  ============
+
+The frequency moved by 0.04 %, one 10 ns step over the 24.5 us that it is
+read from, the phase error by 0.01 degree and THD of I by 0.035 of a point
+(1.1 % of itself), as the step placement moves them; the limits of those
+rows are 3 degrees and 5 %. The verification deck of run C8's trim bench
+at tt took 79 s with the default solver and 76 s with KLU in the same way,
+and reads 1.99824 MHz and 1.99848 MHz; it keeps the default solver.
+
+Decks simulated once
+--------------------
+
+Several runs of one signoff run simulate the same deck: the trim at 27 C
+at a corner's own supply is made by the trim bench's run at that supply,
+by the two tempco runs of the corner and by the wave bench's run at the
+corner, and the trim bench's runs at tt and at tt, 27 C, 1.8 V are the same
+run. Of the 64 characterisation tables of run C8, 13 fell in three groups
+of identical files. trim::simulate therefore keeps each deck's table and
+log in a folder beside the benches' run folders (spec/decks), under a key
+of the deck: SHA-256 of its text with the run folder's header and netlist
+written in, less their comment lines, a single .temp (the last, which is
+the one ngspice takes), and the content of every project file that it
+reads (the kit's files by path, size and time). A run whose deck has a key
+already kept copies the table and log, and says so on stderr; a run that
+finds the deck being simulated waits for it, and takes over a lock whose
+process has gone. ``signoff run`` empties build/signoff/NAME, and the
+folder with it, at each run; a table kept from an earlier ``signoff sim``
+into the same folder is taken only under the same key. A
+deck that differs in any way, a mismatch sample's seed, another
+temperature or supply, a changed netlist or project file, has another key
+and is simulated. tests/deck_key.test checks the key and the copy.
 
 Testbench
 ---------

@@ -152,7 +152,116 @@ proc trim::deck {title steps stop {temp {}}} {
     return [join $lines \n]
 }
 
+# the files a deck reads, by .include and .lib, followed into those under
+# the project or the run folder; the kit's own files by path, size and time
+proc trim::deck_inputs {text base {seen {}}} {
+    variable root
+    set out {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.(include|inc|lib)\s+"?([^\s"]+)"?} $line -> kind path]} {
+            continue
+        }
+        if {[file pathtype $path] ne "absolute"} {
+            set path [file join $base $path]
+        }
+        set path [file normalize $path]
+        if {$path in $seen || $path in $out} {
+            continue
+        }
+        if {![file isfile $path]} {
+            error "the deck reads $path, which is not a file"
+        }
+        lappend out $path
+        set inside [expr {[string first $root/ $path] == 0 || [string first [file normalize [env SIGNOFF_DIR]]/ $path] == 0}]
+        if {$inside} {
+            set channel [open $path r]
+            set content [read $channel]
+            close $channel
+            foreach more [deck_inputs $content [file dirname $path] [concat $seen $out]] {
+                if {$more ni $out} {
+                    lappend out $more
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# the deck's key: SHA-256 of its text with the run folder's own files (the
+# corner's header and the netlist) written in place of their .include lines
+# less their comment lines, the run folder written as @RUN@, and a single
+# .temp, the last one, since ngspice takes the last; then of every other
+# file it reads (the project's by content, the kit's by path, size and
+# time). A trim at 27 C thus has one key in the trim bench's run at 27 C and
+# in the tempco runs, whose header says -40 C or 105 C before the deck's
+# own .temp 27.
+proc trim::deck_key {text} {
+    variable root
+    set dir [file normalize [env SIGNOFF_DIR]]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.(include|inc)\s+"?([^\s"]+)"?} $line -> kind path]
+                && [string first $dir/ [file normalize $path]] == 0} {
+            set channel [open $path r]
+            foreach inner [split [read $channel] \n] {
+                if {![regexp {^\s*\*} $inner]} {
+                    lappend lines $inner
+                }
+            }
+            close $channel
+        } else {
+            lappend lines $line
+        }
+    }
+    set temp {}
+    set kept {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.temp\s+(\S+)} $line -> value]} {
+            set temp $value
+        } else {
+            lappend kept $line
+        }
+    }
+    set flat [string map [list $dir @RUN@] [join $kept \n]]
+    set material [list $flat ".temp $temp"]
+    foreach path [deck_inputs $flat $dir] {
+        if {[string first $root/ $path] == 0} {
+            set channel [open $path r]
+            fconfigure $channel -translation binary
+            lappend material $path [read $channel]
+            close $channel
+        } else {
+            lappend material $path [file size $path] [file mtime $path]
+        }
+    }
+    set scratch [file join $dir deck_key.tmp]
+    set channel [open $scratch w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel [join $material \x00]
+    close $channel
+    set sum [lindex [exec sha256sum $scratch] 0]
+    file delete $scratch
+    return $sum
+}
+
+# folder shared by the runs of one signoff run (spec/BENCH/RUN under it),
+# where each deck's table and log are kept under its key, or {} when the
+# run folder does not sit in that layout
+proc trim::deck_store {} {
+    set dir [file normalize [env SIGNOFF_DIR]]
+    set spec [file dirname [file dirname $dir]]
+    if {[file tail $spec] ne "spec"} {
+        return {}
+    }
+    return [file join $spec decks]
+}
+
 # run ngspice on a deck in the run folder; returns the wave table
+# A deck identical to one that another run of the same signoff run has
+# simulated (the same text, the same corner header, netlist and project
+# files), such as the characterisation at 27 C that the trim, tempco and
+# wave benches each make at a corner, is not simulated twice: its table and
+# log are copied. A run that finds the deck being simulated waits for it.
 proc trim::simulate {name text} {
     set dir [env SIGNOFF_DIR]
     set deck [file join $dir $name.sp]
@@ -163,8 +272,46 @@ proc trim::simulate {name text} {
     file delete -force [file join $dir wave.txt]
     set start [clock seconds]
     puts stderr "simulation $name started"
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        fail "ngspice failed on $name ($message); see $log"
+
+    set store [deck_store]
+    set owner 0
+    if {$store ne ""} {
+        file mkdir $store
+        set key [deck_key $text]
+        set kept [file join $store $key]
+        set lock $kept.lock
+        while {![file exists $kept.txt]} {
+            if {![catch {open $lock {WRONLY CREAT EXCL}} channel]} {
+                puts $channel "[pid] $dir"
+                close $channel
+                set owner 1
+                break
+            }
+            # the owner's process gone without a table leaves the lock
+            if {![catch {open $lock r} channel]} {
+                set holder [lindex [read $channel] 0]
+                close $channel
+                if {[string is integer -strict $holder] && ![file exists /proc/$holder]} {
+                    file delete -force $lock
+                    continue
+                }
+            }
+            after 2000
+        }
+    }
+
+    if {$store eq "" || $owner} {
+        if {[catch {exec ngspice -b $deck >& $log} message]} {
+            if {$owner} {file delete -force $lock}
+            fail "ngspice failed on $name ($message); see $log"
+        }
+    } else {
+        file copy -force $kept.log $log
+        file copy -force $kept.txt [file join $dir wave.txt]
+        set channel [open $kept.from r]
+        set from [string trim [read $channel]]
+        close $channel
+        puts stderr "simulation $name: the identical deck of $from was simulated; its table and log are copied"
     }
     puts stderr "simulation $name ended after [expr {[clock seconds] - $start}] s"
     set channel [open $log r]
@@ -172,11 +319,24 @@ proc trim::simulate {name text} {
     close $channel
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*error|simulation\(s\) aborted|timestep too small} $line]} {
+            if {$owner} {file delete -force $lock}
             fail "ngspice reported '$line' on $name; see $log"
         }
     }
     if {[catch {measure::read_table [file join $dir wave.txt]} table]} {
+        if {$owner} {file delete -force $lock}
         fail "$name: $table"
+    }
+    if {$owner} {
+        # the table last, under a temporary name, so a waiting run never
+        # reads a part of it
+        file copy -force $log $kept.log
+        set channel [open $kept.from w]
+        puts $channel $deck
+        close $channel
+        file copy -force [file join $dir wave.txt] $kept.txt.part
+        file rename -force $kept.txt.part $kept.txt
+        file delete -force $lock
     }
     file rename -force [file join $dir wave.txt] [file join $dir $name.txt]
     return $table
@@ -240,7 +400,6 @@ proc trim::startup_model {table f enable stop final temp} {
         "set wr_singlescale" \
         "set wr_vecnames" \
         "option numdgt=8" \
-        "op" \
         "ac dec 50 1k 100meg" \
         "let gain = mag(i(vret))" \
         "let phase = 180/pi*cph(i(vret))" \
@@ -262,26 +421,27 @@ proc trim::characterise {codes temp} {
 
     # fine steps for the comparator delay
     # The 10 ns step of the deck would place the comp edges only to a few
-    # ns. A source with a pwl corner every 1.5 ns holds ngspice's step under
-    # 1 ns from 26.5 us to 29.5 us (at least four periods at code a), while
-    # the rest of the transient keeps its own step.
-    set window {26.5e-6 29.5e-6}
+    # ns. A source with a pwl corner every 1.8 ns holds ngspice's step at
+    # or under 1 ns from 27 us to 29.5 us, while the rest of the transient
+    # keeps its own step. 2.5 us holds the three rising edges that
+    # measure::edge_delay needs down to 1.2 MHz at code a.
+    set window {27.0e-6 29.5e-6}
+    set spacing 1.8e-9
     set added [list "vfine fine 0 pwl(0 0"]
     lassign $window start stop
-    for {set k 0} {$start + $k * 1.5e-9 <= $stop} {incr k 8} {
+    for {set k 0} {$start + $k * $spacing <= $stop} {incr k 8} {
         set corners {}
-        for {set n $k} {$n < $k + 8 && $start + $n * 1.5e-9 <= $stop} {incr n} {
-            lappend corners [format "%.7e 0" [expr {$start + $n * 1.5e-9}]]
+        for {set n $k} {$n < $k + 8 && $start + $n * $spacing <= $stop} {incr n} {
+            lappend corners [format "%.7e 0" [expr {$start + $n * $spacing}]]
         }
         lappend added "+ [join $corners]"
     }
     lappend added "+ )" "rfine fine 0 1k"
 
     # KLU on the characterisation, unless a run sets klu=0
-    # KLU gave the same model, code and frequency, but moved q_zero_cross_deg
-    # of the wave deck by 0.3 degrees, so the condition-code mode's other
-    # decks keep the default solver (doc/trim.rst); the amplitude-regulation
-    # mode's benches set trim::klu.
+    # The verification deck keeps the default solver, which KLU did not
+    # make faster; the wave benches and the amplitude-regulation mode's set
+    # trim::klu (doc/trim.rst).
     if {[info exists ::env(SIGNOFF_KLU)] && $::env(SIGNOFF_KLU) == 0} {
         lappend added ".option sparse"
     } else {
