@@ -94,15 +94,10 @@ proc trim::agc_source {agc} {
     return "vagc agc 0 pwl([join $points { }])"
 }
 
-# the whole macro in its bench fixture, fcode stepping as steps gives; the
-# kit's standard cells come with the header from the configuration
-proc trim::deck {title steps stop {temp {}}} {
-    variable root
+# a deck's first lines: its title, the corner's header and the netlist from
+# signoff, and the temperature and supply where the caller sets them
+proc trim::head {title temp} {
     variable supply
-    variable agc
-    variable extra
-    variable save
-    variable klu
     set lines [list "* $title" \
         ".include [env SIGNOFF_HEADER]" \
         ".include [env SIGNOFF_NETLIST]"]
@@ -112,6 +107,18 @@ proc trim::deck {title steps stop {temp {}}} {
     if {$supply ne ""} {
         lappend lines ".param vdd=$supply"
     }
+    return $lines
+}
+
+# the whole macro in its bench fixture, fcode stepping as steps gives; the
+# kit's standard cells come with the header from the configuration
+proc trim::deck {title steps stop {temp {}}} {
+    variable root
+    variable agc
+    variable extra
+    variable save
+    variable klu
+    set lines [head $title $temp]
     foreach level {spice/qosc.sp spice/integrator.sp benches/fixture.sp benches/ccode.sp} {
         lappend lines ".include [file join $root $level]"
     }
@@ -377,22 +384,13 @@ proc trim::comp_delay {table f from to} {
 # corner.
 proc trim::startup_model {table f enable stop final temp} {
     variable root
-    variable supply
     set t [measure::column $table time]
     set i [measure::column $table i(vsi)]
     if {[catch {measure::settle_time $t $i $f $enable $stop 0.2 $final} t20]} {
         fail "start-up: $t20"
     }
 
-    set lines [list "* opened loop at code 12" \
-        ".include [env SIGNOFF_HEADER]" \
-        ".include [env SIGNOFF_NETLIST]"]
-    if {$temp ne ""} {
-        lappend lines ".temp $temp"
-    }
-    if {$supply ne ""} {
-        lappend lines ".param vdd=$supply"
-    }
+    set lines [head "opened loop at code 12" $temp]
     lappend lines \
         ".include [file join $root benches ccode.sp]" \
         ".include [file join $root benches loop_open.sp]" \
