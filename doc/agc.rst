@@ -166,6 +166,11 @@ sample 7 could no longer be trimmed: with the opened-loop deck now
 resetting the mode latch, that sample's eps reads at or below zero, and the
 search's model refused it. The search's model now takes a floor of 0.01
 (commit 306a955); every other failing row of C8 is in signoff/pending.
+Run C10, the fresh-clone CI run at b23c3e0 (79.1 min wall, SIGNOFF OPEN),
+printed every figure of this mode in the tables below to the last digit,
+and trimmed tt sample 7 of the condition-code mode. The design runs after
+C10 on the step's kick, the loop's damping and the settling at ff_hot are
+in doc/failures.rst; none changed the circuit.
 
 ================================================  ==========  ==========  ==========
 figure (wave_agc: trim at 27 C with agc high)     tt          ss_cold     ff_hot

@@ -9,8 +9,9 @@ frequency, and trim_sar, a successive-approximation search in logic, picks
 the code by counting comp edges against a 20.000 MHz reference.
 
 Every figure names its run and its source. The runs are listed in the
-README: S6 is the whole sign-off ``signoff run signoff/qosc.toml`` at commit
-eabd6ac; N2 and O2 are ``signoff sim signoff/qosc.toml noise`` and
+README: C10 is the fresh-clone CI run (``.ci/run``, whose sign-off step is
+``signoff run signoff/qosc.toml``) at commit b23c3e0; S6 is the whole
+sign-off at commit eabd6ac; N2 and O2 are ``signoff sim signoff/qosc.toml noise`` and
 ``... off_current`` at the three corners at the same commit; S5, N1 and O1
 are the same runs at 30ab783, before the amplitude-regulation mode; P2 is
 ``make pushing`` at 02d442e; LIN1, D1 and Y2 are the record runs of
@@ -112,7 +113,7 @@ Specification
 
 The table holds every row of the sign-off, the specification's (locked in
 signoff/qosc.limits.toml) and the project's own from the design review,
-with its limit, the figure at each corner from run S6 and its source. Where
+with its limit, the figure at each corner from run C10 and its source. Where
 a row runs at more points than the corner, "at" names them and the cells
 list the figures in that order. A row not met stands in signoff/pending with
 three recorded attempts; its verdict says so. The trimmed figures, the
@@ -121,8 +122,17 @@ from the whole macro at the code that the search picked.
 
 .. include:: tables/spec_rows.rst
 
-S6 took 73.6 min wall (531 CPU min; spec 69.8 min, faults 3.8 min) and
-ended SIGNOFF FAIL. Besides the pending rows, two items failed that were
+C10 took 79.1 min wall (spec 73.9 min, faults 4.3 min) and ended SIGNOFF
+OPEN: every row that failed is in signoff/pending, and the four planted
+faults each failed their row. Its figures of the condition-code mode differ
+from those of C8 (299feda) where the wave bench's enable step moved to KLU
+(I/Q error 1.288 against 1.288 degrees at tt, 0.976 against 0.980 at
+ss_cold; doc/trim.rst) and where the comparator delay's window changed
+(model agreement -0.344 %, 0.071 %, -0.219 % against -0.343 %, 0.090 %,
+-0.275 %; doc/comparator.rst), and C10 reads the wave bench's mismatch
+rows, which C8 lost with tt sample 7's trim. Its figures of the
+amplitude-regulation mode are C8's to the last digit. S6 took 73.6 min wall (531 CPU min; spec 69.8
+min, faults 3.8 min) and ended SIGNOFF FAIL. Besides the pending rows, two items failed that were
 mended after it: cccii_zplus_gain read the I output, which is now a copy
 at 0.8 of the X current, and reads the comparator's full Z+ copy since
 7617227 (0.997 to 1.002 over the corners, ``signoff sim signoff/qosc.toml
@@ -208,8 +218,9 @@ raised by about 0.05. An enable with agc low takes ccode, and every figure
 of the tables above is in that mode. en must rise from low after power-up,
 because the mode latch is bistable with en high and agc low.
 
-The mode is not signed off. In run C8 (the fresh-clone CI run at commit
-299feda, the loop's fourth cut, whole macro with the extracted core), after
+The mode is not signed off. In run C10 (the fresh-clone CI run at commit
+b23c3e0, the loop's fourth cut, whole macro with the extracted core; the
+same figures as run C8 at 299feda), after
 a trim with agc high, THD of I is 0.58 %, 0.54 % and 0.94 % at tt, ss_cold
 and ff_hot (limit 1 %), THD of Q 0.75 % to 1.28 %, I/Q error 0.87 to 1.24
 degrees, start-up 2.4 us to 3.2 us, I amplitude 1.58 uA to 1.70 uA, Q over
@@ -219,8 +230,8 @@ miss their own rows, the setpoint step overshoots, and 4 of 20 mismatch
 samples at tt do not complete; the 16 that do give THD of I from 0.40 % to
 1.15 %. Codes 0 and 31 run with agc high at 1.62 V, -40 C and 105 C at
 every corner (1.35 uA to 4.80 uA of I, frequency ratio 2.25 to 2.45).
-doc/agc.rst gives every figure and what the mode still lacks. The tables
-above are still those of run S6.
+doc/agc.rst gives every figure and what the mode still lacks; the tables
+above hold its rows with the rest.
 
 Model
 -----
@@ -229,7 +240,7 @@ qosc_model gives f(code) = f12 ((b + code)/(b + 12))^alpha with b = 20, a
 comparator delay, an exponential start-up from a kick at a0 = 0.2 amp with
 growth rate eps 2 pi f / 2 up to the amplitude amp, and I = A sin(phi),
 Q = A cos(phi) as real outputs (doc/trim.rst). Its parameters at each
-corner, from the characterisation of the trim at 27 C and 1.8 V (run S6,
+corner, from the characterisation of the trim at 27 C and 1.8 V (run C10,
 the trim runs of freq_trimmed at 1.8 V):
 
 .. include:: tables/model.rst
@@ -302,7 +313,7 @@ offset through that slope, which gives, for an I amplitude A,
     L(df) = in^2 / (A^2 (dphi/df)^2 df^2)
 
 At tt, in = 39.4 pA/rtHz, dphi/df = 0.59 rad/MHz (run N2) and A = 4.01 uA
-(run S6), so L is about -56 dBc/Hz at 10 kHz and -76 dBc/Hz at 100 kHz.
+(run C10), so L is about -56 dBc/Hz at 10 kHz and -76 dBc/Hz at 100 kHz.
 With the same reading it is -77 dBc/Hz at ss_cold and -73 dBc/Hz at ff_hot
 at 100 kHz. These are in the condition-code mode.
 The estimate counts all of the I noise as circulating, so it errs high; it

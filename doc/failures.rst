@@ -480,3 +480,77 @@ balance, filtered ahead of ctl, is the mend that this cut did not try. The
 setpoint step still overshoots (the loop rings after the step's own kick);
 settling at ff_hot takes about 33 us against 30; Q over I moves with the
 corner (1.07 at ss_cold), which only an amplitude-balance loop would hold.
+Amplitude loop: the step's kick and the loop's damping
+------------------------------------------------------
+
+Design runs on copies of b23c3e0 at tt, code 12, agc high from the start,
+with iref up by 10 % at 35 us (the fixture's iref_step, no code change) and
+the I envelope read in 0.5 us windows (``signoff sim`` of a scratch copy of
+agc_step with the loop filter, dcs, rip and bias nodes saved; 75 us each).
+
+* With iref's 10 ns edge the I amplitude went from 1.62 uA to 3.67 uA
+  within a microsecond, then rang with a period near 13 us (0.98, 2.18,
+  1.58, 1.82 uA) to 1.81 uA. With a 1 us edge the first peak was 2.40 uA
+  (300 % of the 0.20 uA change) and the rest rang less.
+* The proportional path at half, one and a half and twice its strength
+  made the ringing worse in all three; at one and a half and twice it did
+  not settle in 40 us (swings between 0.6 uA and 4.4 uA). At half strength
+  the loop relaxed with a period near 15 us. The crossover sits between the
+  filter's zero and a lag above it, with little room either way; that lag
+  is still not found (the dc servo's capacitor at a quarter, 0.5 pF, left
+  the ringing as it was).
+* The integrating path at a half, a quarter and an eighth (1 us edge) left
+  the first peak where it was (2.37 uA, 2.34 uA, 2.24 uA), and the
+  undershoot after it fell from 0.4 of the peak's excess to 0.28 and 0.09,
+  while the amplitude crept to its final value for tens of microseconds
+  (1.59 uA and still moving at 74 us with an eighth).
+* In the 1 us edge the gate of CCCII1's bias (ib1) moved 1.3 mV to 1.6 mV
+  less than those of IB2 and IB4 while the filter's node stood still, so
+  IB1 rose by roughly 1 % to 4 % less than the other biases (the gates'
+  slope in mV per per cent was not measured). The ripple node said that
+  the detected mean first fell: the dead zone and the detector's quiescent
+  current scale with iref and the swing does not yet, so the detector,
+  whose gain the dead zone raises about 2.5 times near the setpoint, reads
+  an error of about 25 % for a change of the regulated amplitude of 12 %.
+  The first peak followed the proportional path's strength (3.38 uA,
+  3.67 uA, 3.81 uA and 4.36 uA at half, one, one and a half and twice, 10 ns
+  edge).
+
+None of these was kept: the first peak decides agc_step's overshoot, and
+no change of the filter's two paths moved it down. What the runs point to,
+not yet tried: a detector whose gain near the setpoint is not raised by the
+dead zone (a dead zone well under the swing's mean), so that the loop sees
+the error that the amplitude has, and then the filter's zero placed once
+the lag above the crossover is found.
+
+Amplitude loop: settling at ff_hot
+----------------------------------
+
+Design runs on copies of b23c3e0 (enable step with agc high at a fixed
+code, 41.5 us, the trimmed codes of run C8: 11 at tt, 14 at ss_cold, 9 at
+ff_hot; ``signoff sim`` of a scratch bench that saves the loop's nodes)
+read settling times of 16.7 us, 19.0 us and 33.4 us, as wave_agc did in C8.
+At ff_hot the loop filter's node stood still from 20 us, but the gate of
+the detector's dc servo (dcs, on 2 pF) was still moving at 40 us (0.66 V
+at 10 us, 0.724 V at 40 us, about 100 mV from its partner's gate zr): the
+servo's few nA slew it across the imbalance that the X current's dc of
+about -0.6 uA asks for, and the amplitude creeps with it.
+
+* The integrating path at twice its strength: 32.9 us at ff_hot, and tt
+  went from 16.7 us to 23.3 us.
+* The fast high path's threshold at 1.5 setpoint units in place of 1.33:
+  32.9 us at ff_hot, 21.8 us at tt.
+* The fast low path's threshold at 0.83 units in place of 0.67: no change.
+* The dc servo's capacitor at 1 pF and 0.5 pF: 31.8 us and 30.3 us at
+  ff_hot, but the amplitude it settled to rose to 1.76 uA and 1.78 uA
+  against 1.58 uA and 1.57 uA at tt, outside agc_i_amp's 10 %; the 1.70 uA
+  that C8 reads at ff_hot is a value still creeping at 41 us.
+* The limiter's servo held at its replica throughout (ctl tied to vrep):
+  the I current's dc became +0.8 uA at tt, +2.2 uA at ss_cold and
+  -0.6 uA at ff_hot, and the ss_cold swing collapsed to 0.74 uA by 41 us;
+  the servo takes off part of the dc, so holding it is no mend.
+
+None was kept. The settling at ff_hot is the dc servo's, and its cause the
+X current's dc; the mend remains a limiter servo that in this mode drives
+I's dc to zero (its sense from the detector's balance), after which the
+dead zone's servo has little to slew.
