@@ -269,7 +269,9 @@ design with its extracted core.
      - A second 70 us step in 23 wave runs adds about 6 minutes to CI.
      - budget
      - The mode's step ends 40 us after enable; KLU on the characterisation
-       deck; the CI time is stated in the README.
+       deck and the wave benches' steps; a deck that several runs share is
+       simulated once (doc/trim.rst); the CI time is stated in the README,
+       and is still over the 45 min aimed at (run C10).
      - the CI run in the README
    * - R23
      - Q over I is w*C2*Rx4, which the amplitude loop does not change: the
