@@ -124,7 +124,9 @@ from the whole macro at the code that the search picked.
 
 C10 took 79.1 min wall (spec 73.9 min, faults 4.3 min) and ended SIGNOFF
 OPEN: every row that failed is in signoff/pending, and the four planted
-faults each failed their row. Its figures of the condition-code mode differ
+faults each failed their row (C11, the same run at 4ce96d4, whose commits
+after b23c3e0 change no deck, printed every figure as C10 in 52.9 min wall).
+Its figures of the condition-code mode differ
 from those of C8 (299feda) where the wave bench's enable step moved to KLU
 (I/Q error 1.288 against 1.288 degrees at tt, 0.976 against 0.980 at
 ss_cold; doc/trim.rst) and where the comparator delay's window changed

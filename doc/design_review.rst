@@ -271,7 +271,7 @@ design with its extracted core.
      - The mode's step ends 40 us after enable; KLU on the characterisation
        deck and the wave benches' steps; a deck that several runs share is
        simulated once (doc/trim.rst); the CI time is stated in the README,
-       and is still over the 45 min aimed at (run C10).
+       and is still over the 45 min aimed at (52.9 min in run C11).
      - the CI run in the README
    * - R23
      - Q over I is w*C2*Rx4, which the amplitude loop does not change: the
