@@ -476,7 +476,9 @@ I still carries up to about -0.9 uA of dc on 1.2 uA of swing in a mismatch
 sample at tt, where the trim cannot read the comparator's delay. Its cause
 is the limiter's servo, which balances against its replica's error once
 the knees are out of reach; a servo driven in this mode by the detector's
-balance, filtered ahead of ctl, is the mend that this cut did not try. The
+balance, filtered ahead of ctl, was the mend that this cut did not try;
+tried later on copies, it left the dc where it was (see "settling at
+ff_hot" below). The
 setpoint step still overshoots (the loop rings after the step's own kick);
 settling at ff_hot takes about 33 us against 30; Q over I moves with the
 corner (1.07 at ss_cold), which only an amplitude-balance loop would hold.
@@ -550,7 +552,17 @@ about -0.6 uA asks for, and the amplitude creeps with it.
   -0.6 uA at ff_hot, and the ss_cold swing collapsed to 0.74 uA by 41 us;
   the servo takes off part of the dc, so holding it is no mend.
 
+* The limiter's ctl driven from the detector's balance in place of its own
+  sense (copies of the two sourced halves, the same as the dc servo's, into
+  ctl through a new net, with the servo's own sense devices off), in either
+  sign: ctl moved by 0.4 V and more, and I's dc stayed where it was with
+  the servo held (+0.75 uA at tt, -0.83 uA at ff_hot), against -0.32 uA and
+  -0.58 uA with the limiter's servo as built. The settling read 23.4 us and
+  18.5 us to 19.0 us, at an amplitude of 1.49 uA at ff_hot.
+
 None was kept. The settling at ff_hot is the dc servo's, and its cause the
-X current's dc; the mend remains a limiter servo that in this mode drives
-I's dc to zero (its sense from the detector's balance), after which the
-dead zone's servo has little to slew.
+X current's dc. The source that ctl sets at fb does not reach I's dc in
+this mode, so a limiter servo driven from the detector is not the mend
+that the fourth cut's notes took it for; the path by which the limiter's
+own servo moves I's dc (by 1.1 uA at tt between held and running) is still
+to be found.
