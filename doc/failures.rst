@@ -485,10 +485,12 @@ corner (1.07 at ss_cold), which only an amplitude-balance loop would hold.
 Amplitude loop: the step's kick and the loop's damping
 ------------------------------------------------------
 
-Design runs on copies of b23c3e0 at tt, code 12, agc high from the start,
-with iref up by 10 % at 35 us (the fixture's iref_step, no code change) and
-the I envelope read in 0.5 us windows (``signoff sim`` of a scratch copy of
-agc_step with the loop filter, dcs, rip and bias nodes saved; 75 us each).
+Design runs on copies of b23c3e0 (whole macro, the all-pass core extracted
+and every other block a schematic, as in the sign-off) at tt, code 12, agc
+high from the start, with iref up by 10 % at 35 us (the fixture's
+iref_step, no code change) and the I envelope read in 0.5 us windows
+(``signoff sim`` of a scratch copy of agc_step with the loop filter, dcs,
+rip and bias nodes saved; 75 us each).
 
 * With iref's 10 ns edge the I amplitude went from 1.62 uA to 3.67 uA
   within a microsecond, then rang with a period near 13 us (0.98, 2.18,
@@ -528,7 +530,8 @@ the lag above the crossover is found.
 Amplitude loop: settling at ff_hot
 ----------------------------------
 
-Design runs on copies of b23c3e0 (enable step with agc high at a fixed
+Design runs on copies of b23c3e0 (whole macro, the all-pass core extracted
+and every other block a schematic; enable step with agc high at a fixed
 code, 41.5 us, the trimmed codes of run C8: 11 at tt, 14 at ss_cold, 9 at
 ff_hot; ``signoff sim`` of a scratch bench that saves the loop's nodes)
 read settling times of 16.7 us, 19.0 us and 33.4 us, as wave_agc did in C8.

@@ -55,6 +55,7 @@ loads; signoff labels the rows "on the schematic" in both cases.
 
 | run | command | commit | folder |
 |---|---|---|---|
+| C12 | `.ci/run` in a fresh clone with an empty HOME (59.1 min wall; 6 passed, 0 failed, SIGNOFF OPEN with only pending rows failing; every figure as in C10 and C11) | 0df7421 | /tmp/ci5/build/signoff/qosc |
 | C11 | `.ci/run` in a fresh clone with an empty HOME (52.9 min wall; 6 passed, 0 failed, SIGNOFF OPEN with only pending rows failing; every figure as in C10) | 4ce96d4 | /tmp/ci4/build/signoff/qosc |
 | C10 | `.ci/run` in a fresh clone with an empty HOME (79.1 min wall; 6 passed, 0 failed, SIGNOFF OPEN with only pending rows failing; the amplitude-regulation mode's figures are C8's) | b23c3e0 | /tmp/ci3/build/signoff/qosc |
 | C8 | `.ci/run` in a fresh clone with an empty HOME, the fourth cut of the amplitude loop (64 min wall, 451 CPU min; SIGNOFF FAIL on two condition-code rows whose tt sample 7 could not be trimmed, mended in 306a955, doc/agc.rst) | 299feda | /tmp/ci/build/signoff/qosc |
@@ -190,6 +191,7 @@ Measured on this machine (8 cores):
 | CPU minutes by bench in C7 (the summed span of each run's files, one thread a run) | wave 160.5 (23 runs), wave_agc 103.3 (23), trim 63.2 (12), tempco 45.5 (6), agc_mode 35.4 (8), loop_ac 20.0 (64), code_ends 17.1 (6), code_ends_agc 16.2 (6), cccii_dc 7.6 (63), agc_step 7.2 (3), osc 5.6, flow 5.5, tuning 2.4, cccii_gain 1.9, comp_offset 1.8, vcm_loop 1.4, comp_start 0.6, logic 0.3; 496 in all. Each characterisation deck takes about 200 s under full load since its comparator-delay window of 1 ns steps | |
 | `make typical` at a9f0f1f | 8 simulations in one run (a characterisation, the opened loop, the check at the code and the enable step, in each mode), about 19 min wall on one core; agc low: code 12, -0.05 %, THD of I 3.10 %; agc high: code 11, -1.49 %, THD of I 0.84 % | |
 | .ci/run in a fresh clone at 299feda (run C8, `git clone` of main into /tmp/ci, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 64 min wall: the spec check 59.1 min, its four faults 3.0 min; 5 passed, 1 failed (SIGNOFF FAIL on iq_phase_mismatch and startup_mismatch, see C8 above). CPU minutes by bench: wave 135.8, wave_agc 104.0, trim 53.5, tempco 40.1, agc_mode 33.4, loop_ac 20.0, code_ends 18.2, code_ends_agc 14.7, agc_step 7.7, cccii_dc 6.8, the rest under 5 each; 451 in all. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
+| .ci/run in a fresh clone at 0df7421 (run C12, `git clone` of main into /tmp/ci5, `HOME=$(mktemp -d) CI=true bash .ci/run`), the last before this record; the commits after it change only README.md and doc/failures.rst | 59.1 min wall: the spec check 54.5 min, its four faults 3.9 min; 6 passed, 0 failed, every figure as in C11. Slot minutes by bench: wave 110.2, wave_agc 106.1, trim 50.0, agc_mode 45.1, code_ends_agc 22.1, tempco 20.4, code_ends 20.0, loop_ac 16.3, agc_step 8.4, cccii_dc 7.1, osc 5.9, flow 5.2, the rest under 4 each; 426 in all, of which 8.8 waiting for a shared deck (48 decks copied). agc_step at tt took 172 s against 156 s in C11 and 135 s in C8. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
 | .ci/run in a fresh clone at 4ce96d4 (run C11, `git clone` of main into /tmp/ci4, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 52.9 min wall: the spec check 48.5 min, its four faults 3.7 min; 6 passed, 0 failed, every figure as in C10 (the commits after b23c3e0 change no deck). Slot minutes by bench: wave 107.4, wave_agc 85.9, trim 48.8, agc_mode 38.4, tempco 20.4, code_ends 17.8, code_ends_agc 16.6, loop_ac 12.7, agc_step 7.9, cccii_dc 7.1, osc 5.1, the rest under 5 each; 381 in all, of which 9.0 waiting for a shared deck (48 decks copied). Unchanged decks still took 1.16 to 1.26 times as long as in C8 (agc_mode at tt 280 s, agc_step at tt 156 s), so about 310 slot minutes at C8's speed. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
 | .ci/run in a fresh clone at b23c3e0 (run C10, `git clone` of main into /tmp/ci3, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 79.1 min wall: the spec check 73.9 min, its four faults 4.3 min, the rest 0.9 min; 6 passed, 0 failed. Slot minutes by bench (the span of each run's files, one ngspice a run, waits included): wave 178.7, wave_agc 128.4, trim 82.2, agc_mode 51.2, tempco 34.5, code_ends 22.8, code_ends_agc 22.3, loop_ac 15.7, agc_step 10.8, cccii_dc 8.5, osc 8.0, the rest under 6 each; 579 in all, of which 14.8 were runs waiting for a deck that another run was simulating (48 decks were copied, not simulated). The machine ran slower than in C8: decks that did not change took 1.45 to 1.5 times as long (agc_mode at tt 330 s against 222 s, agc_step at tt 196 s against 135 s), so C10's 579 slot minutes stand for about 395 at C8's speed, against C8's 451. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
 | whole sign-off run S6 | 73.6 min wall, 531 CPU min (spec 69.8 min, faults 3.8 min), sharing the machine with runs N2 and O2 | |
