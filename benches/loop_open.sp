@@ -19,7 +19,15 @@ vc0    c0    0     {vdd*ccode0}
 vagc   agc   0     0
 xdac   iref f4 f3 f2 f1 f0 en idac iset vdd 0 trim_dac
 xbias  idac c2 c1 c0 en ib1c ib2 ib3 ib4 ilim ibvcm ibcomp vcasn vcasp vdd 0 bias
-xvcm   ibvcm en vcm vcm_a vcm_b vdd 0 vcm
+* vcm's sense pins come out through sources that are zero at DC and in AC,
+* for vcm_loop's injections
+xvcm   ibvcm en vcm vcm_a vcm_b svcm svcm_a svcm_b vdd 0 vcm_core
+vinjv  svcm   vcm    dc 0 ac 0
+iinjv  0      vcm    dc 0 ac 0
+vinja  svcm_a vcm_a  dc 0 ac 0
+iinja  0      vcm_a  dc 0 ac 0
+vinjb  svcm_b vcm_b  dc 0 ac 0
+iinjb  0      vcm_b  dc 0 ac 0
 * The amplitude block's en is held low here. With agc low its only use of
 * en is the mode latch's reset, so this is the state that en rising after
 * power-up leaves; with en high from the start the operating point also has

@@ -9,7 +9,7 @@ fconfigure stdout -buffering line
 set config tools/crossings.toml
 set out [file join build crossings]
 set parallel 6
-set benches {cccii_dc cccii_gain vcm_loop comp_start comp_offset loop_ac osc code_ends}
+set benches {cccii_dc cccii_gain vcm_loop vcm_start comp_start comp_offset loop_ac osc code_ends}
 
 # name, corner, temperature, supply
 set crossings {

@@ -67,10 +67,10 @@ proc spec_rows {path} {
 proc source_of {figure} {
     set bench [lindex [split $figure .] 0]
     switch -- $bench {
-        cccii_dc - cccii_gain - comp_offset - comp_start - vcm_loop {
+        cccii_dc - cccii_gain - comp_offset - comp_start - vcm_start {
             return "block schematic"
         }
-        osc - loop_ac - tempco - wave - code_ends - tuning -
+        osc - loop_ac - vcm_loop - tempco - wave - code_ends - tuning -
         wave_agc - agc_step - agc_mode - code_ends_agc {
             return "macro, extracted core"
         }
