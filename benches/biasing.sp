@@ -15,4 +15,4 @@ vc1    c1    0     {vdd*ccode1}
 vc0    c0    0     {vdd*ccode0}
 xdac   iref f4 f3 f2 f1 f0 en idac vdd vdd 0 trim_dac
 xbias  idac c2 c1 c0 en ib1 ib2 ib3 ib4 ilim ibvcm ibcomp vcasn vcasp vdd 0 bias
-xvcm   ibvcm en vcm vcm_a vcm_b vdd 0 vcm
+xvcm   ibvcm en vcm vcm_a vcm_b vcm_c vdd 0 vcm

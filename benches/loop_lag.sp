@@ -25,8 +25,8 @@ vc0    c0    0     {vdd*ccode0}
 vagc   agc   0     0
 xdac   iref f4 f3 f2 f1 f0 en idac iset vdd 0 trim_dac
 xbias  idac c2 c1 c0 en ib1c ib2 ib3 ib4 ilim ibvcm ibcomp vcasn vcasp vdd 0 bias
-xvcm   ibvcm en vcm vcm_a vcm_b vdd 0 vcm
-xagc   agc en detp detm iset ib1c ib1 ilim vcm vdd 0 agc
+xvcm   ibvcm en vcm vcm_a vcm_b vcm_c vdd 0 vcm
+xagc   agc en detp detm iset ib1c ib1 ilim vcm_c vdd 0 agc
 xap    lin iout_q n4ap vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd 0 allpass
 vsap   n4ap  n4    0
 xc4    n4    vcm_b iout_i cmpp limz cmpn detp detm ib4 vcasn vcasp vdd 0 cccii_zp3m3

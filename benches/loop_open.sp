@@ -21,7 +21,7 @@ xdac   iref f4 f3 f2 f1 f0 en idac iset vdd 0 trim_dac
 xbias  idac c2 c1 c0 en ib1c ib2 ib3 ib4 ilim ibvcm ibcomp vcasn vcasp vdd 0 bias
 * vcm's sense pins come out through sources that are zero at DC and in AC,
 * for vcm_loop's injections
-xvcm   ibvcm en vcm vcm_a vcm_b svcm svcm_a svcm_b vdd 0 vcm_core
+xvcm   ibvcm en vcm vcm_a vcm_b vcm_c svcm svcm_a svcm_b vdd 0 vcm_core
 vinjv  svcm   vcm    dc 0 ac 0
 iinjv  0      vcm    dc 0 ac 0
 vinja  svcm_a vcm_a  dc 0 ac 0
@@ -33,7 +33,7 @@ iinjb  0      vcm_b  dc 0 ac 0
 * power-up leaves; with en high from the start the operating point also has
 * a held solution, which gmin stepping reached in mismatch samples (eps up
 * to 1.25) and which a nodeset did not prevent (doc/failures.rst).
-xagc   agc 0 detp detm iset ib1c ib1 ilim vcm vdd 0 agc
+xagc   agc 0 detp detm iset ib1c ib1 ilim vcm_c vdd 0 agc
 xap    lin iout_q n4 vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd 0 allpass
 xint   n4 fb iout_i cmpp cmpn detp detm vcm_b ib4 ilim en vcasn vcasp vdd 0 integrator
 xcmp   cmpp cmpn en comp ibcomp vdd 0 comparator

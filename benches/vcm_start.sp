@@ -16,13 +16,19 @@ xvcp vcasp vcasp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 p
 vdd vdd 0 {vdd}
 ibias ibias 0 4u
 ribias ibias 0 10meg
-xvcm ibias en vcm vcm_a vcm_b vdd 0 vcm
+xvcm ibias en vcm vcm_a vcm_b vcm_c vdd 0 vcm
 
-* Y load of vcm, X left open like the loop's current-driven input
-ib1 ib1 0 4u
+* Y load of vcm, X left open like the loop's current-driven input; its IB
+* passes through the amplitude block as IB1 does in the macro
+ib1 ib1c 0 4u
 rb1 ib1 0 10meg
 vz1 z1 0 1.0
 xl1 vcm x1 z1 ib1 vcasn vcasp vddl 0 cccii_zp
+
+* load of vcm_c: the amplitude block with agc low, its filter preset
+vagc agc 0 0
+iset iset 0 1u
+xagc agc en dp dm iset ib1c ib1 z1 vcm_c vddl 0 agc
 
 * X loads of vcm_a and vcm_b, Y held at vcm
 ey2 y2 0 vcm 0 1
@@ -45,10 +51,12 @@ op
 let vcm_v = v(vcm)
 let dvcm_a_mv = 1000*(v(vcm_a)-v(vcm))
 let dvcm_b_mv = 1000*(v(vcm_b)-v(vcm))
+let dvcm_c_mv = 1000*(v(vcm_c)-v(vcm))
 let idd_ua = -1e6*i(vdd)
 print vcm_v
 print dvcm_a_mv
 print dvcm_b_mv
+print dvcm_c_mv
 print idd_ua
 
 * start-up: last time any output is 2 mV from its final value
@@ -64,5 +72,12 @@ let error_max = (error_ab+error_v+abs(error_ab-error_v))/2
 meas tran settled when error_max=2m fall=last
 let startup_us = (settled-1e-6)*1e6
 print startup_us
+
+* vcm_c with the filter preset on it, to 2 mV
+meas tran vcm_c_end find v(vcm_c) at=12u
+let error_c = abs(v(vcm_c)-vcm_c_end)
+meas tran settled_c when error_c=2m fall=last
+let startup_c_us = (settled_c-1e-6)*1e6
+print startup_c_us
 .endc
 .end

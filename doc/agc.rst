@@ -20,7 +20,8 @@ iset     bias in     iref/32 from the DAC, before its switches
 ib1c     bias in     IB*(28 + ccode)/32 from the bias block
 ib1      bias out    CCCII1's bias, sunk
 ilim     bias out    extra limiter current, sunk while the loop runs
-vcm      in          reference of the control pair and the preset level
+vref     in          vcm_c from the vcm block, the control pair's reference and
+                     the preset level
 vdd      supply      1.62 V to 1.98 V
 vss      supply      ground
 =======  ==========  ==========================================================
@@ -43,9 +44,9 @@ stepping reached in mismatch samples; en must rise from low after
 power-up. The opened-loop deck (loop_ac, and the trim's eps) therefore ties
 the block's en low, which with agc low only resets the latch.
 
-The filter sits on vcm whenever the mode is not latched and for about 5 us
+The filter sits on vref whenever the mode is not latched and for about 5 us
 after it latches (a 70 nA copy of the range reference charging 0.4 pF). That
-is the preset: with the filter on vcm the 1:3 control pair steers a quarter
+is the preset: with the filter on vref the 1:3 control pair steers a quarter
 of its tail to ib1, IB1 = 0.84 of IB, the point of ccode 0 with the hold
 unit off. The loop's currents stay off through the preset, which also
 outlasts the swing of I to one rail in the first microseconds after enable.
@@ -101,7 +102,7 @@ integrates the error, so the loop is of type 2 and its filter needs a zero.
   start-up undershoot for 30 us, and at three quarters it took 36 us; the
   full path settles in 16 us at tt, 21 us at ss_cold and 30 us at ff_hot
   (enable steps at code 12 on copies). The filter drives the gate of the narrow device of a 1:3
-  nmos pair whose other gate is vcm, and the narrow device's drain is on
+  nmos pair whose other gate is vref, and the narrow device's drain is on
   ib1.
 * Fast path. The excess of the mean over 1.33 setpoint units charges the
   filter one to one, and the shortfall under 0.67 units discharges it four
@@ -116,10 +117,16 @@ integrates the error, so the loop is of type 2 and its filter needs a zero.
 
 Every switch of the loop's currents sits in the sources of its mirror,
 off the filter node. The only switch on the filter node is the preset:
-four native nmos with their gate at vdd while it presets, since vcm sits
+four native nmos with their gate at vdd while it presets, since vref sits
 near 1 V on a 1.62 V supply at ss_cold, where the first 2/2 full switch of
-standard devices barely conducted and left the filter 0.2 V under vcm, and
+standard devices barely conducted and left the filter 0.2 V under vref, and
 a 2/2 pmos beside them. Off, the natives' gate sits 1 V under both ends.
+
+vref is vcm_c, an open-loop follower copy of the vcm level (doc/vcm.rst),
+not vcm itself, so that the filter and the pair stay off the vcm buffer's
+loop. Only the
+filter against vref enters the regulation, so vcm_c's 15 mV to 21 mV under
+vcm does not.
 
 The setpoint step of agc_step (iref up by 8/7 with the code down from 12 to
 8, which holds IB and the frequency and raises the setpoint alone by

@@ -6,7 +6,10 @@ the specification's ranges allow, by ``make crossings`` (tools/crossings.tcl
 with the extra corners of tools/crossings.toml), at commit 85721e5 on
 2026-12-24 (run X1, build/crossings/table.txt). The all-pass core is the
 extracted layout in the loop benches (loop_ac, osc, code_ends); the block
-benches use their schematics. Every run gave its figures.
+benches use their schematics. Every run gave its figures. The vcm phase
+margin row (the worst of the three loops) is from run V1 of vcm_loop on
+2026-12-26, which measures the loops in the macro since the commit that
+added vcm_c (doc/vcm.rst).
 
 =========================  =====  =====  =====  =====  =====  =====  ======  =======
 figure                     ss     ss     ff     ff     sf     fs     ss, RC  ff, RC
@@ -18,7 +21,7 @@ vcm margin, code 12 (mV)   295    198    259    362    204    231    190     350
 vcm margin, code 31 (mV)   215    95     150    283    129    152    114     264
 X - Y offset (mV)          1.4    1.0    -3.1   -0.9   3.1    1.7    3.6     -4.9
 Z+ / Z- gain               1.001  0.998  1.000  1.001  0.999  0.998  0.998   1.002
-vcm phase margin (deg)     55.7   51.8   49.0   53.7   52.4   53.8   48.9    54.3
+vcm phase margin (deg)     54.2   50.5   48.4   52.6   50.7   52.7   48.3    53.4
 comparator valid (us)      0.46   0.45   0.45   0.44   0.45   0.45   0.46    0.45
 comparator offset (nA)     2.9    2.4    4.4    2.8    1.1    2.2    1.3     5.3
 eps at code 12             0.172  0.129  0.123  0.220  0.173  0.178  0.211   0.067

@@ -41,7 +41,7 @@ Block diagram
    |  soft limiter with DC servo closes the loop into CCCII1's X   |
    +----------------------------------------+-----------------------+
       vcm, vcm_a, vcm_b (window replica,    | Z+/Z- pair of I
-      class-AB buffers)                     v
+      class-AB buffers), vcm_c to agc       v
                                        comparator ----------------> comp
 
    trim_sar (logic on the 20 MHz reference): comp -> count -> fcode, osc_en -> en

@@ -282,3 +282,10 @@ design with its extracted core.
        the Rx match sets the spread, held to +-15 % at mean +- 3 sigma. An
        amplitude-balance loop on IB4 stays later work.
      - agc_q_over_i, agc_q_over_i_mismatch
+   * - R24
+     - With agc low the amplitude block's preset held its 8.4 pF filter,
+       and its pair's gates, on vcm: 29 degrees of margin in the macro.
+     - serious
+     - vcm_c, an open follower copy, feeds that block; larger vcm and
+       vcm_a capacitors; vcm_loop runs in the macro.
+     - vcm_stability (vcm_loop)

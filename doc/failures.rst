@@ -569,3 +569,36 @@ this mode, so a limiter servo driven from the detector is not the mend
 that the fourth cut's notes took it for; the path by which the limiter's
 own servo moves I's dc (by 1.1 uA at tt between held and running) is still
 to be found.
+
+vcm buffer loaded by the amplitude block's filter
+-------------------------------------------------
+
+With agc low the amplitude block's mode latch is reset, so its preset held
+the 8.4 pF loop filter on vcm through four natives for as long as the part
+ran in the specified mode, and the three reference gates of its control
+pair hung on vcm as well. The one-slice vcm buffer had its Miller capacitor
+sized on the block bench, which loaded vcm with one schematic Y input and
+20 fF and never saw the filter. Measured in the macro (vcm_loop on the
+macro with the oscillator loop opened at fb, commit ede02d1), the vcm loop
+had 29.0, 30.2 and 29.8 degrees of phase margin at tt, ss_cold and ff_hot,
+crossing unity near 7 MHz.
+
+Design runs with ``signoff sim`` of that bench on copies of ede02d1:
+
+* The amplitude block's vcm pin fed from an open-loop follower copy of the
+  level (now vcm_c): 45.1, 44.5 and 44.7 degrees, crossing near 26 MHz.
+  The extracted core's Y input and wiring (45 fF on vcm) and the macro's
+  route are heavier than the block bench's load.
+* The vcm Miller capacitor at twice its area (11.3 x 11.3 um): 58.9
+  degrees at tt. The f-e capacitor at twice its area instead gave 46.4.
+* vcm_a then missed at ss, 1.62 V, -40 C with R and C low (44.1 degrees)
+  and read 44.6 at ff, 1.62 V, 105 C. Its f-e capacitor at twice the area
+  gave 55.2 and 54.2 with 27 Ohm and 41 Ohm at 2 MHz; a Miller capacitor of
+  8 x 8 um from e to vcm_a gave 62.5 degrees but 75 Ohm and 99 Ohm at
+  2 MHz, and one of 4 x 4 um 50.3 degrees and 35 Ohm.
+* Over ten mismatch samples at ss_cold the vcm loop read 46.7 to 60.7
+  degrees with the 11.3 um Miller capacitor. In the worst sample a
+  14 x 14 um one gave 52.4 and a 16 x 16 um one 54.8.
+
+Kept: vcm_c feeds the amplitude block, the vcm Miller capacitor is
+16 x 16 um and vcm_a's f-e capacitor 9.8 x 9.8 um (doc/vcm.rst).

@@ -4,9 +4,11 @@ Common-mode reference and X-return buffers
 The vcm block (spice/vcm.sp) sets the common-mode level of the CCCII loop.
 It derives a reference yr from a replica of the CCCII input stage and copies
 it to three outputs through buffers built from one repeated slice. vcm drives
-the Y input of CCCII1. vcm_a and vcm_b are the X-terminal returns of CCCII2
-and CCCII4, each a separate low-impedance class-AB buffer, so that the two
-CCCIIs do not couple through a shared return.
+the Y input of CCCII1 and nothing else. vcm_a and vcm_b are the X-terminal
+returns of CCCII2 and CCCII4, each a separate low-impedance class-AB buffer,
+so that the two CCCIIs do not couple through a shared return. A fourth
+output, vcm_c, is an open-loop copy of the same level for the amplitude
+block's control pair and filter preset.
 
 =======  ==========  ==========================================================
 port     direction   description
@@ -16,6 +18,7 @@ en       digital in  1.8 V logic, 1 runs the block, 0 turns every branch off
 vcm      out         reference for a Y input, DC load up to +-0.5 uA
 vcm_a    out         X return of CCCII2, up to +-6 uA of signal
 vcm_b    out         X return of CCCII4, up to +-6 uA of signal
+vcm_c    out         reference of the amplitude block, no AC load limit
 vdd      supply      1.62 V to 1.98 V
 vss      supply      ground
 =======  ==========  ==========================================================
@@ -86,8 +89,8 @@ are class AB.
 
 The slices of one buffer share f and e and form one loop. A MIM capacitor from
 f to e carries the loop signal past the fold pole, which otherwise sets the
-phase margin. The vcm buffer, with one slice and a Y input for its load, has a
-Miller capacitor (8 x 8 um) from e to its output as well. Device choices:
+phase margin. The vcm buffer, with one slice, has a Miller capacitor
+(16 x 16 um) from e to its output as well. Device choices:
 
 - xm3 is short (2/0.5) for gm over the gate capacitance of e, which sets the
   loop bandwidth and so the impedance at 2 MHz.
@@ -102,7 +105,7 @@ Miller capacitor (8 x 8 um) from e to its output as well. Device choices:
 output      slices  f-e MIM, um  supply current at tt
 ==========  ======  ===========  ===================================
 vcm         1       4 x 4        4.7 uA
-vcm_a       3       6.93 x 6.93  14.1 uA
+vcm_a       3       9.8 x 9.8    14.1 uA
 vcm_b       5       8.94 x 8.94  23.5 uA
 ==========  ======  ===========  ===================================
 
@@ -117,6 +120,21 @@ The sense pins of vcm_core are the follower sources of the three buffers.
 vcm joins them to the outputs. The testbench opens them to inject into each
 loop, so vcm_core must keep these pins.
 
+Amplitude block reference
+-------------------------
+
+vcm_c is two pfet_01v8_lvt 8/0.5 followers with their gate on in, their
+source on vcm_c and their drain at vss, each fed IB/4 by an 8/4 source unit
+from vdd. They run at the density of xmr, so vcm_c sits on yr less the
+effect of their 1 V of drain voltage, 15 mV to 21 mV under vcm. The amplitude
+block only compares its filter with vcm_c, so this offset does not enter the
+regulation. The follower has no loop, so it is stable with any load, and
+the filter preset (8.4 pF through the block's native switches) and the
+three gates of the control pair never load the vcm buffer. It sinks without
+limit and sources IB/2, which brings the preset filter up at enable in
+2.0 us to 3.4 us (to 2 mV), inside the block's 5 us preset. It adds 2 uA at
+tt.
+
 When en is low the ibias node is pulled to vdd, vbn and vbfn to vss, each e
 to vdd and each f to vss, and the replica chain is opened. The supply current
 is then 0.19 uA at tt and 2.2 uA at ff, 1.98 V, 105 C, with the loads of the
@@ -125,90 +143,121 @@ testbench still biased.
 Results
 -------
 
-benches/vcm_loop.sp loads vcm with a cccii_zp Y input (X open) and vcm_a and
-vcm_b each with a cccii_zp X terminal whose Y follows vcm. Each load has its
-ib from 4 uA with 10 MOhm beside it, the vcasn and vcasp diodes of the bench
-and Z+ into 1.0 V. Every output has a 20 fF wire load. en comes through a
-sky130_fd_sc_hd__buf_1. The block is simulated twice in the same deck, once as
-vcm for the DC figures, the supply current and the start-up, and once as
-vcm_core with the sense pins opened for Middlebrook's double injection (a
-0 V source and a 0 A source in each loop, one loop excited at a time). The
-output impedance is taken from the current-injection run and includes the
-8 kOhm to 10 kOhm of the load's Rx in parallel. startup_us is the time from the
-enable edge until the last output stays within 2 mV of its final value.
+benches/vcm_loop.sp measures the three loops in the macro. It takes the
+wiring of benches/loop_open.sp: the oscillator loop opened at fb (the
+limiter output held at AC ground through 1 F and fed to CCCII1's X through
+1 MH), fcode 12, ccode 5, agc low and the amplitude block's en low, which is
+the state that an enable with agc low leaves. There vcm_core stands in for
+vcm, with a 0 V source and a 0 A source at each sense pin, zero unless one
+loop is excited (Middlebrook's double injection), and the outputs carry the
+20 fF route estimates of spice/qosc.sp. The all-pass core is the extracted
+layout, so vcm carries CCCII1's Y input and the core's 45 fF of wiring on
+that net, and vcm_a and vcm_b the X terminals of CCCII2 and CCCII4 as they
+run in the loop. The output impedance comes from the current-injection runs
+and includes those loads.
 
-The figures were made with, from the project root,
+benches/vcm_start.sp simulates the block alone for the DC figures, the
+supply current and the start-up. It loads vcm with a cccii_zp Y input (X
+open), vcm_a and vcm_b each with a cccii_zp X terminal whose Y follows vcm,
+and vcm_c with the amplitude block in the specified mode (agc low), whose
+preset puts the 8.4 pF filter on vcm_c and which passes the Y load's IB
+through to it as IB1. Each CCCII load has its ib from 4 uA with 10 MOhm
+beside it, the vcasn and vcasp diodes of the bench and Z+ into 1.0 V, and
+every buffer output has a 20 fF wire load. en comes through a
+sky130_fd_sc_hd__buf_1. startup_us is the time from the enable edge until
+the last of vcm, vcm_a and vcm_b stays within 2 mV of its final value, and
+startup_c_us the same for vcm_c with the filter on it.
 
-    signoff sim build/helper-vcm.toml vcm_loop --corner CORNER
+The figures were made with ``signoff sim tools/crossings.toml BENCH``
+at each corner, with ``--at temp=-40 --at vdd=1.98`` at ss_cold and
+``--at temp=105 --at vdd=1.62`` at ff_hot for the two crossings (run V1,
+2026-12-26, on the tree of the commit that added vcm_c). phase_margin_deg
+is printed for vcm_a, vcm_b and vcm, in that order.
 
-and, for the two crossings, with ``--at vdd=1.98`` at ss_cold and
-``--at vdd=1.62`` at ff_hot. phase_margin_deg is printed for vcm_a, vcm_b and
-vcm, in that order.
+==================  ================  ================  ================  ================  ================
+figure              tt                ss_cold           ff_hot            ss, 1.98 V, -40C  ff, 1.62 V, 105C
+==================  ================  ================  ================  ================  ================
+phase margin (deg)  56.9/51.4/67.3    58.6/52.5/64.6    54.8/50.0/68.7    59.0/54.2/68.6    54.2/48.4/65.9
+vcm unity gain      7.5 MHz           7.1 MHz           8.2 MHz           7.6 MHz           7.9 MHz
+zout_a_ohm          30.0              29.2              36.9              24.1              41.0
+zout_b_ohm          14.3              13.7              19.4              11.3              21.4
+zout10_a_ohm        160               152               167               125               192
+zout10_b_ohm        78.4              71.3              86.9              58.9              99.1
+vcm_v (V)           1.079             0.994             1.168             1.187             0.971
+dvcm_a_mv           -0.004            0.001             -0.009            -0.001            -0.006
+dvcm_b_mv           -0.004            -0.002            0.005             -0.002            0.005
+dvcm_c_mv           -18.1             -21.3             -15.1             -19.3             -16.1
+idd_ua              59.9              55.1              65.0              58.9              61.6
+startup_us          0.84              1.03              0.68              1.01              0.69
+startup_c_us        2.00              3.03              3.39              3.23              2.95
+==================  ================  ================  ================  ================  ================
 
-==================  ===============  ===============  ===============  ================  ================
-figure              tt               ss_cold          ff_hot           ss, 1.98 V, -40C  ff, 1.62 V, 105C
-==================  ===============  ===============  ===============  ================  ================
-phase margin (deg)  58.0/57.1/58.7   58.5/57.9/54.9   56.7/55.8/60.9   60.1 to 61.1      54.0 to 56.2
-zout_a_ohm          32.4             27.7             46.5             23.7              51.4
-zout_b_ohm          18.6             15.7             27.6             13.5              30.1
-zout10_a_ohm        171              138              210              120               234
-zout10_b_ohm        106              83.1             135              72.3              150
-vcm_v (V)           1.079            0.994            1.168            1.186             0.971
-dvcm_a_mv           -0.002           0.005            -0.004           0.001             0.003
-dvcm_b_mv           -0.003           0.001            0.007            -0.001            0.011
-idd_ua              57.5             52.7             62.5             56.5              59.1
-startup_us          0.79             0.98             0.64             0.96              0.65
-==================  ===============  ===============  ===============  ================  ================
+At the other crossings of doc/crossings.rst (run V1) the worst loop is
+vcm_b every time: 50.5 degrees at ss, 1.62 V, 105 C, 52.6 at ff, 1.98 V,
+-40 C, 50.7 at sf and 52.7 at fs (1.62 V, -40 C), 48.3 at ss, 1.62 V, -40 C
+with R and C low and 53.4 at ff, 1.98 V, 105 C with R and C high. vcm_a
+reads 55.2 and 57.3 degrees at the last two, and the vcm loop 62.3 and 70.8.
 
 Limits: phase margin at least 45 degrees, vcm_a under 80 Ohm and vcm_b under
-40 Ohm at 2 MHz, systematic offsets under 1 mV, 60 uA at tt. All are met at
-every corner run.
+40 Ohm at 2 MHz, systematic offsets of vcm_a and vcm_b under 1 mV, 60 uA at
+tt. All are met at every corner run.
 
-Mismatch at tt, 20 samples, from
-``signoff sim build/helper-vcm.toml vcm_loop --corner tt --samples 20``:
+Phase margin over mismatch, from ``signoff sim signoff/qosc.toml vcm_loop
+--corner CORNER --samples N`` (run V1), in degrees:
 
-=================  ======  ========  ================
+==========  =======  ============  ============  ============
+corner      samples  vcm_a         vcm_b         vcm
+==========  =======  ============  ============  ============
+tt          20       56.1 to 58.7  49.2 to 52.9  57.4 to 73.4
+ss_cold     10       57.6 to 60.7  50.8 to 53.9  54.8 to 67.9
+ff_hot      10       54.0 to 55.9  48.7 to 50.7  59.5 to 71.8
+==========  =======  ============  ============  ============
+
+The vcm loop spreads most (sigma 3.5 to 3.9 degrees against 0.6 to 1.0 for
+the others), since its one slice sets the output stage's idle current
+through its own offset. At mean - 3 sigma it keeps 54.7, 51.2 and 56.3
+degrees at tt, ss_cold and ff_hot.
+
+DC figures over 20 samples at tt, from ``signoff sim signoff/qosc.toml
+vcm_start --corner tt --samples 20`` (run V1):
+
+=================  ======  ========  ==================
 figure             sigma   3 sigma   range
-=================  ======  ========  ================
-dvcm_a_mv          3.13    9.4       -4.4 to 5.4
-dvcm_b_mv          3.30    9.9       -5.3 to 8.8
-vcm_v (V)          0.0075  0.023     1.066 to 1.091
-phase margin       2.4     7.3       51.4 to 67.2
-idd_ua             2.1     6.2       54.0 to 61.0
-=================  ======  ========  ================
+=================  ======  ========  ==================
+dvcm_a_mv          2.66    8.0       -3.7 to 8.2
+dvcm_b_mv          2.73    8.2       -6.7 to 4.0
+dvcm_c_mv          4.45    13.4      -26.9 to -11.4
+vcm_v (V)          0.0069  0.021     1.064 to 1.092
+idd_ua             1.71    5.1       57.0 to 63.4
+startup_c_us       0.049   0.15      1.94 to 2.11
+=================  ======  ========  ==================
 
-The offset spread comes mostly from the single-slice vcm buffer, whose three
-follower units see a pfet_01v8_lvt threshold spread of 3.1 mV. A 3-sigma
-offset of 10 mV is a DC current of about 1.2 uA through Rx.
+The offset spread comes mostly from the single-slice vcm buffer, whose
+three follower units see a pfet_01v8_lvt threshold spread of 3.1 mV. A
+3-sigma offset of 8 mV is a DC current of about 1 uA through Rx. vcm_c's
+spread does not enter the amplitude loop, which compares its filter with
+vcm_c alone.
 
 Runs outside signoff
 --------------------
 
-These were run once with plain ngspice on copies of benches/vcm_loop.sp with
-the kit's model files included by hand. The decks are not kept.
+These were run once with plain ngspice on copies of the block-alone bench
+of the time, before vcm_c was added and the vcm and vcm_a capacitors were
+enlarged, with the kit's model files included by hand. The decks are not
+kept, and their impedances would now read about 20 % higher for vcm_a.
 
-- Crossings with the resistor and MIM corner opposite to the transistors
-  (phase margins, then vcm_a and vcm_b at 2 MHz): ss, 1.98 V, -40 C, low gives
-  56.4 to 57.3 degrees, 22.8 Ohm and 13.2 Ohm. ff, 1.62 V, 105 C, high gives
-  57.6 to 59.6 degrees, 52.2 Ohm and 30.0 Ohm.
-- The other 1.62 V corners, with the resistor and MIM corner of the
-  transistors: ss, 1.62 V, 105 C gives 55.7 to 56.8 degrees, 43.2 Ohm and
-  24.5 Ohm. ff, 1.62 V, -40 C gives 56.0 to 57.1 degrees, 26.3 Ohm and
-  15.2 Ohm.
 - Bias current, with every 4 uA source of the deck changed together: at
-  2.5 uA the phase margins stay above 56.9 degrees and start-up is 1.5 us at
-  most, and vcm_a and vcm_b reach 80.5 Ohm and 47.5 Ohm at ff_hot. Rx of
-  cccii_zp is then 14.0 kOhm, so these are 0.57 % and 0.34 % of Rx. At 7 uA
-  the phase margins are 54.2 degrees or more and the supply current is 95 uA
-  at tt.
+  2.5 uA start-up is 1.5 us at most, and vcm_a and vcm_b reach 80.5 Ohm and
+  47.5 Ohm at ff_hot. Rx of cccii_zp is then 14.0 kOhm, so these are 0.57 %
+  and 0.34 % of Rx. At 7 uA the supply current is 95 uA at tt.
 - Coupling: a current into vcm_b gives 1.6 Ohm of transimpedance at vcm_a and
   at vcm at 2 MHz, against 18.6 Ohm at vcm_b itself (tt).
 
 Unmet and open
 --------------
 
-- At 10 MHz vcm_a and vcm_b are 2.0 % and 1.2 % of Rx at tt (Rx is 8.8 kOhm)
-  and 2.1 % and 1.3 % at ff_hot (10.1 kOhm), against 1 % and 0.5 %. Only the
+- At 10 MHz vcm_a and vcm_b are 1.8 % and 0.9 % of Rx at tt (Rx is 8.8 kOhm)
+  and 1.7 % and 0.9 % at ff_hot (10.1 kOhm), against 1 % and 0.5 %. Only the
   2 MHz figures meet their limits. A loop bandwidth five times higher would
   need more gm in xm3 and the followers than the 60 uA of the block allows.
 - At a bias current of 2.5 uA and ff_hot, vcm_a and vcm_b exceed 80 Ohm and

@@ -1,7 +1,7 @@
 * amplitude regulation: a detector on copies of I, a setpoint from iref and
 * a loop filter that sets CCCII1's bias IB1 while the mode is latched
 
-.subckt agc agc en dp dm iset ib1c ib1 ilim vcm vdd vss
+.subckt agc agc en dp dm iset ib1c ib1 ilim vref vdd vss
 
 * mode latch
 * Set by agc, reset by en low. The modeb side pulls up four times harder and
@@ -65,7 +65,7 @@ xnr8    nref   nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as
 
 * IB1: a base of 4.5 units, half a unit more while the loop runs, and the
 * share of an 8-unit tail that the pair steers to ib1, so IB1 spans 0.65 to
-* 1.68 of IB. With the filter on vcm the 1:3 pair puts a quarter of the
+* 1.68 of IB. With the filter on vref the 1:3 pair puts a quarter of the
 * tail on ib1, 0.84 of IB, the point of ccode 0. Dropping the half unit on
 * hold raises eps by about 0.05.
 xbs1    ib1    nref   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -95,9 +95,9 @@ xilw   ilim   run    ilims  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 a
 
 * control pair, 4/1 in weak inversion
 xpa    ib1    filt   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpba   vdd    vcm    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpbb   vdd    vcm    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpbc   vdd    vcm    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpba   vdd    vref    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbb   vdd    vref    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbc   vdd    vref    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * full-wave detector
 * Each copy drives a class-AB node: a native follower supplies the half that
@@ -358,18 +358,18 @@ xci4   filt   vss    sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
 xci5   filt   vss    sky130_fd_pr__cap_mim_m3_1 w=28.74 l=28.74
 
 * preset
-* The filter sits on vcm while the mode is not latched and for about 5 us
-* after it latches, since vcm rests near 0.8 V while en is low and rises
-* after enable. Natives with their gate at vdd conduct there at every
-* corner: a 2/2 full switch of standard devices barely conducted at ss_cold,
-* where vcm is about 1 V on a 1.62 V supply, and left the filter 0.2 V
-* short. Off, the gate sits 1 V under both ends.
-xpsn1  filt   preset vcm    vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsn2  filt   preset vcm    vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsn3  filt   preset vcm    vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsn4  filt   preset vcm    vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the pmos helps where vcm sits high, at ff_hot
-xpsp   filt   presetb vcm   vdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The filter sits on vref while the mode is not latched and for about 5 us
+* after it latches, since vref is low while en is low and rises after
+* enable. Natives with their gate at vdd conduct there at every corner: a
+* 2/2 full switch of standard devices barely conducted at ss_cold, where
+* vref is about 1 V on a 1.62 V supply, and left the filter 0.2 V short.
+* Off, the gate sits 1 V under both ends.
+xpsn1  filt   preset vref   vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsn2  filt   preset vref   vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsn3  filt   preset vref   vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsn4  filt   preset vref   vss  sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the pmos helps where vref sits high, at ff_hot
+xpsp   filt   presetb vref  vdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preset timer
 * about 70 nA into 0.4 pF from the moment the mode latches; it also outlasts

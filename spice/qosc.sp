@@ -7,8 +7,8 @@
 .subckt qosc vdd vss iref en agc fcode4 fcode3 fcode2 fcode1 fcode0 ccode2 ccode1 ccode0 iout_i iout_q comp
 xdac   iref fcode4 fcode3 fcode2 fcode1 fcode0 en idac iset vdd vss trim_dac
 xbias  idac ccode2 ccode1 ccode0 en ib1c ib2 ib3 ib4 ilim ibvcm ibcomp vcasn vcasp vdd vss bias
-xagc   agc en detp detm iset ib1c ib1 ilim vcm vdd vss agc
-xvcm   ibvcm en vcm vcm_a vcm_b vdd vss vcm
+xagc   agc en detp detm iset ib1c ib1 ilim vcm_c vdd vss agc
+xvcm   ibvcm en vcm vcm_a vcm_b vcm_c vdd vss vcm
 xap    fb iout_q n4 vcm vcm_a ib1 ib2 ib3 vcasn vcasp vdd vss allpass
 xint   n4 fb iout_i cmpp cmpn detp detm vcm_b ib4 ilim en vcasn vcasp vdd vss integrator
 xcmp   cmpp cmpn en comp ibcomp vdd vss comparator

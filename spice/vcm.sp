@@ -28,11 +28,13 @@ xm2    force f     vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0
 * The slices of one buffer share f and e, so each buffer is one loop.
 * xcfe carries the loop signal from f straight to e above the fold pole.
 
-* vcm: one slice driving a Y input, Miller capacitor for its light load
+* vcm: one slice driving a Y input and its routes, Miller capacitor sized
+* for the extracted core's load
 .subckt vcm_buffer1 in force sense en enb vbp vbn vbfn vdd vss
 xs1    in force sense f e vbp vbn vbfn vdd vss vcm_slice
 xcfe   f     e     sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcm    e     force sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* sized for 50 degrees or more with the macro's load on vcm
+xcm    e     force sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xoffe  e     en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xofff  f     enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire load estimate
@@ -45,7 +47,9 @@ cwf    f     vss   2f
 xs1    in force sense f e vbp vbn vbfn vdd vss vcm_slice
 xs2    in force sense f e vbp vbn vbfn vdd vss vcm_slice
 xs3    in force sense f e vbp vbn vbfn vdd vss vcm_slice
-xcfe   f     e     sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+* sized for 50 degrees or more in the macro; a larger one raises the
+* impedance at 2 MHz
+xcfe   f     e     sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 xoffe  e     en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xofff  f     enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire load estimate
@@ -70,7 +74,7 @@ cwf    f     vss   6f
 
 * The sense pins are the follower sources of each buffer. vcm ties them to the
 * outputs, and a testbench may open them to measure each loop.
-.subckt vcm_core ibias en vcm vcm_a vcm_b sense sense_a sense_b vdd vss
+.subckt vcm_core ibias en vcm vcm_a vcm_b vcm_c sense sense_a sense_b vdd vss
 
 * enable
 xinvp  enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -166,6 +170,16 @@ xnra   in    vbn   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.5
 xnrb   in    vbn   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnrc   in    vbn   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* vcm_c, the amplitude block's reference
+* An open follower pair at the xmr density keeps that block's preset filter
+* (8.4 pF) and control pair off the vcm buffer. Two units, so that IB/2
+* slews the filter up at enable well inside the block's 5 us preset. The
+* followers' 1 V of vsd sets vcm_c 15 mV to 21 mV under vcm.
+xpca   vcm_c ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcb   vcm_c ibias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmca   vss   in    vcm_c vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcb   vss   in    vcm_c vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * buffers
 xbv    in vcm   sense   en enb ibias vbn vbfn vdd vss vcm_buffer1
 xba    in vcm_a sense_a en enb ibias vbn vbfn vdd vss vcm_buffer3
@@ -177,8 +191,9 @@ cwyr   yr    vss   4f
 cwbp   ibias vss   10f
 cwbn   vbn   vss   10f
 cwfn   vbfn  vss   6f
+cwc    vcm_c vss   4f
 .ends
 
-.subckt vcm ibias en vcm vcm_a vcm_b vdd vss
-xcore  ibias en vcm vcm_a vcm_b vcm vcm_a vcm_b vdd vss vcm_core
+.subckt vcm ibias en vcm vcm_a vcm_b vcm_c vdd vss
+xcore  ibias en vcm vcm_a vcm_b vcm_c vcm vcm_a vcm_b vdd vss vcm_core
 .ends

@@ -34,7 +34,7 @@ model fitted from the transistors at the same corner.
    |  soft limiter with DC servo closes the loop into CCCII1's X   |
    +----------------------------------------+-----------------------+
       vcm, vcm_a, vcm_b (window replica,    | Z+/Z- pair of I
-      class-AB buffers)                     v
+      class-AB buffers), vcm_c to agc       v
                                        comparator ----------------> comp
 ```
 The macro's blocks are hand-written SPICE subcircuits in spice/, one block
