@@ -174,52 +174,57 @@ resetting the mode latch, that sample's eps reads at or below zero, and the
 search's model refused it. The search's model now takes a floor of 0.01
 (commit 306a955); every other failing row of C8 is in signoff/pending.
 Run C10, the fresh-clone CI run at b23c3e0 (79.1 min wall, SIGNOFF OPEN),
-printed every figure of this mode in the tables below to the last digit,
-and trimmed tt sample 7 of the condition-code mode. The design runs after
-C10 on the step's kick, the loop's damping and the settling at ff_hot are
-in doc/failures.rst; none changed the circuit.
+printed every figure of this mode as C8 did, and trimmed tt sample 7 of the
+condition-code mode. The design runs after C10 on the step's kick, the
+loop's damping and the settling at ff_hot are in doc/failures.rst; none
+changed the circuit. The tables below are from run C13, the fresh-clone CI
+run at 44b71c5 (81.1 min wall, SIGNOFF OPEN), where the filter and the pair
+take vref from vcm_c and the vcm and vcm_a buffers carry larger
+capacitors. Every row holds where it held in C10. The settling moved from
+16.7 us to 26.3 us at tt and from 33.4 us to 34.2 us at ff_hot with the
+amplitude unchanged to 0.1 %, since it ends where a plateau about 5 % above
+the final swing gives way (doc/failures.rst).
 
 ================================================  ==========  ==========  ==========
 figure (wave_agc: trim at 27 C with agc high)     tt          ss_cold     ff_hot
 ================================================  ==========  ==========  ==========
-code chosen                                       11          14          9
-trimmed error at 27 C (%)                         -1.30       -1.00       1.60
-THD of I (%), limit 1                             0.58        0.54        0.94
-THD of Q (%), own limit 2                         0.75        0.97        1.28
-I/Q phase error (deg)                             1.24        0.87        1.17
-start-up to 90 % (us)                             2.53        2.45        3.18
-settling to within 2 % (us), own limit 30         16.7        19.1        33.4
-I amplitude (uA), own limit 1.42 to 1.74          1.58        1.70        1.69
-Q over I, own limit 0.95 to 1.05                  1.027       1.070       0.952
-supply current (uA)                               447         432         481
+code chosen                                       11          14          8
+trimmed error at 27 C (%)                         -1.26       -0.96       -1.15
+THD of I (%), limit 1                             0.56        0.44        0.71
+THD of Q (%), own limit 2                         0.72        0.65        1.40
+I/Q phase error (deg)                             1.24        0.98        1.16
+start-up to 90 % (us)                             2.53        2.45        3.26
+settling to within 2 % (us), own limit 30         26.3        19.6        34.2
+I amplitude (uA), own limit 1.42 to 1.74          1.58        1.70        1.50
+Q over I, own limit 0.95 to 1.05                  1.028       1.071       0.952
+supply current (uA)                               450         434         468
 ================================================  ==========  ==========  ==========
 
-Over 20 mismatch samples at tt, 16 complete (14 in run C7): THD of I
-0.40 % to 1.15 % (mean 0.71 %, mean + 3 sigma 1.32 % over the 15 that
-print every figure), THD of Q 0.55 % to 1.59 %, Q over I 0.98 to 1.11 and
-trimmed error -1.70 % to 1.27 %. Of the four others, sample 7's trim cannot
-read the comparator's delay, since I carries a dc near its swing; sample
-16's start-up at code 6 never stays above 90 % of its final swing before
-29.5 us; sample 17 stops after the characterisation's code step from 6 to
-20; and sample 19's search ends in range_err at code 31.
+Over 20 mismatch samples at tt, 19 complete (16 in C8 and C10): THD of I
+0.09 % to 1.13 % (mean 0.62 %, mean + 3 sigma 1.40 %), THD of Q 0.43 % to
+1.54 %, Q over I 0.96 to 1.12 and trimmed error -1.60 % to 0.84 %. Sample
+7 stops in the characterisation, whose comparator does not toggle between
+40 us and 54.5 us, since I carries a dc near its swing.
 
-=====================================================  =========  =========  =========
-figure (run C8)                                         tt         ss_cold    ff_hot
-=====================================================  =========  =========  =========
-agc_step: amplitude after the step (uA)                 1.75       1.71       2.05
-agc_step: overshoot (%), own limit 35                   281        3743       399
-agc_mode: smallest swing after agc rises / falls        0.98/0.54  1.00/0.59  1.00/0.75
-agc_mode: settling after agc rises / falls (us)         19/12      25/5       40/11
-code_ends_agc: I amplitude at code 0, -40 C / 105 C     1.52/1.71  1.78/1.94  1.37/1.35
-code_ends_agc: I amplitude at code 31, -40 C / 105 C    2.07/4.80  2.14/4.18  2.04/4.80
-code_ends_agc: frequency ratio 31/0, -40 C / 105 C      2.41/2.27  2.45/2.25  2.34/2.28
-=====================================================  =========  =========  =========
+=====================================================  ==========  ==========  ==========
+figure (run C13)                                       tt          ss_cold     ff_hot
+=====================================================  ==========  ==========  ==========
+agc_step: amplitude after the step (uA)                1.75        1.78        2.05
+agc_step: overshoot (%), own limit 35                  324         348         293
+agc_mode: smallest swing after agc rises / falls       0.97/0.55   0.62/0.68   1.00/0.73
+agc_mode: settling after agc rises / falls (us)        19/12       20/4        40/11
+code_ends_agc: I amplitude at code 0, -40 C / 105 C    1.48/1.69   1.80/1.92   1.38/1.34
+code_ends_agc: I amplitude at code 31, -40 C / 105 C   2.06/4.80   2.14/4.19   2.04/4.75
+code_ends_agc: frequency ratio 31/0, -40 C / 105 C     2.41/2.27   2.45/2.24   2.34/2.27
+=====================================================  ==========  ==========  ==========
 
-Over five mismatch samples at ss_cold, agc rising left a smallest swing of
-0.14 and 0.07 of the final in two samples, against 0.3, and in a third the
-swing had not settled within 2 % in its 60 us window, so the bench stopped
-for that sample; agc falling held 0.46 to 0.88. The planted fault
-agc_no_zero failed agc_regulated_amp in C8, as it did in C7. At code 31 and
+Over five mismatch samples at ss_cold, samples 2 and 5 stop in the
+bench's trim with agc low, whose comparator does not toggle between 7 us
+and 15 us (in C8 and C10 two samples left a smallest swing of 0.14 and 0.07
+after agc rose, and a third did not settle in its window); the other three
+keep 0.97 to 1.00 after agc rises and 0.65 to 0.78 after it falls. The
+planted fault agc_no_zero failed agc_regulated_amp in C13, as it did in C7
+and C8. At code 31 and
 105 C the regulated amplitude rises to 4.2 uA to 4.8 uA, since the dead zone
 follows IB.
 
@@ -258,17 +263,17 @@ complete: THD of I 0.28 % to 1.33 % (mean 0.84 %), THD of Q 0.53 % to
 oscillation stopped after the characterisation's code step from 6 to 20,
 and two ran into the end of the record (mended since, at 0c773a2).
 
-=====================================================  =========  =========  =========
-figure                                                  tt         ss_cold    ff_hot
-=====================================================  =========  =========  =========
-agc_step: amplitude after the setpoint step (uA)        1.98       2.59       1.14
-agc_step: overshoot (%), own limit 35                   155        108        90
-agc_mode: smallest swing after agc rises / falls        0.97/0.61  1.00/0.88  0.99/0.37
-agc_mode: settling after agc rises / falls (us)         19/13      36/3       33/26
-code_ends_agc: I amplitude at code 0, -40 C / 105 C     2.97/1.68  3.23/2.37  1.94/1.09
-code_ends_agc: I amplitude at code 31, -40 C / 105 C    2.43/2.29  3.61/2.52  2.09/1.83
-code_ends_agc: frequency ratio 31/0, -40 C / 105 C      2.45/2.27  2.59/2.25  2.37/2.28
-=====================================================  =========  =========  =========
+=====================================================  ==========  ==========  ==========
+figure                                                 tt          ss_cold     ff_hot
+=====================================================  ==========  ==========  ==========
+agc_step: amplitude after the setpoint step (uA)       1.98        2.59        1.14
+agc_step: overshoot (%), own limit 35                  155         108         90
+agc_mode: smallest swing after agc rises / falls       0.97/0.61   1.00/0.88   0.99/0.37
+agc_mode: settling after agc rises / falls (us)        19/13       36/3        33/26
+code_ends_agc: I amplitude at code 0, -40 C / 105 C    2.97/1.68   3.23/2.37   1.94/1.09
+code_ends_agc: I amplitude at code 31, -40 C / 105 C   2.43/2.29   3.61/2.52   2.09/1.83
+code_ends_agc: frequency ratio 31/0, -40 C / 105 C     2.45/2.27   2.59/2.25   2.37/2.28
+=====================================================  ==========  ==========  ==========
 
 Over five mismatch samples at ss_cold, agc rising left a smallest swing of
 0.09 and 0.16 of the final in two samples, against 0.3, and one sample

@@ -7,9 +7,8 @@ with the extra corners of tools/crossings.toml), at commit 85721e5 on
 2026-12-24 (run X1, build/crossings/table.txt). The all-pass core is the
 extracted layout in the loop benches (loop_ac, osc, code_ends); the block
 benches use their schematics. Every run gave its figures. The vcm phase
-margin row (the worst of the three loops) is from run V1 of vcm_loop on
-2026-12-26, which measures the loops in the macro since the commit that
-added vcm_c (doc/vcm.rst).
+margin row (the worst of the three loops) is from run V1 of vcm_loop at
+44b71c5, which measures the loops in the macro (doc/vcm.rst).
 
 =========================  =====  =====  =====  =====  =====  =====  ======  =======
 figure                     ss     ss     ff     ff     sf     fs     ss, RC  ff, RC

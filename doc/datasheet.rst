@@ -9,10 +9,12 @@ frequency, and trim_sar, a successive-approximation search in logic, picks
 the code by counting comp edges against a 20.000 MHz reference.
 
 Every figure names its run and its source. The runs are listed in the
-README: C10 is the fresh-clone CI run (``.ci/run``, whose sign-off step is
-``signoff run signoff/qosc.toml``) at commit b23c3e0; S6 is the whole
-sign-off at commit eabd6ac; N2 and O2 are ``signoff sim signoff/qosc.toml noise`` and
-``... off_current`` at the three corners at the same commit; S5, N1 and O1
+README: C13 is the fresh-clone CI run (``.ci/run``, whose sign-off step is
+``signoff run signoff/qosc.toml``) at commit 44b71c5; N3 and O3 are
+``signoff sim signoff/qosc.toml noise`` and ``... off_current`` at the three
+corners at the same commit; C10 is the same CI run at b23c3e0; S6 is the
+whole sign-off at commit eabd6ac; N2 and O2 are the noise and off_current
+runs at eabd6ac; S5, N1 and O1
 are the same runs at 30ab783, before the amplitude-regulation mode; P2 is
 ``make pushing`` at 02d442e; LIN1, D1 and Y2 are the record runs of
 doc/records.rst. In the macro runs the all-pass core (CCCII1 to CCCII3 and
@@ -113,7 +115,7 @@ Specification
 
 The table holds every row of the sign-off, the specification's (locked in
 signoff/qosc.limits.toml) and the project's own from the design review,
-with its limit, the figure at each corner from run C10 and its source. Where
+with its limit, the figure at each corner from run C13 and its source. Where
 a row runs at more points than the corner, "at" names them and the cells
 list the figures in that order. A row not met stands in signoff/pending with
 three recorded attempts; its verdict says so. The trimmed figures, the
@@ -122,11 +124,17 @@ from the whole macro at the code that the search picked.
 
 .. include:: tables/spec_rows.rst
 
-C10 took 79.1 min wall (spec 73.9 min, faults 4.3 min) and ended SIGNOFF
+C13 took 81.1 min wall (spec 74.7 min, faults 5.8 min) and ended SIGNOFF
 OPEN: every row that failed is in signoff/pending, and the four planted
-faults each failed their row (C11, the same run at 4ce96d4, whose commits
+faults each failed their row. Against C10 it has the vcm block's vcm_c
+output, which now carries the amplitude block's filter preset and control
+pair, and larger capacitors in the vcm and vcm_a buffers (doc/vcm.rst);
+vcm_stability is met and every other row holds where it held in C10, with
+figures that moved with the loads (trimmed errors by up to 0.12 points, the
+amplitude mode's settling from 16.7 us to 26.3 us at tt). C10 took 79.1 min
+wall and ended SIGNOFF OPEN (C11, the same run at 4ce96d4, whose commits
 after b23c3e0 change no deck, printed every figure as C10 in 52.9 min wall).
-Its figures of the condition-code mode differ
+C10's figures of the condition-code mode differ
 from those of C8 (299feda) where the wave bench's enable step moved to KLU
 (I/Q error 1.288 against 1.288 degrees at tt, 0.976 against 0.980 at
 ss_cold; doc/trim.rst) and where the comparator delay's window changed
@@ -220,18 +228,17 @@ raised by about 0.05. An enable with agc low takes ccode, and every figure
 of the tables above is in that mode. en must rise from low after power-up,
 because the mode latch is bistable with en high and agc low.
 
-The mode is not signed off. In run C10 (the fresh-clone CI run at commit
-b23c3e0, the loop's fourth cut, whole macro with the extracted core; the
-same figures as run C8 at 299feda), after
-a trim with agc high, THD of I is 0.58 %, 0.54 % and 0.94 % at tt, ss_cold
-and ff_hot (limit 1 %), THD of Q 0.75 % to 1.28 %, I/Q error 0.87 to 1.24
-degrees, start-up 2.4 us to 3.2 us, I amplitude 1.58 uA to 1.70 uA, Q over
-I 0.952 to 1.070, trimmed error -1.30 % to 1.60 % at 27 C and 447 uA of
-supply current at tt. Settling at ff_hot (33.4 us) and Q over I at ss_cold
-miss their own rows, the setpoint step overshoots, and 4 of 20 mismatch
-samples at tt do not complete; the 16 that do give THD of I from 0.40 % to
-1.15 %. Codes 0 and 31 run with agc high at 1.62 V, -40 C and 105 C at
-every corner (1.35 uA to 4.80 uA of I, frequency ratio 2.25 to 2.45).
+The mode is not signed off. In run C13 (the fresh-clone CI run at commit
+44b71c5, the loop's fourth cut, whole macro with the extracted core), after
+a trim with agc high, THD of I is 0.56 %, 0.44 % and 0.71 % at tt, ss_cold
+and ff_hot (limit 1 %), THD of Q 0.65 % to 1.40 %, I/Q error 0.98 to 1.24
+degrees, start-up 2.4 us to 3.3 us, I amplitude 1.50 uA to 1.70 uA, Q over
+I 0.952 to 1.071, trimmed error -1.26 % to -0.96 % at 27 C and 450 uA of
+supply current at tt. Settling at ff_hot (34.2 us) and Q over I at ss_cold
+miss their own rows, the setpoint step overshoots, and 1 of 20 mismatch
+samples at tt does not complete; the 19 that do give THD of I from 0.09 %
+to 1.13 %. Codes 0 and 31 run with agc high at 1.62 V, -40 C and 105 C at
+every corner (1.34 uA to 4.80 uA of I, frequency ratio 2.24 to 2.45).
 doc/agc.rst gives every figure and what the mode still lacks; the tables
 above hold its rows with the rest.
 
@@ -242,7 +249,7 @@ qosc_model gives f(code) = f12 ((b + code)/(b + 12))^alpha with b = 20, a
 comparator delay, an exponential start-up from a kick at a0 = 0.2 amp with
 growth rate eps 2 pi f / 2 up to the amplitude amp, and I = A sin(phi),
 Q = A cos(phi) as real outputs (doc/trim.rst). Its parameters at each
-corner, from the characterisation of the trim at 27 C and 1.8 V (run C10,
+corner, from the characterisation of the trim at 27 C and 1.8 V (run C13,
 the trim runs of freq_trimmed at 1.8 V):
 
 .. include:: tables/model.rst
@@ -285,8 +292,8 @@ held low. All of these are from the whole macro with the extracted core:
 
 .. include:: tables/extras.rst
 
-With en low, the supply current is leakage: 21 nA at tt and 3.4 uA at
-ff_hot, at 105 C (run O2).
+With en low, the supply current is leakage: 22 nA at tt and 3.4 uA at
+ff_hot, at 105 C (run O3).
 
 Supply pushing
 --------------
@@ -306,7 +313,7 @@ Noise (estimate)
 
 ngspice has no periodic noise analysis, so the phase noise below is an
 estimate from a linear .noise of the opened loop, not a measurement of the
-running oscillator. The noise bench (benches/noise.sp, run N2) opens the
+running oscillator. The noise bench (benches/noise.sp, run N3) opens the
 loop as loop_ac does and gives the current noise in into the I load at f0,
 the loop's zero-phase frequency, and the slope of the loop phase there.
 Near the carrier the closed loop turns a phase disturbance into a frequency
@@ -314,10 +321,10 @@ offset through that slope, which gives, for an I amplitude A,
 
     L(df) = in^2 / (A^2 (dphi/df)^2 df^2)
 
-At tt, in = 39.4 pA/rtHz, dphi/df = 0.59 rad/MHz (run N2) and A = 4.01 uA
-(run C10), so L is about -56 dBc/Hz at 10 kHz and -76 dBc/Hz at 100 kHz.
-With the same reading it is -77 dBc/Hz at ss_cold and -73 dBc/Hz at ff_hot
-at 100 kHz. These are in the condition-code mode.
+At tt, in = 39.2 pA/rtHz, dphi/df = 0.59 rad/MHz (run N3) and A = 3.98 uA
+(run C13), so L is about -55.5 dBc/Hz at 10 kHz and -75.5 dBc/Hz at
+100 kHz. With the same reading it is -76.4 dBc/Hz at ss_cold and
+-73.5 dBc/Hz at ff_hot at 100 kHz. These are in the condition-code mode.
 The estimate counts all of the I noise as circulating, so it errs high; it
 holds no flicker upconversion through the limiter and no noise of the
 switching comparator, so below a few kHz it is not a bound either.

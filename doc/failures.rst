@@ -602,3 +602,23 @@ Design runs with ``signoff sim`` of that bench on copies of ede02d1:
 
 Kept: vcm_c feeds the amplitude block, the vcm Miller capacitor is
 16 x 16 um and vcm_a's f-e capacitor 9.8 x 9.8 um (doc/vcm.rst).
+
+Run C13 (the fresh-clone CI at 44b71c5) then read the amplitude mode's
+settling at 26.3 us at tt and 34.2 us at ff_hot, against 16.7 us and
+33.4 us in C10, with every verdict as before. The envelope of I shows the
+cause of the spread: from about 18 us the amplitude sits on a plateau near
+1.67 uA, about 5 % over the final 1.58 uA, and the settling time is the
+end of that plateau. wave_agc at tt on copies of 44b71c5 (``signoff sim``,
+nominal) read:
+
+* as committed: 26.3 us; the commit before the change (1d5886f): 16.7 us;
+* the amplitude block on vcm itself, the new capacitors kept: 21.8 us
+  (33.1 us at ff_hot);
+* the amplitude block on an ideal copy of vcm: 24.8 us (34.2 us at ff_hot);
+* vcm_c with four source and four follower units (IB, 4 uA): 16.7 us
+  (34.4 us at ff_hot).
+
+At tt the final amplitude agrees within 0.1 % and the frequency within
+0.06 % in all of them, and THD of I reads 0.53 % to 0.59 %. The four-unit follower was not kept: it puts the vcm block at
+62 uA against the plan's 60 uA and gains nothing at ff_hot, whose settling
+is the dc servo's creep described above.

@@ -170,9 +170,9 @@ startup_c_us the same for vcm_c with the filter on it.
 
 The figures were made with ``signoff sim tools/crossings.toml BENCH``
 at each corner, with ``--at temp=-40 --at vdd=1.98`` at ss_cold and
-``--at temp=105 --at vdd=1.62`` at ff_hot for the two crossings (run V1,
-2026-12-26, on the tree of the commit that added vcm_c). phase_margin_deg
-is printed for vcm_a, vcm_b and vcm, in that order.
+``--at temp=105 --at vdd=1.62`` at ff_hot for the two crossings (run V1
+at 44b71c5). phase_margin_deg is printed for vcm_a, vcm_b and vcm, in that
+order.
 
 ==================  ================  ================  ================  ================  ================
 figure              tt                ss_cold           ff_hot            ss, 1.98 V, -40C  ff, 1.62 V, 105C

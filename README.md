@@ -55,6 +55,9 @@ loads; signoff labels the rows "on the schematic" in both cases.
 
 | run | command | commit | folder |
 |---|---|---|---|
+| C13 | `.ci/run` in a fresh clone with an empty environment but the tools' paths and HOME (81.1 min wall; 6 passed, 0 failed, SIGNOFF OPEN with only pending rows failing); vcm_c and the vcm buffers' capacitors of issue 21, vcm_loop in the macro | 44b71c5 | /tmp/ci6/build/signoff/qosc |
+| N3, O3 | `signoff sim signoff/qosc.toml noise` and `... off_current`, `--corner tt,ss_cold,ff_hot --samples 0` | 44b71c5 | build/signoff/n3, build/signoff/o3 |
+| V1 | `signoff sim` of vcm_loop and vcm_start at the corners, the crossings of tools/crossings.toml and the mismatch samples of doc/vcm.rst | 44b71c5 | build/dev/x_*, build/dev/m2_* |
 | C12 | `.ci/run` in a fresh clone with an empty HOME (59.1 min wall; 6 passed, 0 failed, SIGNOFF OPEN with only pending rows failing; every figure as in C10 and C11) | 0df7421 | /tmp/ci5/build/signoff/qosc |
 | C11 | `.ci/run` in a fresh clone with an empty HOME (52.9 min wall; 6 passed, 0 failed, SIGNOFF OPEN with only pending rows failing; every figure as in C10) | 4ce96d4 | /tmp/ci4/build/signoff/qosc |
 | C10 | `.ci/run` in a fresh clone with an empty HOME (79.1 min wall; 6 passed, 0 failed, SIGNOFF OPEN with only pending rows failing; the amplitude-regulation mode's figures are C8's) | b23c3e0 | /tmp/ci3/build/signoff/qosc |
@@ -101,29 +104,29 @@ than of the specification.
 | excess loop gain eps, code 12 | 0.04 to 0.20 (own) | 0.171 | 0.149 | 0.130 | macro, extracted core |
 | eps, 20 samples, mean - 3 sigma | 0.03 (own) | -0.086, not met | -0.192, not met | -0.070, not met | macro, extracted core |
 | I amplitude at code 0 / code 31, 1.62 V, -40 and 105 C (uA) | 2 (own) | 2.53, 2.66 / 7.72, 9.12 | 2.53, 3.10 / 7.64, 8.65 | 2.53, 0.86 (not met) / 7.72, 9.04 | macro, extracted core |
-| vcm buffer phase margin, worst of three loops (deg) | 45 | 52.8 | 53.6 | 50.6 | block schematic |
+| vcm buffer phase margin in the macro, worst of three loops (deg), run C13 | 45 | 51.4 | 52.5 | 50.0 | macro, extracted core |
 | comparator valid after enable (us) | 5 | 0.44 | 0.46 | 0.45 | block schematic |
 | comparator offset, 20 samples, 3 sigma (nA) | +-300 (own) | -197 to 229 | -222 to 254 | -171 to 204 | block schematic |
 | tuning ratio by iref (stretch) | 2 | 3.16 | | | macro, extracted core |
 | trim_sar after routing: violations, setup / hold slack (ns) | 0, 0 | 0, 4.38 / 0.105 (slow and fast corners, 5 % derate) | | | routed logic (OpenROAD) |
 | trim_sar cells after routing, tap cells aside | 400 (plan) | 467, not met | | | routed logic (OpenROAD) |
 
-With agc high (doc/agc.rst), runs C8 and C10 (the fourth cut of the loop,
-the same figures in both) give,
-after a trim with agc high, THD of I of 0.58 %, 0.54 % and 0.94 % at tt,
-ss_cold and ff_hot against the specification's 1 %, THD of Q 0.75 % to
-1.28 %, I/Q error 0.87 to 1.24 degrees, start-up 2.4 us to 3.2 us, I
-amplitude 1.58 uA to 1.70 uA, trimmed error -1.30 % to 1.60 % at 27 C and
-447 uA of supply current at tt. The mode is not signed off: settling at
-ff_hot takes 33.4 us against 30, Q over I is 1.070 at ss_cold against
-1.05, the setpoint step overshoots (281 % to 3743 %, mostly the step's own
-kick), 4 of 20 mismatch samples at tt do not complete (the 16 that do give
-THD of I 0.40 % to 1.15 %, mean + 3 sigma 1.32 %), and two of five
-mismatch samples at ss_cold drop below 30 % of the final swing when agc
-rises. Codes 0 and 31 run with agc high at 1.62 V, -40 C and 105 C at
-every corner (1.35 uA to 4.80 uA of I), and agc falling while running
-keeps at least 0.54 of the final swing. All of it is whole macro with the
-extracted core.
+With agc high (doc/agc.rst), run C13 (the fourth cut of the loop, with the
+amplitude block's reference on vcm_c) gives, after a trim with agc high,
+THD of I of 0.56 %, 0.44 % and 0.71 % at tt, ss_cold and ff_hot against
+the specification's 1 %, THD of Q 0.65 % to 1.40 %, I/Q error 0.98 to 1.24
+degrees, start-up 2.4 us to 3.3 us, I amplitude 1.50 uA to 1.70 uA,
+trimmed error -1.26 % to -0.96 % at 27 C and 450 uA of supply current at
+tt. The mode is not signed off: settling takes 26.3 us at tt and 34.2 us at
+ff_hot against 30 (16.7 us and 33.4 us in C10), Q over I is 1.071 at
+ss_cold against 1.05, the setpoint step overshoots (293 % to 348 %, mostly
+the step's own kick), 1 of 20 mismatch samples at tt does not complete
+(the 19 that do give THD of I 0.09 % to 1.13 %, mean + 3 sigma 1.40 %),
+and two of five mismatch samples at ss_cold do not oscillate in the mode
+bench's trim with agc low. Codes 0 and 31 run with agc high at 1.62 V,
+-40 C and 105 C at every corner (1.34 uA to 4.80 uA of I), and agc falling
+while running keeps at least 0.55 of the final swing. All of it is whole
+macro with the extracted core.
 
 The supply current of the table is at tt alone, as the specification sets
 it; ss_cold and ff_hot draw 377 uA and 403 uA (run S5, wave bench). The drawn core
@@ -191,7 +194,8 @@ Measured on this machine (8 cores):
 | CPU minutes by bench in C7 (the summed span of each run's files, one thread a run) | wave 160.5 (23 runs), wave_agc 103.3 (23), trim 63.2 (12), tempco 45.5 (6), agc_mode 35.4 (8), loop_ac 20.0 (64), code_ends 17.1 (6), code_ends_agc 16.2 (6), cccii_dc 7.6 (63), agc_step 7.2 (3), osc 5.6, flow 5.5, tuning 2.4, cccii_gain 1.9, comp_offset 1.8, vcm_loop 1.4, comp_start 0.6, logic 0.3; 496 in all. Each characterisation deck takes about 200 s under full load since its comparator-delay window of 1 ns steps | |
 | `make typical` at a9f0f1f | 8 simulations in one run (a characterisation, the opened loop, the check at the code and the enable step, in each mode), about 19 min wall on one core; agc low: code 12, -0.05 %, THD of I 3.10 %; agc high: code 11, -1.49 %, THD of I 0.84 % | |
 | .ci/run in a fresh clone at 299feda (run C8, `git clone` of main into /tmp/ci, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 64 min wall: the spec check 59.1 min, its four faults 3.0 min; 5 passed, 1 failed (SIGNOFF FAIL on iq_phase_mismatch and startup_mismatch, see C8 above). CPU minutes by bench: wave 135.8, wave_agc 104.0, trim 53.5, tempco 40.1, agc_mode 33.4, loop_ac 20.0, code_ends 18.2, code_ends_agc 14.7, agc_step 7.7, cccii_dc 6.8, the rest under 5 each; 451 in all. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
-| .ci/run in a fresh clone at 0df7421 (run C12, `git clone` of main into /tmp/ci5, `HOME=$(mktemp -d) CI=true bash .ci/run`), the last before this record; the commits after it change only README.md and doc/failures.rst | 59.1 min wall: the spec check 54.5 min, its four faults 3.9 min; 6 passed, 0 failed, every figure as in C11. Slot minutes by bench: wave 110.2, wave_agc 106.1, trim 50.0, agc_mode 45.1, code_ends_agc 22.1, tempco 20.4, code_ends 20.0, loop_ac 16.3, agc_step 8.4, cccii_dc 7.1, osc 5.9, flow 5.2, the rest under 4 each; 426 in all, of which 8.8 waiting for a shared deck (48 decks copied). agc_step at tt took 172 s against 156 s in C11 and 135 s in C8. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
+| .ci/run in a fresh clone at 44b71c5 (run C13, `git clone` of main into /tmp/ci6, `env -i PATH=... PDK_ROOT=... PDK=... FLOW_HOME=... PYTHON_EXE=... HOME=/tmp/home6 RUSTUP_HOME=/root/.rustup bash -c .ci/run`), the last before this record; the commits after it change only docs, the datasheet tables and signoff/pending | 81.1 min wall (4,863 s): the spec check 74.7 min, its four faults 5.8 min; 6 passed, 0 failed. Slot minutes by bench: wave 160.8, wave_agc 148.0, trim 72.1, agc_mode 58.2, tempco 31.7, code_ends_agc 27.9, code_ends 26.4, loop_ac 18.9, agc_step 12.3, osc 8.1, cccii_dc 7.8, flow 5.2, vcm_loop 4.3 (three runs of the macro deck, against 1.4 for the block deck in C7), the rest under 4 each; 590 in all. Every macro deck changed with the vcm block, so no deck repeats C12's; agc_step at tt took 236 s against 172 s in C12. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
+| .ci/run in a fresh clone at 0df7421 (run C12, `git clone` of main into /tmp/ci5, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 59.1 min wall: the spec check 54.5 min, its four faults 3.9 min; 6 passed, 0 failed, every figure as in C11. Slot minutes by bench: wave 110.2, wave_agc 106.1, trim 50.0, agc_mode 45.1, code_ends_agc 22.1, tempco 20.4, code_ends 20.0, loop_ac 16.3, agc_step 8.4, cccii_dc 7.1, osc 5.9, flow 5.2, the rest under 4 each; 426 in all, of which 8.8 waiting for a shared deck (48 decks copied). agc_step at tt took 172 s against 156 s in C11 and 135 s in C8. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
 | .ci/run in a fresh clone at 4ce96d4 (run C11, `git clone` of main into /tmp/ci4, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 52.9 min wall: the spec check 48.5 min, its four faults 3.7 min; 6 passed, 0 failed, every figure as in C10 (the commits after b23c3e0 change no deck). Slot minutes by bench: wave 107.4, wave_agc 85.9, trim 48.8, agc_mode 38.4, tempco 20.4, code_ends 17.8, code_ends_agc 16.6, loop_ac 12.7, agc_step 7.9, cccii_dc 7.1, osc 5.1, the rest under 5 each; 381 in all, of which 9.0 waiting for a shared deck (48 decks copied). Unchanged decks still took 1.16 to 1.26 times as long as in C8 (agc_mode at tt 280 s, agc_step at tt 156 s), so about 310 slot minutes at C8's speed. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
 | .ci/run in a fresh clone at b23c3e0 (run C10, `git clone` of main into /tmp/ci3, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 79.1 min wall: the spec check 73.9 min, its four faults 4.3 min, the rest 0.9 min; 6 passed, 0 failed. Slot minutes by bench (the span of each run's files, one ngspice a run, waits included): wave 178.7, wave_agc 128.4, trim 82.2, agc_mode 51.2, tempco 34.5, code_ends 22.8, code_ends_agc 22.3, loop_ac 15.7, agc_step 10.8, cccii_dc 8.5, osc 8.0, the rest under 6 each; 579 in all, of which 14.8 were runs waiting for a deck that another run was simulating (48 decks were copied, not simulated). The machine ran slower than in C8: decks that did not change took 1.45 to 1.5 times as long (agc_mode at tt 330 s against 222 s, agc_step at tt 196 s against 135 s), so C10's 579 slot minutes stand for about 395 at C8's speed, against C8's 451. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
 | whole sign-off run S6 | 73.6 min wall, 531 CPU min (spec 69.8 min, faults 3.8 min), sharing the machine with runs N2 and O2 | |
