@@ -2,7 +2,7 @@ vcm block alone: offsets, supply current and start-up
 
 vddl vddl 0 {vdd}
 
-* enable through a kit buffer, high in the small-signal runs
+* enable through a kit buffer, high in the operating point
 ven enin 0 dc {vdd} pulse(0 {vdd} 1u 1n 1n 1 2)
 xen enin 0 0 vddl vddl en sky130_fd_sc_hd__buf_1
 

@@ -18,7 +18,7 @@ en       digital in  1.8 V logic, 1 runs the block, 0 turns every branch off
 vcm      out         reference for a Y input, DC load up to +-0.5 uA
 vcm_a    out         X return of CCCII2, up to +-6 uA of signal
 vcm_b    out         X return of CCCII4, up to +-6 uA of signal
-vcm_c    out         reference of the amplitude block, no AC load limit
+vcm_c    out         reference of the amplitude block, open loop, any load
 vdd      supply      1.62 V to 1.98 V
 vss      supply      ground
 =======  ==========  ==========================================================
