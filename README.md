@@ -55,6 +55,7 @@ loads; signoff labels the rows "on the schematic" in both cases.
 
 | run | command | commit | folder |
 |---|---|---|---|
+| C14 | `.ci/run` in a fresh clone as C13 (89.1 min wall; 6 passed, 0 failed, SIGNOFF OPEN with only pending rows failing; every figure as in C13) | 7de560b | /tmp/ci7/build/signoff/qosc |
 | C13 | `.ci/run` in a fresh clone with an empty environment but the tools' paths and HOME (81.1 min wall; 6 passed, 0 failed, SIGNOFF OPEN with only pending rows failing); vcm_c and the vcm buffers' capacitors of issue 21, vcm_loop in the macro | 44b71c5 | /tmp/ci6/build/signoff/qosc |
 | N3, O3 | `signoff sim signoff/qosc.toml noise` and `... off_current`, `--corner tt,ss_cold,ff_hot --samples 0` | 44b71c5 | build/signoff/n3, build/signoff/o3 |
 | V1 | `signoff sim` of vcm_loop and vcm_start at the corners, the crossings of tools/crossings.toml and the mismatch samples of doc/vcm.rst | 44b71c5 | build/dev/x_*, build/dev/m2_* |
@@ -194,7 +195,8 @@ Measured on this machine (8 cores):
 | CPU minutes by bench in C7 (the summed span of each run's files, one thread a run) | wave 160.5 (23 runs), wave_agc 103.3 (23), trim 63.2 (12), tempco 45.5 (6), agc_mode 35.4 (8), loop_ac 20.0 (64), code_ends 17.1 (6), code_ends_agc 16.2 (6), cccii_dc 7.6 (63), agc_step 7.2 (3), osc 5.6, flow 5.5, tuning 2.4, cccii_gain 1.9, comp_offset 1.8, vcm_loop 1.4, comp_start 0.6, logic 0.3; 496 in all. Each characterisation deck takes about 200 s under full load since its comparator-delay window of 1 ns steps | |
 | `make typical` at a9f0f1f | 8 simulations in one run (a characterisation, the opened loop, the check at the code and the enable step, in each mode), about 19 min wall on one core; agc low: code 12, -0.05 %, THD of I 3.10 %; agc high: code 11, -1.49 %, THD of I 0.84 % | |
 | .ci/run in a fresh clone at 299feda (run C8, `git clone` of main into /tmp/ci, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 64 min wall: the spec check 59.1 min, its four faults 3.0 min; 5 passed, 1 failed (SIGNOFF FAIL on iq_phase_mismatch and startup_mismatch, see C8 above). CPU minutes by bench: wave 135.8, wave_agc 104.0, trim 53.5, tempco 40.1, agc_mode 33.4, loop_ac 20.0, code_ends 18.2, code_ends_agc 14.7, agc_step 7.7, cccii_dc 6.8, the rest under 5 each; 451 in all. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
-| .ci/run in a fresh clone at 44b71c5 (run C13, `git clone` of main into /tmp/ci6, `env -i PATH=... PDK_ROOT=... PDK=... FLOW_HOME=... PYTHON_EXE=... HOME=/tmp/home6 RUSTUP_HOME=/root/.rustup bash -c .ci/run`), the last before this record; the commits after it change only docs, the datasheet tables and signoff/pending | 81.1 min wall (4,863 s): the spec check 74.7 min, its four faults 5.8 min; 6 passed, 0 failed. Slot minutes by bench: wave 160.8, wave_agc 148.0, trim 72.1, agc_mode 58.2, tempco 31.7, code_ends_agc 27.9, code_ends 26.4, loop_ac 18.9, agc_step 12.3, osc 8.1, cccii_dc 7.8, flow 5.2, vcm_loop 4.3 (three runs of the macro deck, against 1.4 for the block deck in C7), the rest under 4 each; 590 in all. Every macro deck changed with the vcm block, so no deck repeats C12's; agc_step at tt took 236 s against 172 s in C12. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
+| .ci/run in a fresh clone at 7de560b (run C14, `git clone` of main into /tmp/ci7, the same environment as C13 with HOME=/tmp/home7), the last before this record; the commit after it changes only README.md | 89.1 min wall (5,344 s): the spec check 81.2 min, its four faults 7.2 min; 6 passed, 0 failed, SIGNOFF OPEN with only pending rows failing, every figure as in C13 (values.csv identical). Slot minutes by bench: wave_agc 165.3, wave 164.3, trim 73.4, agc_mode 66.1, code_ends_agc 34.8, tempco 31.7, code_ends 29.7, loop_ac 23.9, agc_step 12.7, cccii_dc 11.5, osc 7.5, flow 6.4, vcm_loop 4.5, the rest under 4 each; 642 in all. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
+| .ci/run in a fresh clone at 44b71c5 (run C13, `git clone` of main into /tmp/ci6, `env -i PATH=... PDK_ROOT=... PDK=... FLOW_HOME=... PYTHON_EXE=... HOME=/tmp/home6 RUSTUP_HOME=/root/.rustup bash -c .ci/run`) | 81.1 min wall (4,863 s): the spec check 74.7 min, its four faults 5.8 min; 6 passed, 0 failed. Slot minutes by bench: wave 160.8, wave_agc 148.0, trim 72.1, agc_mode 58.2, tempco 31.7, code_ends_agc 27.9, code_ends 26.4, loop_ac 18.9, agc_step 12.3, osc 8.1, cccii_dc 7.8, flow 5.2, vcm_loop 4.3 (three runs of the macro deck, against 1.4 for the block deck in C7), the rest under 4 each; 590 in all. Every macro deck changed with the vcm block, so no deck repeats C12's; agc_step at tt took 236 s against 172 s in C12. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
 | .ci/run in a fresh clone at 0df7421 (run C12, `git clone` of main into /tmp/ci5, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 59.1 min wall: the spec check 54.5 min, its four faults 3.9 min; 6 passed, 0 failed, every figure as in C11. Slot minutes by bench: wave 110.2, wave_agc 106.1, trim 50.0, agc_mode 45.1, code_ends_agc 22.1, tempco 20.4, code_ends 20.0, loop_ac 16.3, agc_step 8.4, cccii_dc 7.1, osc 5.9, flow 5.2, the rest under 4 each; 426 in all, of which 8.8 waiting for a shared deck (48 decks copied). agc_step at tt took 172 s against 156 s in C11 and 135 s in C8. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
 | .ci/run in a fresh clone at 4ce96d4 (run C11, `git clone` of main into /tmp/ci4, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 52.9 min wall: the spec check 48.5 min, its four faults 3.7 min; 6 passed, 0 failed, every figure as in C10 (the commits after b23c3e0 change no deck). Slot minutes by bench: wave 107.4, wave_agc 85.9, trim 48.8, agc_mode 38.4, tempco 20.4, code_ends 17.8, code_ends_agc 16.6, loop_ac 12.7, agc_step 7.9, cccii_dc 7.1, osc 5.1, the rest under 5 each; 381 in all, of which 9.0 waiting for a shared deck (48 decks copied). Unchanged decks still took 1.16 to 1.26 times as long as in C8 (agc_mode at tt 280 s, agc_step at tt 156 s), so about 310 slot minutes at C8's speed. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
 | .ci/run in a fresh clone at b23c3e0 (run C10, `git clone` of main into /tmp/ci3, `HOME=$(mktemp -d) CI=true bash .ci/run`) | 79.1 min wall: the spec check 73.9 min, its four faults 4.3 min, the rest 0.9 min; 6 passed, 0 failed. Slot minutes by bench (the span of each run's files, one ngspice a run, waits included): wave 178.7, wave_agc 128.4, trim 82.2, agc_mode 51.2, tempco 34.5, code_ends 22.8, code_ends_agc 22.3, loop_ac 15.7, agc_step 10.8, cccii_dc 8.5, osc 8.0, the rest under 6 each; 579 in all, of which 14.8 were runs waiting for a deck that another run was simulating (48 decks were copied, not simulated). The machine ran slower than in C8: decks that did not change took 1.45 to 1.5 times as long (agc_mode at tt 330 s against 222 s, agc_step at tt 196 s against 135 s), so C10's 579 slot minutes stand for about 395 at C8's speed, against C8's 451. Over the 45 min that the mode's work aims at | 45 min on 8 cores |
